@@ -1,0 +1,213 @@
+import math
+
+FULL_SCALE_A = 10e-6
+DAC_LEVEL_A = 12.5e-6
+FIRST_BIT = 32
+BIT_COUNT = 128
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _finite(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}")
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def triangular_weights(count=BIT_COUNT):
+    if count < 2 or count % 2:
+        raise MeasureError(f"a triangular window needs an even count, got {count}")
+    half = list(range(1, count // 2 + 1))
+    return half + half[::-1]
+
+
+def triangular_mean(bits, first=FIRST_BIT, count=BIT_COUNT):
+    """Mean of d = 2 bit - 1 over bits first .. first+count-1, weights 1..count/2 and back to 1."""
+    if len(bits) < first + count:
+        raise MeasureError(f"{len(bits)} bits, {first + count} needed")
+    window = bits[first:first + count]
+    for index, bit in enumerate(window):
+        if bit not in (0, 1):
+            raise MeasureError(f"bit {first + index} is {bit!r}, not 0 or 1")
+    weights = triangular_weights(count)
+    total = sum(weight * (2 * bit - 1) for weight, bit in zip(weights, window))
+    return total / sum(weights)
+
+
+def error_pct(mean, input_fs):
+    """DC transfer error in % of full scale, a magnitude: 125 |mean - 0.8 input_fs|."""
+    mean = _finite(mean, "mean")
+    input_fs = _finite(input_fs, "input_fs")
+    if abs(mean) > 1:
+        raise MeasureError(f"a bit mean of {mean} is outside -1 to 1")
+    return 100 * abs(mean * DAC_LEVEL_A - input_fs * FULL_SCALE_A) / FULL_SCALE_A
+
+
+def values_at(times, values, sample_times):
+    """Value of a waveform at each sample time, from the last point at or before it."""
+    if len(times) != len(values) or not times:
+        raise MeasureError("waveform is empty or its columns differ in length")
+    picked = []
+    index = 0
+    for when in sample_times:
+        if when < times[0] or when > times[-1]:
+            raise MeasureError(f"sample time {when} is outside the waveform")
+        while index + 1 < len(times) and times[index + 1] <= when:
+            index += 1
+        picked.append(values[index])
+    return picked
+
+
+def bits_at(times, values, sample_times, threshold):
+    """Logic level of a waveform at each sample time."""
+    return [1 if value > threshold else 0 for value in values_at(times, values, sample_times)]
+
+
+def drift_per_period(periods, currents):
+    """Least-squares slope of a held differential current against the period index."""
+    if len(periods) != len(currents) or len(periods) < 3:
+        raise MeasureError("at least three periods are needed for a drift")
+    xs = [_finite(value, "period") for value in periods]
+    ys = [_finite(value, "current") for value in currents]
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise MeasureError("the periods are all the same")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+
+
+def input_offset(periods, held_b):
+    """Input-referred offset of the first integrator: cell b moves by -2 x per period."""
+    return -drift_per_period(periods, held_b) / 2
+
+
+def band_rms(frequencies, densities, low=1.0, high=2000.0):
+    """Square root of the integral of a one-sided power density over low..high.
+
+    Between two points the density is taken as a power law of frequency (straight on a log-log
+    plot), which is exact for white and 1/f noise; a segment that touches zero is taken as linear.
+    """
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise MeasureError("noise spectrum is empty or its columns differ in length")
+    points = []
+    for frequency, density in zip(frequencies, densities):
+        frequency = _finite(frequency, "frequency")
+        density = _finite(density, "density")
+        if density < 0:
+            raise MeasureError(f"negative power density {density} at {frequency} Hz")
+        if frequency <= 0:
+            raise MeasureError(f"frequency {frequency} is not positive")
+        points.append((frequency, density))
+    points.sort()
+    if points[0][0] > low or points[-1][0] < high:
+        raise MeasureError(f"spectrum {points[0][0]} to {points[-1][0]} Hz does not cover {low} to {high} Hz")
+    total = 0.0
+    for (f0, s0), (f1, s1) in zip(points, points[1:]):
+        a, b = max(f0, low), min(f1, high)
+        if b <= a or f1 == f0:
+            continue
+        if s0 > 0 and s1 > 0:
+            slope = math.log(s1 / s0) / math.log(f1 / f0)
+            if abs(slope + 1) < 1e-9:
+                total += s0 * f0 * math.log(b / a)
+            else:
+                total += s0 * f0 / (slope + 1) * ((b / f0) ** (slope + 1) - (a / f0) ** (slope + 1))
+        else:
+            sa = s0 + (s1 - s0) * (a - f0) / (f1 - f0)
+            sb = s0 + (s1 - s0) * (b - f0) / (f1 - f0)
+            total += (sa + sb) / 2 * (b - a)
+    return math.sqrt(total)
+
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Loop gain from the two injections: T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def injection_ratios(driver_voltage, load_voltage, driver_current):
+    """Tv = -v(driver)/v(load) for a unit voltage injection; Ti = i/(1 - i) for a unit current
+    injection, where i is the part of it that flows into the driver."""
+    if load_voltage == 0 or driver_current == 1:
+        raise MeasureError("an injection returned nothing")
+    return -driver_voltage / load_voltage, driver_current / (1 - driver_current)
+
+
+def phase_margin(frequencies, gains):
+    """180 degrees plus the unwrapped phase of the loop gain where its magnitude first falls through 1."""
+    if len(frequencies) != len(gains) or len(frequencies) < 2:
+        raise MeasureError("loop gain is empty or its columns differ in length")
+    magnitudes = [abs(gain) for gain in gains]
+    if any(not math.isfinite(value) for value in magnitudes):
+        raise MeasureError("loop gain holds a value that is not finite")
+    if magnitudes[0] <= 1:
+        raise MeasureError(f"loop gain is {magnitudes[0]:.3g} at {frequencies[0]:.3g} Hz, no feedback to judge")
+    phases = []
+    previous = None
+    for gain in gains:
+        angle = math.degrees(math.atan2(gain.imag, gain.real))
+        if previous is not None:
+            while angle - previous > 180:
+                angle -= 360
+            while angle - previous < -180:
+                angle += 360
+        phases.append(angle)
+        previous = angle
+    for index in range(1, len(gains)):
+        if magnitudes[index] <= 1 < magnitudes[index - 1]:
+            m0, m1 = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
+            share = m0 / (m0 - m1)
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return 180 + phase
+    raise MeasureError(f"loop gain stays above 1 up to {frequencies[-1]:.3g} Hz")
+
+
+def settle_time(times, values, start, end, fraction=1e-3):
+    """Time from start until the waveform last leaves a band of fraction x step around its value at end."""
+    if len(times) != len(values) or len(times) < 3:
+        raise MeasureError("waveform is empty or its columns differ in length")
+    if not times[0] <= start < end <= times[-1]:
+        raise MeasureError(f"window {start} to {end} is not inside the waveform {times[0]} to {times[-1]}")
+    inside = [index for index, when in enumerate(times) if start <= when <= end]
+    if len(inside) < 3:
+        raise MeasureError("fewer than three points in the settling window")
+    before = max(index for index, when in enumerate(times) if when <= start)
+    initial = values[before]
+    final = values[inside[-1]]
+    step = abs(final - initial)
+    if step == 0:
+        raise MeasureError("the waveform does not step in the window")
+    band = fraction * step
+    tail_start = end - 0.1 * (end - start)
+    if any(abs(values[index] - final) > band for index in inside if times[index] >= tail_start):
+        raise MeasureError("the waveform still moves by more than its band over the last tenth of the window")
+    last_out = None
+    for index in inside:
+        if abs(values[index] - final) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0
+    following = last_out + 1
+    e0 = abs(values[last_out] - final) - band
+    e1 = abs(values[following] - final) - band
+    crossing = times[last_out] + (times[following] - times[last_out]) * e0 / (e0 - e1) if e0 != e1 else times[following]
+    return crossing - start
+
+
+def sampled_input_rms(gate_variance, transconductance, clock=1.024e6, band=2000.0):
+    """In-band input-referred rms of the noise sampled on a differential memory gate pair.
+
+    Cell b moves by -2 x per period plus (e_b - e_a), so a sample error of rms s is an input
+    error of variance s^2 / 2 per period, white up to clock / 2: in the band it is s sqrt(band / clock).
+    """
+    gate_variance = _finite(gate_variance, "gate variance")
+    transconductance = _finite(transconductance, "transconductance")
+    if gate_variance < 0 or transconductance <= 0:
+        raise MeasureError("gate variance and transconductance must be positive")
+    return transconductance * math.sqrt(gate_variance) * math.sqrt(band / clock)

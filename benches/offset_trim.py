@@ -1,0 +1,121 @@
+"""Offset of the first integrator before and after trim, for one corner and mismatch sample."""
+import os
+import subprocess
+
+import measure
+import runner
+from runner import BenchError, figure
+
+STEP = 25e-9
+SETTLE_PERIODS = 4
+MEASURED_PERIODS = 8
+TRIM_CONDITIONS = (27.0, 1.8, 1.8)
+
+
+class Session:
+    """One interactive ngspice session, driven line by line through its pipe mode."""
+
+    def __init__(self, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+
+    def send(self, *commands):
+        self.count += 1
+        marker = f"end of step {self.count}"
+        for command in commands + (f"echo {marker}",):
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise BenchError("ngspice stopped before the end of a step")
+        bad = [line.strip() for line in lines if line.lower().lstrip("ngspice 0123456789->").startswith("error")
+               or "timestep too small" in line.lower()]
+        if bad:
+            raise BenchError("; ".join(bad[:3]))
+        return lines
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+def offset(session, folder, code, temperature, vdda, vddd, name):
+    stop = (SETTLE_PERIODS + MEASURED_PERIODS) * runner.PERIOD + 10e-9
+    data = folder / f"{name}.dat"
+    session.send(
+        f"alterparam trim_code={code}",
+        f"alterparam vdd={vdda}",
+        f"alterparam vddd={vddd}",
+        "reset",
+        f"option temp={temperature}",
+        f"tran 2n {stop} 0 20n",
+        f"wrdata {data.name} i(vcopyp) i(vcopyn)",
+    )
+    times, into_p, into_n = runner.read_columns(data, 2)
+    # the sources feed the copy sinks, so their currents are minus the copies'
+    copy = [n - p for p, n in zip(into_p, into_n)]
+    # the copy of cell b is read in p1, and the dac state repeats every second period
+    periods = list(range(SETTLE_PERIODS, SETTLE_PERIODS + MEASURED_PERIODS, 2))
+    when = [10e-9 + k * runner.PERIOD + runner.PERIOD / 2 - 15e-9 for k in periods]
+    held = [8 * value for value in measure.values_at(times, copy, when)]
+    return measure.input_offset(periods, held)
+
+
+def body():
+    temperature = float(runner.setting("TEMP"))
+    vdda = float(runner.setting("VDD"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
+    folder = runner.work_dir()
+    deck = folder / "offset_trim.sp"
+    deck.write_text(
+        runner.deck_head("first integrator offset and trim")
+        + ".param trim_code=0 input_ua=0\n"
+        + f".include {runner.ROOT / 'benches' / 'offset_bench.sp'}\n"
+        + ".options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n"
+        + ".save i(vcopyp) i(vcopyn)\n"
+        + ".end\n")
+    # one session for the search and the measurement, so the mismatch sample stays the same
+    session = Session(deck, folder / "offset_trim.ngspice.log")
+    try:
+        session.send("set wr_singlescale")
+        trim_at = TRIM_CONDITIONS
+        untrimmed_27 = offset(session, folder, 0, *trim_at, "untrimmed_27c")
+        tried = {0: untrimmed_27}
+        code = max(-16, min(15, round(-untrimmed_27 / STEP)))
+        if code not in tried:
+            tried[code] = offset(session, folder, code, *trim_at, f"code_{code}_27c")
+        # one step further against the residual, if that is still a code
+        neighbour = code - (1 if tried[code] > 0 else -1)
+        if -16 <= neighbour <= 15 and neighbour not in tried:
+            tried[neighbour] = offset(session, folder, neighbour, *trim_at, f"code_{neighbour}_27c")
+        best = min(tried, key=lambda key: abs(tried[key]))
+        own = (temperature, vdda, vddd)
+        if own == trim_at:
+            untrimmed, trimmed = untrimmed_27, tried[best]
+        else:
+            untrimmed = offset(session, folder, 0, *own, "untrimmed")
+            trimmed = offset(session, folder, best, *own, "trimmed")
+    finally:
+        session.close()
+    figure("untrimmed_na", untrimmed * 1e9, 4)
+    figure("trimmed_na", abs(trimmed) * 1e9, 4)
+    figure("trimmed_signed_na", trimmed * 1e9, 4)
+    figure("untrimmed_27c_na", untrimmed_27 * 1e9, 4)
+    figure("trim_code", best)
+
+
+if __name__ == "__main__":
+    runner.main(body)

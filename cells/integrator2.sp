@@ -1,0 +1,46 @@
+* second integrator: two memory cells at 20 uA a side, input and dac in p1, copy of cell c for the comparator in p2
+.subckt integrator2 vdda vss inp inn outp outn dacp dacn p1 p2 p1a p2a p1a_n p2a_n p1i p2i pb pc vx
+
+* dac level, into the nodes in p1 and to ground otherwise
+xkpp dacp p1 inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xknn dacn p1 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkdp dacp p2i vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkdn dacn p2i vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* node bias, 22.5 uA a side
+xjp jp pb vdda vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=18 ad=13.1 as=13.1 pd=100.4 ps=100.4
+* 18 pb fingers: cell d settles at this and cell c 3.8 uA lower, the copy of the first integrator less half the dac
+xjcp inp pc jp vdda sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=18 ad=13.1 as=13.1 pd=100.4 ps=100.4
+xjn jn pb vdda vdda sky130_fd_pr__pfet_01v8 w=45 l=2 nf=18 ad=13.1 as=13.1 pd=100.4 ps=100.4
+xjcn inn pc jn vdda sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=18 ad=13.1 as=13.1 pd=100.4 ps=100.4
+
+* common-mode feedforward mirror, gain 3 from the sense pair of the holding cell
+xfd fd cm vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=6 ad=2.2 as=2.2 pd=18.5 ps=18.5
+* six fingers at the 6.7 uA sense current; l=1 keeps the gate small, so the mirror settles fast
+xfdc cm pc fd vdda sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=6 ad=2.2 as=2.2 pd=18.5 ps=18.5
+xfp fp cm vdda vdda sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=18 ad=6.5 as=6.5 pd=55.4 ps=55.4
+xfcp inp pc fp vdda sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=18 ad=6.5 as=6.5 pd=55.4 ps=55.4
+xfn fn cm vdda vdda sky130_fd_pr__pfet_01v8 w=22.5 l=1 nf=18 ad=6.5 as=6.5 pd=55.4 ps=55.4
+xfcn inn pc fn vdda sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=18 ad=6.5 as=6.5 pd=55.4 ps=55.4
+
+* memory cells, six fingers at the first integrator's density
+xc vdda vss inp inn gcp gcn cgcp cgcn cgcp cgcn p1a p1a_n p2i p1 cm vx pb si_cell nf=6 ntail=1
+xd vdda vss inp inn gdp gdn cgdp cgdn cgdp cgdn p2a p2a_n p1i p2 cm vx pb si_cell nf=6 ntail=1
+
+* copy of c for the comparator, read in p2
+xyp yp gcp vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
+* two of the six memory fingers, about 6 uA of common mode
+xyn yn gcn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
+xycp ycp cgcp yp vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
+xycn ycn cgcn yn vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
+xyop outp p2 ycp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xyon outn p2 ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xydp vdda p1i ycp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xydn vdda p1i ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire
+cwnp inp vss 30f
+cwnn inn vss 30f
+cwdp dacp vss 20f
+cwdn dacn vss 20f
+.ends

@@ -1,0 +1,63 @@
+* fully differential second-generation memory cell, regulated-gate cascode, common-mode feedforward sense
+.subckt si_cell vdda vss iop ion gp gn cgp cgn regp regn samp samp_n senseon senseoff cm vx pb
++ wf=1.875 nf=16 ntail=2 wsw=1 wdum=0.5 cmem=22.4 ccomp=7
+
+* memory devices
+xmp xp gp vss vss sky130_fd_pr__nfet_01v8 w={wf*nf} l=1 nf={nf} ad={0.29*wf*nf} as={0.29*wf*nf} pd={2*wf*nf+0.58*nf} ps={2*wf*nf+0.58*nf}
+* nf fingers of wf keep vdsat near 0.14 V at 1.55 times the bias, l=1 for output conductance
+xmn xn gn vss vss sky130_fd_pr__nfet_01v8 w={wf*nf} l=1 nf={nf} ad={0.29*wf*nf} as={0.29*wf*nf} pd={2*wf*nf+0.58*nf} ps={2*wf*nf+0.58*nf}
+
+* regulated cascodes
+xcp iop cgp xp vss sky130_fd_pr__nfet_01v8 w={wf*nf} l=0.5 nf={nf} ad={0.29*wf*nf} as={0.29*wf*nf} pd={2*wf*nf+0.58*nf} ps={2*wf*nf+0.58*nf}
+* wide and short for a low vdsat under the shared gate-source voltage of the memory device
+xcn ion cgn xn vss sky130_fd_pr__nfet_01v8 w={wf*nf} l=0.5 nf={nf} ad={0.29*wf*nf} as={0.29*wf*nf} pd={2*wf*nf+0.58*nf} ps={2*wf*nf+0.58*nf}
+
+* regulating amplifier, side p
+xtp tp pb vdda vdda sky130_fd_pr__pfet_01v8 w={2.5*ntail} l=2 nf={ntail} ad={0.725*ntail} as={0.725*ntail} pd={5.58*ntail} ps={5.58*ntail}
+* ntail pb fingers of 1.25 uA, fewer for a smaller cell so the loop keeps its margin
+xrp ap vx tp tp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pmos pair, bulk on its source, so the memory drain can sit at vx near 0.3 V
+xfp regp xp tp tp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp ap ap vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long mirror load for gain
+xop regp ap vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xzp regp vss sky130_fd_pr__cap_mim_m3_1 w={ccomp} l={ccomp}
+* about 0.1 pF on the output, so the crossover sits well below the mirror pole
+
+* regulating amplifier, side n
+xtn tn pb vdda vdda sky130_fd_pr__pfet_01v8 w={2.5*ntail} l=2 nf={ntail} ad={0.725*ntail} as={0.725*ntail} pd={5.58*ntail} ps={5.58*ntail}
+xrn an vx tn tn sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfn regn xn tn tn sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xln an an vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon regn an vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xzn regn vss sky130_fd_pr__cap_mim_m3_1 w={ccomp} l={ccomp}
+
+* diode switches with half-size dummies
+xsp iop samp gp vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+* a few kohm against 1 pF settles well inside the window
+xdp gp samp_n gp vss sky130_fd_pr__nfet_01v8 w={wdum} l=0.15 ad={0.29*wdum} as={0.29*wdum} pd={2*wdum+0.58} ps={2*wdum+0.58}
+xsn ion samp gn vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+xdn gn samp_n gn vss sky130_fd_pr__nfet_01v8 w={wdum} l=0.15 ad={0.29*wdum} as={0.29*wdum} pd={2*wdum+0.58} ps={2*wdum+0.58}
+
+* memory capacitors
+xkp gp vss sky130_fd_pr__cap_mim_m3_1 w={cmem} l={cmem}
+* about 1 pF, sets sampled noise and swamps switch charge
+xkn gn vss sky130_fd_pr__cap_mim_m3_1 w={cmem} l={cmem}
+
+* common-mode sense, one finger of each memory device
+xep ep gp vss vss sky130_fd_pr__nfet_01v8 w={wf} l=1 ad={0.29*wf} as={0.29*wf} pd={2*wf+0.58} ps={2*wf+0.58}
+xen en gn vss vss sky130_fd_pr__nfet_01v8 w={wf} l=1 ad={0.29*wf} as={0.29*wf} pd={2*wf+0.58} ps={2*wf+0.58}
+xqp cs cgp ep vss sky130_fd_pr__nfet_01v8 w={wf} l=0.5 ad={0.29*wf} as={0.29*wf} pd={2*wf+0.58} ps={2*wf+0.58}
+* one cascode finger on the shared gate, so the sense drains sit at the memory drains
+xqn cs cgn en vss sky130_fd_pr__nfet_01v8 w={wf} l=0.5 ad={0.29*wf} as={0.29*wf} pd={2*wf+0.58} ps={2*wf+0.58}
+xwo cm senseon cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwf vdda senseoff cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire
+cwp iop vss 10f
+cwn ion vss 10f
+cwgp regp vss 5f
+cwgn regn vss 5f
+.ends

@@ -1,0 +1,91 @@
+# Phase generator
+
+## Design
+
+The phase generator is a NOR latch built from sky130_fd_sc_hd standard cells and supplied from vddd alone. The clock and its complement (xclock_inv) drive the two nor2_1 gates of the latch. Each gate is held by the output pin of the other side (p2 for the p1 side, p1 for the p2 side). One phase can therefore only start once the other has actually fallen at its load.
+
+Each side has a single delay stage. The latch output drives a clkinvlp_4, which charges or discharges a MIM capacitor of 29 um by 28.5 um (about 1.65 pF) on the ramp node. An inv_2 squares the ramp into the late node, and an inv_1 and an inv_6 follow it to drive p1 (or p2). The pull-up of the clkinvlp_4 sets the advance and its pull-down sets most of the gap. A 3.5 um by 3 um MIM capacitor on each latch output adds about 0.5 ns to the gap at ff_cold without moving the advance, because the series pull-up of the nor2_1 charges it slowly while the pull-down discharges it at once. The gap is therefore the slow rise of the latch output plus the ramp delay and drivers of the other side.
+
+The advanced phase p1a is driven by an inv_6 from the nand2 of the latch output and the late node. It rises with the late node, about 0.05 ns after p1, and it falls with the latch output, one ramp delay ahead of p1. The current-switch phases are clkinv_4 stages on the opposite sampling phase (p1i from p2, p2i from p1), so both are high through each gap. The dummy-switch phases p1a_n and p2a_n are clkinv_4 stages on p1a and p2a and rise 0.3 to 0.5 ns after the main phase falls. The clkinv_4 has six pull-up fingers and four narrow pull-down fingers. Its strong edge is the rise, which is the edge that matters on these four outputs (the start of the overlap and the dummy switch turning on). The falls are up to 0.83 ns long.
+
+The arrangement follows the two-phase NOR latch generator with a lengthened propagation time and delayed trailing edges ("Principles of the switched-capacitor technique", course notes, sections 5.1 and 5.2). The phase relations for the switched-current cells are those of M. Loulou, "Study of the switched-current technique: application to sigma-delta analog-to-digital conversion", thesis, Universite Bordeaux 1, 1998, chapter V, section II-4.
+
+Over the five corners the advance spreads by 2.3 and the gap by 2.0, against 1.75 for the clkdlybuf4s50_1 chains of the first version. The capacitors are sized so that the gap and the advance keep 6 to 10 % of margin to both limits of their ranges at the corners. The clkinvlp_4 and the inv_2 were chosen over the clkinvlp_2 and the inv_1 for matching (see Design failures).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vddd | supply | digital supply, 1.71 to 1.89 V |
+| vss | supply | ground |
+| clk | input | 1.024 MHz clock, 50 % duty, from a standard-cell driver |
+| p1 | output | sampling phase, follows clk high |
+| p2 | output | sampling phase, follows clk low |
+| p1a | output | voltage-switch phase, rises just after p1 and falls ahead of it |
+| p2a | output | voltage-switch phase, rises just after p2 and falls ahead of it |
+| p1i | output | current-switch phase, complement of p2 |
+| p2i | output | current-switch phase, complement of p1 |
+| p1a_n | output | complement of p1a for dummy switches |
+| p2a_n | output | complement of p2a for dummy switches |
+
+Every output is sized for 200 fF of switch gates.
+
+## Timing
+
+The windows lag the clock. At tt, p1 rises 13.4 ns after clk rises and falls 5.4 ns after clk falls, while p1a falls 0.5 ns after clk falls. A block that acts on a clk edge directly must allow for this lag. The figures for p2 against the opposite clk edges are within 0.1 ns of those for p1.
+
+The testbench benches/phases.sp drives clk through a buf_2, loads every output with 200 fF and measures the third clock period. Its figures are defined as follows:
+
+| Figure | Definition | Required |
+|---|---|---|
+| gap_ns | smaller of the two non-overlap times, from the falling phase at 10 % of vddd to the rising phase at 10 % | 5 to 12 ns |
+| advance_ns | smaller of the two advances, from p1a (p2a) falling through 10 % to p1 (p2) falling through 90 % | 3 to 8 ns |
+| overlap_ns | smaller time that p1i and p2i are both above 90 % in a gap | at least 3 ns |
+| edge_ns | slowest 10 to 90 % edge of p1, p2, p1a and p2a | at most 1 ns |
+| sample_ns | shorter of the p1a and p2a high times at 50 % | |
+
+## Results
+
+Runs of benches/phases.sp with the runner at each corner:
+
+| Corner | gap_ns | advance_ns | overlap_ns | edge_ns | sample_ns |
+|---|---|---|---|---|---|
+| tt | 7.75 | 4.56 | 7.60 | 0.56 | 475.15 |
+| ss_cold | 10.68 | 7.54 | 10.48 | 0.79 | 469.02 |
+| ff_hot | 6.22 | 3.35 | 6.09 | 0.50 | 477.96 |
+| ss_hot | 11.05 | 6.14 | 10.92 | 0.69 | 470.07 |
+| ff_cold | 5.41 | 3.30 | 5.23 | 0.51 | 478.85 |
+
+The fastest corner is ff_cold. The slowest corner is ss_cold for the advance and ss_hot for the gap, because the pull-up of the ramp is weakest when cold and its pull-down when hot. The edges of p1i, p2i, p1a_n and p2a_n are at most 0.83 ns (falls at ss_hot) and their rises at most 0.75 ns. With 300 fF on every output, the rise of p1, p2, p1a and p2a is 1.15 ns at ss_cold, and it reaches 1 ns at about 260 fF. A tt run with a 10 ps time step instead of 50 ps gives figures within 0.01 ns of the table. The operating point is found without gmin stepping at every corner (p2 high with clk low).
+
+Mismatch samples were run with the two sides read separately (seeds 1 to 8 at ff_cold, 1 to 4 at ss_cold and ss_hot, 1 and 2 at ff_hot). Every sample stayed inside the required ranges, as shown below. The standard deviation of one side is 2 to 4.5 % of the delay, larger at the slow corners. Three standard deviations therefore reach the 5 ns gap limit at ff_cold and pass the 12 ns gap and 8 ns advance limits at ss_hot and ss_cold by up to 0.5 ns.
+
+| Corner | gap_ns | advance_ns | standard deviation of gap, advance | edge_ns |
+|---|---|---|---|---|
+| ff_cold | 5.30 to 5.74 | 3.13 to 3.42 | 0.15, 0.07 ns | at most 0.52 |
+| ss_cold | 10.22 to 11.40 | 7.00 to 7.86 | 0.43, 0.33 ns | at most 0.80 |
+| ss_hot | 10.70 to 11.88 | 5.79 to 6.36 | 0.45, 0.21 ns | at most 0.70 |
+| ff_hot | 6.10 to 6.52 | 3.20 to 3.44 | 0.19, 0.12 ns | at most 0.50 |
+
+The average vddd current at tt is 9.6 uA with the 200 fF loads, against 4.8 uA for the chain version, because the two ramp capacitors take about 6 uA.
+
+## Simulation cost
+
+The cost is measured on the circuit of benches/phases.sp over 10 clock periods at tt (`tran 2n 9.78u` with `.options reltol=1e-4 abstol=1e-11 vntol=1e-7 method=gear`, one thread), from the ngspice `rusage all` report. The time point and iteration counts are given as well, because the analysis time depends on the load of the machine.
+
+| Version | Cells | MOSFETs | Total analysis time | Accepted time points | Iterations |
+|---|---|---|---|---|---|
+| clkdlybuf4s50_1 chains | 55 | 510 | 156 to 188 s | 24526 | 127568 |
+| ramp stages | 19 | 134 | 8.1 to 13.2 s, median 9.6 s | 8920 | 30737 |
+
+About 4900 of the accepted time points are set by the 2 ns maximum step and take two iterations each. About a third of the iterations are therefore spent between edges. The rest goes to the three groups of edges in each half period (the clock edge with the fall of the advanced phase, the end of the advance, and the end of the gap). With clk held low the same run still takes 3.6 to 4.3 s, which is the floor for this number of MOSFETs.
+
+## Design failures
+
+The first chain version had 13 advance cells, 8 gap cells and buf_4 and inv_4 output drivers. At tt its advance was 3.6 ns, which scales to about 2.9 ns at ff_cold, and its output rise times were 0.82 ns (buf_4) and 0.78 ns (inv_4) into 200 fF, too close to 1 ns for the slow corners. The advance chain was lengthened to 16 cells, the gap chain shortened to 5 cells to keep the gap under 12 ns at ss_cold, and the drivers were changed to buf_8 and inv_8.
+
+The chain version met its timing but cost 16 to 19 s of analysis per clock period alone at tt and about 27 s per period with the integrators in a modulator run, far above the 2 s per period that a full modulator run can afford. The cause was its 42 clkdlybuf4s50_1 cells. Each cell switches on its own and needs tens of time points per edge, and each of its MOSFETs carries the three body nodes of the kit models (rbodymod=1), which makes every time point expensive as well. The chains were replaced by one ramp stage on each side, with one slow edge per delay, and the buf_8 and inv_8 drivers by inv_6 and clkinv_4. This cut the MOSFET count from 510 to 134 and the iterations by a factor of 4.
+
+The first ramp version used a clkinvlp_2 with a 0.82 pF capacitor and an inv_1 to square the ramp. It met the ranges at the corners, but in mismatch samples at ff_cold the spread of one side was 0.24 ns in gap and 0.11 ns in advance, and one sample reached a gap of exactly 5.00 ns. The clkinvlp_4 with twice the capacitance and an inv_2 reduced the spread to 0.15 ns and 0.07 ns. The ramp versions first drove p1, p2, p1a and p2a with clkinv_4, whose narrow pull-down fingers gave a fall of 0.92 ns in one mismatch sample at ss_hot. These four outputs are now driven by inv_6.
+
+The first version of the testbench combined its failure check with max() over many arguments. The ngspice max() takes exactly two arguments, so the expression was rejected with an error message, the check was skipped and the figures were still printed. The testbench now sets every measure to a sentinel before measuring and counts the sentinels left in a loop, and it quits with status 1 if any remains.

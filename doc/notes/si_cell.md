@@ -1,0 +1,24 @@
+# si_cell design notes
+
+## Regulating amplifier margin at the second integrator's size
+
+The first cut had no compensation capacitor on the regulating amplifier output. The `stability`
+bench gave 54 degrees for the second integrator's cell (6 fingers) at ss_cold and 58 at tt,
+against the 60-degree limit. The crossover (about 50 MHz) sat close to the pole of the amplifier's
+NMOS mirror node. Halving the tail current moved both by the same factor, because the amplifier
+runs in weak inversion, and gained only 3 degrees.
+
+A 7 um x 7 um MIM capacitor (about 0.1 pF) on each amplifier output lowers the crossover below the
+mirror pole. The same bench then gave 82.5 to 84.7 degrees for both cell sizes in both phases at
+tt, ss_cold and ff_hot (schematic, bias lines from the ideal scratch replica), and 82.6 to 84.8
+degrees with the real bias_mirror at tt and -40, 27 and 85 C (`signoff sim ... stability --corner
+tt`). The second integrator's cells also take one tail finger (1.25 uA) in place of two.
+
+## Finger width and the sense and copy ratios
+
+Devices of the kit do not scale with W: a pfet of W=115 L=2 at the gate voltage of a W=2.5 unit
+carried 68 % of 46 units. Every memory device is therefore nf fingers of 1.875 um, the
+common-mode sense device is one finger and a copy is two fingers, and current sources use
+fingers of the 2.5 um pb unit. Fingers still drift by about 1 % (pfet) and 3 % (nfet) against a
+single unit at ss_cold and ff_hot, because the kit computes the corner shift from the total width.
+That moves only the feedforward gain and the copy ratios, which the loop does not need exactly.

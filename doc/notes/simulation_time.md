@@ -1,0 +1,46 @@
+# Simulation time of the whole modulator
+
+The `transfer` bench simulates 160 clock periods of the whole modulator on one ngspice thread and
+must finish within 8 minutes, that is about 3 s a period. The time per period was measured on
+10-period runs before the 160-period runs were made (`make timing`, which runs
+`signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 --at periods=10`).
+
+| Run | Netlist | Options | Seconds per period |
+|---|---|---|---|
+| 20 periods, integrators with the first phase generator, ideal comparator and DAC, scratch deck | schematic | reltol 1e-4, gear, 2 ns step | 27 |
+| 10 periods, whole modulator with the ramp phase generator, scratch deck | schematic | reltol 1e-4, trap, 20 ns step | 3.0 to 3.3 |
+| `make timing`, whole modulator, tt | schematic | reltol 2e-4, trtol 15, trap, 20 ns step | 2.06 and 2.42 (two runs) |
+| 160 periods at +-0.5 FS, tt, ss_cold, ff_hot, six runs at once, scratch copies of the bench with the same cells | schematic | as `transfer` | 1.69 to 2.22 |
+
+The first period holds the supply ramp and is the slowest, so a 10-period run overstates the time
+per period of a 160-period run. A 160-period run takes 4.5 to 6 minutes.
+
+## Phase generator cost
+
+The first phase generator made its delays from chains of 42 clkdlybuf4s50 cells. Every cell
+switches twice a period, and every device of the kit carries three extra body nodes, so the
+whole modulator needed about 27 s a period. The phase generator now makes each delay from one
+weak inverter charging a MIM capacitor (`phase_generator.md`), and costs about 1 s a period alone.
+
+## Integration options
+
+Gear integration took about 30 % more time points than the trapezoidal rule with no change in the
+result: over 10 periods with ideal phases, the held memory currents of the two runs agreed within
+13 nA and every bit was the same. `transfer` uses reltol 2e-4 with trtol 15. Over 160 periods at
++0.5 FS and tt it gave error_pct 0.12 % FS, against 0.06 % FS with reltol 1e-4 and trtol 7, at
+1.84 against 3.04 s a period. The two differ by one bit of the weighted mean, which is within the
+0.18 % FS that the start state alone can move the triangular mean. The mean pin voltage agreed to
+0.1 uV. The offset and gain benches, which resolve nanoamperes, keep reltol 1e-5 and abstol 1 pA.
+
+## Trapezoidal ringing in bench source currents
+
+The first full sign-off run used the trapezoidal rule in every bench. The `gain` bench then gave
+1.6 to 2.7 uA per uA in place of 2.0, and `offset_trim` gave trimmed offsets up to 552 nA, with
+trim codes that did not follow the untrimmed offset. Both read cell b through the current of the
+bench source that holds the copy output at 0.7 V. With all node voltages and the held gates
+constant, that current alternated between two values (a 4.4 uA difference after scaling by 8)
+from one time point to the next, the undamped ringing of the trapezoidal rule after a step. The
+benches that read a source current (`gain`, `offset_trim`, `supply`) now use gear integration.
+`gain` then gave 1.995 at tt, and `offset_trim` at ss_cold gave trimmed offsets of 3.4 to 15.5 nA
+over its 8 samples (`signoff sim signoff/elvasi.toml offset_trim --corner ss_cold`, schematic).
+`transfer` keeps the trapezoidal rule because it reads node voltages and device currents only.
