@@ -10,12 +10,12 @@ xlatch2 clk p1 vss vss vddd vddd latch2 sky130_fd_sc_hd__nor2_1 $ matches xlatch
 
 * latch loads
 * the nor2 series pull-up charges these slowly while its pull-down empties them at once, which lengthens the gap without moving the advance
-xlatch_cap1 latch1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3 $ adds 0.5 ns of gap at ff_cold
+xlatch_cap1 latch1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3 $ adds about 0.5 ns of gap at the fast corners
 xlatch_cap2 latch2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3 $ matches xlatch_cap1
 
 * phase 1 delay
 xslow1 latch1 vss vss vddd vddd ramp1 sky130_fd_sc_hd__clkinvlp_4 $ weak drive, and twice the area of clkinvlp_2 for matching
-xramp_cap1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=28.5 $ sets 3.3 ns of advance at ff_cold and 7.5 ns at ss_cold
+xramp_cap1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31.5 $ about 1.95 pF, sets 3.6 ns of advance at ff_hot with the low MIM corner and 10.2 ns at ss_cold
 xsharp1 ramp1 vss vss vddd vddd late1 sky130_fd_sc_hd__inv_2 $ larger than inv_1 for threshold matching
 xlate1 late1 vss vss vddd vddd late1_n sky130_fd_sc_hd__inv_1 $ drives one inv_6
 
@@ -28,7 +28,7 @@ xdrive2i p1 vss vss vddd vddd p2i sky130_fd_sc_hd__clkinv_4 $ strong rise at the
 
 * phase 2 delay
 xslow2 latch2 vss vss vddd vddd ramp2 sky130_fd_sc_hd__clkinvlp_4 $ matches xslow1
-xramp_cap2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=28.5 $ matches xramp_cap1
+xramp_cap2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=31.5 $ matches xramp_cap1
 xsharp2 ramp2 vss vss vddd vddd late2 sky130_fd_sc_hd__inv_2 $ matches xsharp1
 xlate2 late2 vss vss vddd vddd late2_n sky130_fd_sc_hd__inv_1 $ matches xlate1
 
