@@ -22,31 +22,34 @@ yet) turns the stream into 25-bit words at 4 kHz.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and was made on this machine.
-"Sign-off run" is the first whole `signoff run signoff/elvasi.toml` of this design; the other runs
-are named by their command. The model, the decimator and the layouts are not built yet.
+"CI run" is `.ci/run` on a clean clone of the commit "Phase generator: size the ramp capacitors
+for the low MIM corner at ff_hot", with an empty HOME, which ran `make test` and so the whole
+`signoff run signoff/elvasi.toml`; the other runs are named by their command. The model, the
+decimator and the layouts are not built yet.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
-| DC error at +-0.5 FS, tt | at most 1 % FS | 0 and 0.12 % FS | sign-off run | schematic |
-| DC error at +-0.5 FS, tt, ss_cold, ff_hot | at most 2 % FS | 0 to 0.12 % FS | sign-off run | schematic |
-| First integrator settling to 0.1 %, -40, 27 and 85 C at each corner | at most 400 ns | 63 to 153 ns | sign-off run | schematic |
-| Worst phase margin, regulated cascodes and input stages | at least 60 deg | 72 to 78 deg | sign-off run | schematic |
-| Input-referred noise, 1 Hz to 2 kHz | at most 6 nA rms | 6.9 to 8.1 nA rms, not met | sign-off run | schematic, estimate from .noise |
-| Offset before trim, 8 samples at each corner | -400 to 400 nA | -71 to 199 nA | `signoff sim ... offset_trim --corner ss_cold`, and `--corner tt,ff_hot` | schematic |
-| Offset after trim at 27 C and 1.8 V, at the corner's own conditions | at most 50 nA | 0.5 to 15.5 nA | the same two runs | schematic |
-| Analog supply current, tt | at most 600 uA | 427.5 uA | `signoff sim ... supply --corner tt` | schematic |
+| DC error at +-0.5 FS, tt | at most 1 % FS | 0.06 and 0.06 % FS | CI run | schematic |
+| DC error at +-0.5 FS, tt, ss_cold, ff_hot | at most 2 % FS | 0 to 0.06 % FS | CI run | schematic |
+| First integrator settling to 0.1 %, -40, 27 and 85 C at each corner | at most 400 ns | 65 to 192 ns | CI run | schematic |
+| Worst phase margin, regulated cascodes and input stages | at least 60 deg | 72.0 to 77.8 deg | CI run | schematic |
+| Input-referred noise, 1 Hz to 2 kHz | at most 6 nA rms | 6.9 to 8.1 nA rms, not met | CI run | schematic, estimate from .noise |
+| Offset before trim, 8 samples at each corner | -400 to 400 nA | -71 to 199 nA | CI run | schematic |
+| Offset after trim at 27 C and 1.8 V, at the corner's own conditions | at most 50 nA | 0.5 to 15.5 nA | CI run | schematic |
+| Analog supply current, tt | at most 600 uA | 428.0 uA | CI run | schematic |
 | Model against transistors, SNDR | | not built | | |
 
-Figures printed by `transfer` in the sign-off run (160 periods, +-0.5 FS, trim code 0, schematic):
+Figures printed by `transfer` in the CI run (160 periods, +-0.5 FS, trim code 0, schematic):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| seconds per period (one thread, six runs at once) | 2.02, 2.04 | 2.29, 2.31 | 1.73, 1.81 |
+| seconds per period (one thread, six runs at once) | 1.73, 1.74 | 2.22, 2.28 | 1.82, 1.82 |
 | mean differential pin voltage | +-0.34 mV | +-0.24 mV | +-0.51 mV |
-| first integrator memory current, peak and minimum | 85.4 and 27.2 uA | 85.4 and 24.7 uA | 86.9 and 27.9 uA |
-| second integrator memory current, peak and minimum | 27.4 and 13.7 uA | 27.4 and 13.1 uA | 27.8 and 13.8 uA |
+| first integrator memory current, peak and minimum | 85.2 and 27.3 uA | 85.2 and 24.7 uA | 87.6 and 26.9 uA |
+| second integrator memory current, peak and minimum | 27.4 and 13.6 uA | 27.3 and 13.2 uA | 28.1 and 13.4 uA |
 
-The first integrator's gain is 1.995 uA of cell b per uA of input a period at tt (`gain` bench).
+The first integrator's gain is 1.995 uA of cell b per uA of input a period at tt, 1.976 at ss_cold
+and 2.006 at ff_hot (`gain` bench, CI run).
 The two 1 Mohm source resistors against 1 Gohm moved neither the bit mean nor the pin voltage
 beyond 13 uV (`make pin-resistance`, tt, schematic). The method of the noise estimate is in
 `doc/noise_estimate.md`, the review of the plan in `doc/design_review.rst`, and design notes with
@@ -68,7 +71,8 @@ tt.
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45 and the
 sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `signoff run`
-prints. The first sign-off run took 13 min 16 s of wall time on 8 cores (100 core-minutes).
+prints. The CI run took 16 min 36 s of wall time on 8 cores (126 core-minutes), of which `signoff run`
+took 16 min 19 s for its rows and 14 s for the fault.
 
 ## Layout of the project
 
