@@ -10,7 +10,7 @@ xlatch2 clk p1 vss vss vddd vddd latch2 sky130_fd_sc_hd__nor2_1 $ matches xlatch
 
 * latch loads
 * the nor2 series pull-up charges these slowly while its pull-down empties them at once, which lengthens the gap without moving the advance
-xlatch_cap1 latch1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3 $ adds about 0.5 ns of gap at the fast corners
+xlatch_cap1 latch1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3 $ added 0.5 ns of gap at ff_cold with nominal MIM (1.65 pF ramp version)
 xlatch_cap2 latch2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3 $ matches xlatch_cap1
 
 * phase 1 delay

@@ -10,7 +10,7 @@ The advanced phase p1a is driven by an inv_6 from the nand2 of the latch output 
 
 The arrangement follows the two-phase NOR latch generator with a lengthened propagation time and delayed trailing edges ("Principles of the switched-capacitor technique", course notes, sections 5.1 and 5.2). The phase relations for the switched-current cells are those of M. Loulou, "Study of the switched-current technique: application to sigma-delta analog-to-digital conversion", thesis, Universite Bordeaux 1, 1998, chapter V, section II-4.
 
-Over the corners the advance spreads by about 2.8 and the gap by 2.1 (ss_cold against ff_hot), against 1.75 for the clkdlybuf4s50_1 chains of the first version. The ramp capacitors are sized for the sign-off corner ff_hot, which combines the fast process with the low MIM corner: 3.6 ns of advance against the 3 ns limit and 6.6 ns of gap against 5 ns. The slow corner then has 10.2 ns of advance and 13.9 ns of gap, which cost 1.5 % of the 488 ns half period. The clkinvlp_4 and the inv_2 were chosen over the clkinvlp_2 and the inv_1 for matching (see Design failures).
+Over the corners the advance spreads by about 2.8 and the gap by 2.1 (ss_cold against ff_hot), against 1.75 for the clkdlybuf4s50_1 chains of the first version. The ramp capacitors are sized for the sign-off corner ff_hot, which combines the fast process with the low MIM corner: 3.6 ns of advance against the 3 ns limit and 6.6 ns of gap against 5 ns. The slow corner then has 10.2 ns of advance and 13.9 ns of gap, and the shorter sampling window (p1a or p2a high) is 463.1 ns of the 488.3 ns half period (phases bench at ss_cold, schematic). The clkinvlp_4 and the inv_2 were chosen over the clkinvlp_2 and the inv_1 for matching (see Design failures).
 
 ## Ports
 
@@ -48,11 +48,11 @@ The testbench benches/phases.sp drives clk through a buf_2, loads every output w
 
 Runs of `signoff sim signoff/elvasi.toml phases --corner C` on the schematic, with the 32 um by 31.5 um ramp capacitors. The sign-off corners set the MIM capacitance as well (high at ss_cold, low at ff_hot).
 
-| Corner | gap_ns | advance_ns | overlap_ns | edge_ns |
-|---|---|---|---|---|
-| tt | 9.15 | 5.56 | 9.00 | 0.56 |
-| ss_cold | 13.92 | 10.18 | 13.72 | 0.79 |
-| ff_hot | 6.56 | 3.62 | 6.43 | 0.50 |
+| Corner | gap_ns | advance_ns | overlap_ns | edge_ns | sample_ns |
+|---|---|---|---|---|---|
+| tt | 9.15 | 5.56 | 9.00 | 0.56 | 472.75 |
+| ss_cold | 13.92 | 10.18 | 13.72 | 0.79 | 463.13 |
+| ff_hot | 6.56 | 3.62 | 6.43 | 0.50 | 477.36 |
 
 Five mismatch samples at ff_hot (`--samples 5 --seed 1`) gave a gap of 6.35 to 6.68 ns (standard deviation 0.13 ns) and an advance of 3.50 to 3.70 ns (standard deviation 0.08 ns), so three standard deviations stay 0.38 ns above the advance limit. Mismatch was not run at tt or ss_cold for this size.
 
