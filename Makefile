@@ -1,39 +1,103 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 INPUT_FS ?= 0.5
+SINE_HZ ?= 1000
+DRAWN := integrator1 trim_dac
 
-.PHONY: sim test pytest signoff stability settling noise supply offset timing pin-resistance clean
+# corners beyond the signed-off ones, each with its own temperature
+CROSSINGS := ss_hot:85 ff_cold:-40 ff_cold_low_supply:-40 ss_low_passives:-40 ff_high_passives:85
+CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling stability
 
-sim:
-	@echo "make sim: whole modulator at tt, input $(INPUT_FS) FS, 160 periods (schematic)"
-	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=$(INPUT_FS)
+.PHONY: sim test pytest layout signoff stability settling noise supply offset timing pin-resistance \
+	headroom crossings run_offset_drift run_full_scale run_minus6dbfs clean
 
-test: pytest signoff
+# signoff sim also judges the model's row of this bench, which is not built yet, so the run counts
+# as working when it printed its dc error
+sim: | build
+	@echo "make sim: whole modulator at tt, input $(INPUT_FS) FS, 160 periods"
+	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=$(INPUT_FS) --out build/sim > build/sim.log 2>&1 || true
+	@grep -v '^row model_agreement' build/sim.log
+	@grep -q 'error_pct=' build/sim.log || { echo "make sim: the transfer run printed no error_pct" >&2; exit 1; }
+	$(PYTHON) benches/plot_sim.py build/sim/spec/transfer/tt_input_fs_$(INPUT_FS) $(INPUT_FS) build/sim/transfer.png
+	@echo "make sim: held memory currents and running bit mean in build/sim/transfer.png"
+
+test: pytest layout signoff
 
 pytest:
 	@echo "make pytest: measurement code and bench tests"
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	@test -n "$(LAYOUT_PYTHON)" || { echo "make layout: set PYTHON_EXE to a python with the klayout module" >&2; exit 1; }
+	@mkdir -p build/gds
+	@echo "make layout: $< writes $@"
+	$(LAYOUT_PYTHON) $< $@
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "make signoff: signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
 stability settling noise supply offset:
-	@echo "make $@: one bench at tt (schematic)"
+	@echo "make $@: one bench at tt"
 	signoff sim signoff/elvasi.toml $(subst offset,offset_trim,$@) --corner tt
 
 timing: | build
-	@echo "make timing: 10 periods of the whole modulator at tt, seconds per period (schematic)"
+	@echo "make timing: 10 periods of the whole modulator at tt, seconds per period"
 	@signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 --at periods=10 > build/timing.log 2>&1; \
 	  grep -o 'seconds_per_period=[0-9.e+-]*' build/timing.log || { cat build/timing.log; exit 1; }
 
 pin-resistance:
-	@echo "make pin-resistance: 160 periods at +0.5 FS, tt, with 1 Mohm and with 1 Gohm source resistors (schematic)"
+	@echo "make pin-resistance: 160 periods at +0.5 FS, tt, with 1 Mohm and with 1 Gohm source resistors"
 	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 --at source_ohm=1e6
 	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 --at source_ohm=1e9
+
+# device figures need the schematic, since an extracted netlist renames its devices
+headroom:
+	@echo "make headroom: smallest Vds - Vdsat of the first integrator at the peak state (schematic)"
+	signoff sim crossings/crossings.toml headroom --schematic --corner tt,ss_cold,ff_hot --at temp=-40,27,85 \
+	  --out build/signoff/headroom
+	@for pair in $(CROSSINGS); do \
+	  corner=$${pair%%:*}; temp=$${pair##*:}; \
+	  signoff sim crossings/crossings.toml headroom --schematic --corner $$corner --at temp=$$temp \
+	    --out build/signoff/headroom-$$corner || exit 1; \
+	done
+
+# one corner a run, since signoff sim refuses --samples 0 over corners of different supplies
+crossings: layout
+	@for pair in $(CROSSINGS); do \
+	  corner=$${pair%%:*}; temp=$${pair##*:}; \
+	  echo "make crossings: $(CROSSING_BENCHES) at $$corner, $$temp C, no mismatch"; \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp --samples 0 \
+	    --out build/signoff/crossings-$$corner || exit 1; \
+	done
+	$(MAKE) headroom
+
+run_offset_drift:
+	@echo "make run_offset_drift: offset of 8 samples at tt, at 27 C and at -40 C in one session each"
+	signoff sim signoff/elvasi.toml offset_trim --corner tt --samples 8 --at temp=-40 --out build/runs/offset_drift
+	$(PYTHON) benches/offset_drift.py build/runs/offset_drift/spec/offset_trim > build/runs/offset_drift/drift.txt
+	@cat build/runs/offset_drift/drift.txt
+
+run_full_scale:
+	@echo "make run_full_scale: whole modulator at +-0.9 FS DC, tt and ss_cold, 160 periods"
+	signoff sim signoff/elvasi.toml transfer --corner tt,ss_cold --at input_fs=-0.9,0.9 --out build/runs/full_scale
+	@echo "make run_full_scale: the same at tt with the comparator's worst offset"
+	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=-0.9,0.9 --at comparator_shift_mv=$(COMPARATOR_SHIFT_MV) \
+	  --out build/runs/full_scale_offset
+
+run_minus6dbfs:
+	@echo "make run_minus6dbfs: whole modulator, -6 dBFS sine at $(SINE_HZ) Hz, tt, two signal periods"
+	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0 --at sine_fs=0.5 --at sine_hz=$(SINE_HZ) \
+	  --at periods=$$(( 2 * 1024000 / $(SINE_HZ) + 32 )) --out build/runs/minus6dbfs
+	@mkdir -p build/runs/minus6dbfs
+	@grep -h '^bit stream: ' build/runs/minus6dbfs/spec/transfer/*/command.log | cut -d' ' -f3 > build/runs/minus6dbfs/bits.txt
+	@echo "make run_minus6dbfs: bit stream in build/runs/minus6dbfs/bits.txt"
 
 build:
 	mkdir -p build

@@ -10,7 +10,7 @@ vpbout pb_out 0 0.8
 xpbunit pb_unit_drain pb unit_supply unit_supply sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpcunit pb_out pc pb_unit_drain unit_supply sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 vnbout nb_out 0 0.8
-xnbunit nb_out nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbunit nb_out nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pb unit output over its whole range
 .dc vpbout 0.3 {vdd - 0.75} 0.01

@@ -200,14 +200,98 @@ def settle_time(times, values, start, end, fraction=1e-3):
     return crossing - start
 
 
-def sampled_input_rms(gate_variance, transconductance, clock=1.024e6, band=2000.0):
-    """In-band input-referred rms of the noise sampled on a differential memory gate pair.
+def _power_law(points, frequency):
+    """Density at a frequency by straight-line interpolation on a log-log plot."""
+    low, high = 0, len(points) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if points[middle][0] <= frequency:
+            low = middle
+        else:
+            high = middle
+    (f0, s0), (f1, s1) = points[low], points[high]
+    if s0 <= 0 or s1 <= 0:
+        return s0 + (s1 - s0) * (frequency - f0) / (f1 - f0)
+    return s0 * (frequency / f0) ** (math.log(s1 / s0) / math.log(f1 / f0))
 
-    Cell b moves by -2 x per period plus (e_b - e_a), so a sample error of rms s is an input
-    error of variance s^2 / 2 per period, white up to clock / 2: in the band it is s sqrt(band / clock).
+
+def sampled_variance(frequencies, densities, clock=1.024e6):
+    """Variance of the error that a held sample carries, as the loop sees it.
+
+    The sampling cell and the cell it feeds sample the same gate noise half a period apart, so
+    the error per period is their difference. Its in-band part comes from the density at odd
+    multiples of the clock alone, each standing for a strip two clocks wide:
+    2 clock (S(f) + S(3f) + S(5f) + ...), with f = clock. White noise gives its plain integral,
+    and noise well below the clock cancels.
+    """
+    clock = _finite(clock, "clock")
+    if clock <= 0:
+        raise MeasureError("the clock must be positive")
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise MeasureError("noise spectrum is empty or its columns differ in length")
+    points = []
+    for frequency, density in zip(frequencies, densities):
+        frequency = _finite(frequency, "frequency")
+        density = _finite(density, "density")
+        if density < 0:
+            raise MeasureError(f"negative power density {density} at {frequency} Hz")
+        if frequency <= 0:
+            raise MeasureError(f"frequency {frequency} is not positive")
+        points.append((frequency, density))
+    points.sort()
+    if points[0][0] > clock or points[-1][0] < 100 * clock:
+        raise MeasureError(f"spectrum {points[0][0]} to {points[-1][0]} Hz does not span the clock to 100 clocks")
+    total = 0.0
+    harmonic = clock
+    while harmonic <= points[-1][0]:
+        total += _power_law(points, harmonic)
+        harmonic += 2 * clock
+    return 2 * clock * total
+
+
+def sampled_input_rms(gate_variance, gate_ohm, clock=1.024e6, band=2000.0):
+    """In-band input-referred rms of the noise held on a differential memory gate pair.
+
+    gate_ohm is the differential gate voltage per unit of differential input current at low
+    frequency, so a held gate error v is an input error v / gate_ohm. Cell b moves by -2 x a
+    period and takes the difference of two samples, and that error is white over the clock's
+    Nyquist band, so with the variance from sampled_variance the band holds
+    sqrt(v2 band / clock) / gate_ohm.
     """
     gate_variance = _finite(gate_variance, "gate variance")
-    transconductance = _finite(transconductance, "transconductance")
-    if gate_variance < 0 or transconductance <= 0:
-        raise MeasureError("gate variance and transconductance must be positive")
-    return transconductance * math.sqrt(gate_variance) * math.sqrt(band / clock)
+    gate_ohm = _finite(gate_ohm, "gate voltage per input current")
+    if gate_variance < 0 or gate_ohm <= 0:
+        raise MeasureError("gate variance and gate voltage per input current must be positive")
+    return math.sqrt(gate_variance * band / clock) / gate_ohm
+
+
+def overshoot(times, values, start, end):
+    """Overshoot of a step response and its ringing, as fractions of the step.
+
+    The step runs from the value at start to the value at end. The overshoot is the largest
+    excursion past the final value in the step's direction. The ringing is the largest excursion
+    on either side once the waveform has come back through the final value after that peak, and
+    is zero for a response that never overshoots.
+    """
+    if len(times) != len(values) or len(times) < 3:
+        raise MeasureError("waveform is empty or its columns differ in length")
+    if not times[0] <= start < end <= times[-1]:
+        raise MeasureError(f"window {start} to {end} is not inside the waveform {times[0]} to {times[-1]}")
+    inside = [index for index, when in enumerate(times) if start <= when <= end]
+    if len(inside) < 3:
+        raise MeasureError("fewer than three points in the window")
+    before = max(index for index, when in enumerate(times) if when <= start)
+    initial = _finite(values[before], "initial value")
+    final = _finite(values[inside[-1]], "final value")
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the waveform does not step in the window")
+    direction = 1 if step > 0 else -1
+    past = [direction * (values[index] - final) for index in inside]
+    peak = max(range(len(past)), key=lambda k: past[k])
+    if past[peak] <= 0:
+        return 0.0, 0.0
+    # the last point is the final value, so the waveform comes back by then at the latest
+    back = next(k for k in range(peak, len(past)) if past[k] <= 0)
+    ring = max(abs(value) for value in past[back:])
+    return past[peak] / abs(step), ring / abs(step)

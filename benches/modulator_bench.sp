@@ -1,5 +1,5 @@
 * whole-modulator testbench circuit, included by the command benches
-* parameters: input_fs, trim_code, ramp, source_ohm
+* parameters: input_fs, sine_fs, sine_hz, trim_code, ramp, source_ohm
 
 * supplies from a ramp
 vsupa vdda 0 pwl(0 0 {ramp} {vdd})
@@ -9,11 +9,11 @@ vsupd vddd 0 pwl(0 0 {ramp} {vddd})
 vsupr refsupply 0 {vdd}
 iref refsupply iref 10u
 
-* norton sources, +i/2 into inp and -i/2 into inn
-isrcp 0 inp {input_fs*10u/2}
+* norton sources, +i/2 into inp and -i/2 into inn, a dc level and a sine of sine_fs about it
+isrcp 0 inp sin({input_fs*10u/2} {sine_fs*10u/2} {sine_hz} 0)
 rsrcp inp 0 {source_ohm}
 csrcp inp 0 2p
-isrcn 0 inn {-input_fs*10u/2}
+isrcn 0 inn sin({-input_fs*10u/2} {-sine_fs*10u/2} {sine_hz} 0)
 rsrcn inn 0 {source_ohm}
 csrcn inn 0 2p
 

@@ -37,4 +37,4 @@ vtrim1 trim1 0 {vddd*(floor(trim_code/2) - 2*floor(trim_code/4))}
 vtrim2 trim2 0 {vddd*(floor(trim_code/4) - 2*floor(trim_code/8))}
 vtrim3 trim3 0 {vddd*(floor(trim_code/8) - 2*floor(trim_code/16))}
 vtrim4 trim4 0 {vddd*(trim_code < 0 ? 1 : 0)}
-xtrim vdda 0 pb pc nb trim0 trim1 trim2 trim3 trim4 sump sumn trim_dac
+xtrim vdda 0 nb trim0 trim1 trim2 trim3 trim4 sump sumn trim_dac

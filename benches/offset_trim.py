@@ -1,5 +1,6 @@
 """Offset of the first integrator before and after trim, for one corner and mismatch sample."""
 import os
+import re
 import subprocess
 
 import measure
@@ -10,6 +11,14 @@ STEP = 25e-9
 SETTLE_PERIODS = 4
 MEASURED_PERIODS = 8
 TRIM_CONDITIONS = (27.0, 1.8, 1.8)
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+def failed(line):
+    """True for a line of the ngspice session that reports an error."""
+    text = PROMPT.sub("", line.strip()).lower()
+    return (text.startswith("error") or "timestep too small" in text or "simulation interrupted" in text
+            or "no circuit loaded" in text or "too few parameters" in text)
 
 
 class Session:
@@ -36,8 +45,7 @@ class Session:
             lines.append(line)
         else:
             raise BenchError("ngspice stopped before the end of a step")
-        bad = [line.strip() for line in lines if line.lower().lstrip("ngspice 0123456789->").startswith("error")
-               or "timestep too small" in line.lower()]
+        bad = [line.strip() for line in lines if failed(line)]
         if bad:
             raise BenchError("; ".join(bad[:3]))
         return lines

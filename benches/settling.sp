@@ -1,77 +1,17 @@
-first integrator settling from a step to the peak state, with headroom at that state
-* the dac is held at d = 0, so every half period adds 12.5 uA of input; cell a samples
-* the peak state (+31 uA a side) in p1 of the third period
+first integrator settling from a step to the peak state
+.include benches/integrator1_step.sp
 
-vsupa vdda 0 {vdd}
-vsupd vddd 0 {vddd}
-vsupr refsupply 0 {vdd}
-iref refsupply iref 10u
-xbias vdda 0 iref pb pc nb vx bias_mirror
-
-vclk clkraw 0 pulse(0 {vddd} 10n 1n 1n {0.5/1.024meg-1n} {1/1.024meg})
-xclk clkraw 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
-xphase vddd 0 clk p1 p2 p1a p2a p1i p2i p1a_n p2a_n phase_generator
-
-* input pins at zero signal
-rsrcp inp 0 1meg
-csrcp inp 0 2p
-rsrcn inn 0 1meg
-csrcn inn 0 2p
-
-xint1 vdda 0 inp inn copyp copyn sump sumn p1 p2 p1a p2a p1a_n p2a_n p1i p2i pb pc nb vx integrator1
-xint2 vdda 0 copyp copyn readp readn dac2p dac2n p1 p2 p1a p2a p1a_n p2a_n p1i p2i pb pc vx integrator2
-vreadp readp 0 0.8
-vreadn readn 0 0.8
-vd d 0 0
-vdb db 0 {vddd}
-xdac vdda 0 pb pc d db sump sumn dac2p dac2n feedback_dac
-xtrim vdda 0 pb pc nb 0 0 0 0 0 sump sumn trim_dac
+* one memory finger on cell a's gate, drain at vx as the memory drain is, so that its current
+* follows the cell's output
+ereplica replica_drain 0 vx 0 1
+vreplica replica replica_drain 0
+xreplica replica xint1.gap 0 0 sky130_fd_pr__nfet_01v8 w=1.875 l=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
 
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7
 .control
-save v(p1a) @m.xint1.xa.xmp.msky130_fd_pr__nfet_01v8[id]
-+ @m.xint1.xa.xmp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xa.xmp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xa.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xb.xmp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xb.xmp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xb.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xb.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xa.xcp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xa.xcp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xa.xcn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xa.xcn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xb.xcp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xb.xcp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xb.xcn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xb.xcn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xjp.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xjp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xjcp.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xjcp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xjn.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xjn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xjcn.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xjcn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xfp.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xfp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xfcp.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xfcp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xfn.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xfn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xfcn.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xfcn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xinp.xg.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xinp.xg.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xinn.xg.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xinn.xg.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xinp.xb1.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xinp.xb1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xinn.xb1.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xinn.xb1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(p1a) i(vreplica)
 tran 0.5n 2.5u 0 2n
 set wr_singlescale
-wrdata settling.dat v(p1a) @m.xint1.xa.xmp.msky130_fd_pr__nfet_01v8[id]
-+ @m.xint1.xa.xmp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xa.xmp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xa.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xa.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xb.xmp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xb.xmp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xb.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xb.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xa.xcp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xa.xcp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xa.xcn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xa.xcn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xb.xcp.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xb.xcp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xb.xcn.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xb.xcn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xjp.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xjp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xjcp.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xjcp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xjn.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xjn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xjcn.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xjcn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xfp.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xfp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xfcp.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xfcp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xfn.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xfn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xfcn.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xfcn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xinp.xg.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xinp.xg.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xinn.xg.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xinn.xg.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xinp.xb1.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xinp.xb1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xinn.xb1.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xinn.xb1.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata settling.dat v(p1a) i(vreplica)
 .endc
 .end

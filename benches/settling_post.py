@@ -1,4 +1,4 @@
-"""Settling time of cell a of the first integrator at the peak state, and the headroom there."""
+"""Settling time of cell a of the first integrator at the peak state, read from a replica of one memory finger."""
 import os
 from pathlib import Path
 
@@ -6,8 +6,8 @@ import measure
 import runner
 from runner import BenchError, figure
 
-GROUPS = {"mem": 4, "cas": 4, "j": 8, "input": 4}
 PEAK_PERIOD = 2
+FINGERS = 16
 
 
 def edges(times, values, threshold, rising):
@@ -19,11 +19,8 @@ def edges(times, values, threshold, rising):
     return found
 
 
-def body():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    pairs = sum(GROUPS.values())
-    columns = runner.read_columns(folder / "settling.dat", 2 + 2 * pairs)
-    times, p1a, current = columns[0], columns[1], columns[2]
+def peak_window(times, p1a):
+    """Sampling window of cell a in the third period, from p1a rising to 1 ns before it falls."""
     high = max(p1a)
     rises = edges(times, p1a, high / 2, True)
     falls = edges(times, p1a, high / 2, False)
@@ -33,29 +30,27 @@ def body():
     later = [when for when in falls if when > start]
     if not later:
         raise BenchError("p1a does not fall after the peak sample")
-    end = later[0] - 1e-9
+    return start, later[0] - 1e-9
+
+
+def body():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    times, p1a, replica = runner.read_columns(folder / "settling.dat", 2)
+    # the probe source takes the finger's drain current, so its current is minus the finger's
+    current = [-FINGERS * value for value in replica]
+    start, end = peak_window(times, p1a)
     try:
         settle = measure.settle_time(times, current, start, end)
+        over, ring = measure.overshoot(times, current, start, end)
     except measure.MeasureError as problem:
         raise BenchError(f"settling: {problem}")
     index = max(i for i, when in enumerate(times) if when <= end)
     if not 75e-6 < current[index] < 100e-6:
         raise BenchError(f"cell a holds {current[index] * 1e6:.1f} uA, not the peak state")
-
-    margins = {}
-    column = 3
-    for group, count in GROUPS.items():
-        values = []
-        for _ in range(count):
-            vds, vdsat = columns[column][index], columns[column + 1][index]
-            values.append(abs(vds) - abs(vdsat))
-            column += 2
-        margins[group] = min(values)
-
     figure("settle_ns", settle * 1e9, 4)
     figure("peak_ua", current[index] * 1e6, 4)
-    for group, value in margins.items():
-        figure(f"margin_{group}_mv", value * 1e3, 4)
+    figure("overshoot_pct", over * 100, 4)
+    figure("ring_pct", ring * 100, 4)
 
 
 if __name__ == "__main__":

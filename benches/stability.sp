@@ -13,8 +13,8 @@ xjp1 j1p pb vdda vdda sky130_fd_pr__pfet_01v8 w=275 l=2 nf=110 ad=80 as=80 pd=60
 xjcp1 n1p pc j1p vdda sky130_fd_pr__pfet_01v8 w=275 l=0.5 nf=110 ad=80 as=80 pd=600 ps=600
 xjn1 j1n pb vdda vdda sky130_fd_pr__pfet_01v8 w=275 l=2 nf=110 ad=80 as=80 pd=600 ps=600
 xjcn1 n1n pc j1n vdda sky130_fd_pr__pfet_01v8 w=275 l=0.5 nf=110 ad=80 as=80 pd=600 ps=600
-x1x vdda 0 n1p n1n g1xp g1xn c1xp c1xn r1xp c1xn s1x s1xb 0 vddd vdda vx pb si_cell nf=16
-x1y vdda 0 n1p n1n g1yp g1yn c1yp c1yn c1yp c1yn s1y s1yb 0 vddd vdda vx pb si_cell nf=16
+x1x vdda 0 n1p n1n g1xp g1xn c1xp c1xn r1xp c1xn s1x s1xb 0 vddd vdda vx pb si_cell nf=16 cmem=63.2
+x1y vdda 0 n1p n1n g1yp g1yn c1yp c1yn c1yp c1yn s1y s1yb 0 vddd vdda vx pb si_cell nf=16 cmem=63.2
 vinj1 c1xp r1xp dc 0 ac 0
 iinj1 0 c1xp dc 0 ac 0
 vs1x s1x 0 {vddd}
@@ -72,7 +72,29 @@ xjp3 j3p pb vdda vdda sky130_fd_pr__pfet_01v8 w=137.5 l=2 nf=55 ad=40 as=40 pd=3
 xjcp3 n3p pc j3p vdda sky130_fd_pr__pfet_01v8 w=137.5 l=0.5 nf=55 ad=40 as=40 pd=300 ps=300
 xjn3 j3n pb vdda vdda sky130_fd_pr__pfet_01v8 w=137.5 l=2 nf=55 ad=40 as=40 pd=300 ps=300
 xjcn3 n3n pc j3n vdda sky130_fd_pr__pfet_01v8 w=137.5 l=0.5 nf=55 ad=40 as=40 pd=300 ps=300
-x3 vdda 0 n3p n3n g3p g3n c3p c3n c3p c3n vddd 0 0 vddd vdda vx pb si_cell nf=16
+x3 vdda 0 n3p n3n g3p g3n c3p c3n c3p c3n vddd 0 0 vddd vdda vx pb si_cell nf=16 cmem=63.2
+
+* estimated wire loads on the nodes, amplifier outputs, pins and pin drives
+cwn1p n1p 0 50f
+cwn1n n1n 0 50f
+cwn2p n2p 0 50f
+cwn2n n2n 0 50f
+cwn3p n3p 0 50f
+cwn3n n3n 0 50f
+cwc1xp c1xp 0 5f
+cwc1xn c1xn 0 5f
+cwc1yp c1yp 0 5f
+cwc1yn c1yn 0 5f
+cwc2xp c2xp 0 5f
+cwc2xn c2xn 0 5f
+cwc2yp c2yp 0 5f
+cwc2yn c2yn 0 5f
+cwc3p c3p 0 5f
+cwc3n c3n 0 5f
+cwpin pin 0 10f
+cwpinn pinn 0 10f
+cwdrive drive 0 5f
+cwdriven driven 0 5f
 
 .control
 set wr_singlescale

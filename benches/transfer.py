@@ -6,31 +6,50 @@ import runner
 from runner import BenchError, figure
 
 PERIODS = 160
+SHIFTED = "xcross_low_inp"
 RAMP = 500e-9
 CLOCK_DELAY = 10e-9
+# memory gates of each integrator, and the fingers of its memory devices
 MEMORY = {
-    "int1": ["xint1.xa.xmp", "xint1.xa.xmn", "xint1.xb.xmp", "xint1.xb.xmn"],
-    "int2": ["xint2.xc.xmp", "xint2.xc.xmn", "xint2.xd.xmp", "xint2.xd.xmn"],
+    "int1": (["xint1.gap", "xint1.gan", "xint1.gbp", "xint1.gbn"], 16),
+    "int2": (["xint2.gcp", "xint2.gcn", "xint2.gdp", "xint2.gdn"], 6),
 }
 
 
-def device_current(path):
-    return f"@m.xmod.{path}.msky130_fd_pr__nfet_01v8[id]"
+def replicas():
+    """One memory finger on each memory gate, drain at vx as the memory drains are, so that its
+    current follows the held memory current on a drawn integrator too."""
+    lines = ["ereplica replica_drain 0 xmod.vx 0 1"]
+    names = []
+    for paths, _ in MEMORY.values():
+        for path in paths:
+            name = path.replace(".", "_")
+            lines.append(f"vrep_{name} rep_{name} replica_drain 0")
+            lines.append(f"xrep_{name} rep_{name} xmod.{path} 0 0 sky130_fd_pr__nfet_01v8 w=1.875 l=1 "
+                         "ad=0.544 as=0.544 pd=4.33 ps=4.33")
+            names.append(f"i(vrep_{name})")
+    return "\n".join(lines) + "\n", names
 
 
-def build_deck(folder, input_fs, trim_code, periods, source_ohm):
-    vectors = ["v(dout)", "v(inp)", "v(inn)"]
-    for paths in MEMORY.values():
-        vectors += [device_current(path) for path in paths]
+def build_deck(folder, input_fs, sine_fs, sine_hz, trim_code, periods, source_ohm, comparator_shift):
+    probes, currents = replicas()
+    vectors = ["v(dout)", "v(inp)", "v(inn)"] + currents
     stop = periods * runner.PERIOD + CLOCK_DELAY
+    shift = ""
+    if comparator_shift:
+        # a threshold shift on one latch device stands for a mismatch sample's comparator offset
+        shift = f"alter @m.xmod.xcmp.{SHIFTED}.msky130_fd_pr__nfet_01v8[delvto] = {comparator_shift}\n"
     # reltol 2e-4 with trtol 15 runs 1.7 times faster than 1e-4 with 7; over 160 periods at +0.5 FS
     # the two gave error_pct of 0.12 and 0.06 % FS, inside the 0.18 % FS that the start state alone moves
     deck = runner.deck_head("modulator dc transfer")
     deck += (
-        f".param input_fs={input_fs} trim_code={trim_code} ramp={RAMP} source_ohm={source_ohm}\n"
+        f".param input_fs={input_fs} sine_fs={sine_fs} sine_hz={sine_hz} trim_code={trim_code} ramp={RAMP} "
+        f"source_ohm={source_ohm}\n"
         f".include {runner.ROOT / 'benches' / 'modulator_bench.sp'}\n"
+        + probes +
         ".options reltol=2e-4 abstol=1e-11 vntol=1e-7 trtol=15\n"
         ".control\n"
+        + shift +
         f"save {' '.join(vectors)}\n"
         f"tran 2n {stop} 0 20n\n"
         "set wr_singlescale\n"
@@ -67,15 +86,20 @@ def number(name, default, whole=False):
 
 def body():
     input_fs = number("INPUT_FS", "0.5")
+    sine_fs = number("SINE_FS", "0")
+    sine_hz = number("SINE_HZ", "1000")
     trim_code = number("TRIM_CODE", "0", whole=True)
     periods = number("PERIODS", str(PERIODS), whole=True)
     source_ohm = number("SOURCE_OHM", "1e6")
+    comparator_shift = number("COMPARATOR_SHIFT_MV", "0") * 1e-3
     if not -16 <= trim_code <= 15:
         raise BenchError(f"trim code {trim_code} is outside -16 to 15")
-    if periods < 1 or source_ohm <= 0:
-        raise BenchError("periods and source_ohm must be positive")
+    if periods < 1 or source_ohm <= 0 or sine_hz <= 0:
+        raise BenchError("periods, sine_hz and source_ohm must be positive")
+    if abs(input_fs) + abs(sine_fs) > 1:
+        raise BenchError(f"input_fs {input_fs} and sine_fs {sine_fs} reach past full scale")
     folder = runner.work_dir()
-    deck, count = build_deck(folder, input_fs, trim_code, periods, source_ohm)
+    deck, count = build_deck(folder, input_fs, sine_fs, sine_hz, trim_code, periods, source_ohm, comparator_shift)
     elapsed, _ = runner.run_ngspice(deck, folder / "transfer.ngspice.log")
     columns = runner.read_columns(folder / "transfer.dat", count)
     times = columns[0]
@@ -98,22 +122,35 @@ def body():
     for k in range(measure.FIRST_BIT, periods):
         ends += [starts[k] + runner.PERIOD / 2 - 12e-9, starts[k] + runner.PERIOD - 12e-9]
     held = {}
+    traces = []
     column = 4
-    for name, paths in MEMORY.items():
+    for name, (paths, fingers) in MEMORY.items():
         samples = []
-        for _ in paths:
-            samples += measure.values_at(times, columns[column], ends)
+        for path in paths:
+            # the probe source takes the finger's drain current, so its current is minus the finger's
+            trace = [-fingers * value for value in measure.values_at(times, columns[column], ends)]
+            traces.append((path, trace))
+            samples += trace
             column += 1
         held[name] = samples
+    with open(folder / "held.csv", "w") as table:
+        table.write("time_s," + ",".join(f"{path}_ua" for path, _ in traces) + "\n")
+        for index, when in enumerate(ends):
+            table.write(f"{when:.9g}," + ",".join(f"{trace[index] * 1e6:.4f}" for _, trace in traces) + "\n")
+    (folder / "bits.txt").write_text("".join(str(bit) for bit in bits) + "\n")
 
     window = (starts[measure.FIRST_BIT], stop)
     pin = mean_between(times, columns[2], *window) - mean_between(times, columns[3], *window)
 
-    figure("error_pct", error)
+    if sine_fs == 0:
+        # the dc error means nothing under a sine
+        figure("error_pct", error)
     figure("bit_mean", mean)
     figure("input_fs", input_fs)
+    figure("sine_fs", sine_fs)
     figure("trim_code", trim_code)
     figure("source_ohm", source_ohm)
+    figure("comparator_shift_mv", comparator_shift * 1e3)
     figure("pin_diff_mv", pin * 1e3)
     figure("int1_peak_ua", max(held["int1"]) * 1e6)
     figure("int1_min_ua", min(held["int1"]) * 1e6)

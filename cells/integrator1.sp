@@ -29,8 +29,8 @@ xfn fn cm vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=48 ad=17.4 as=17.4 pd=14
 xfcn nn pc fn vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=48 ad=17.4 as=17.4 pd=148 ps=148
 
 * memory cells
-xa vdda vss np nn gap gan cgap cgan cgap cgan p1a p1a_n p2i p1 cm vx pb si_cell
-xb vdda vss np nn gbp gbn cgbp cgbn cgbp cgbn p2a p2a_n p1i p2 cm vx pb si_cell
+xa vdda vss np nn gap gan cgap cgan cgap cgan p1a p1a_n p2i p1 cm vx pb si_cell cmem=63.2
+xb vdda vss np nn gbp gbn cgbp cgbn cgbp cgbn p2a p2a_n p1i p2 cm vx pb si_cell cmem=63.2
 
 * copy of b for the second integrator, read in p1
 xyp yp gbp vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
@@ -44,9 +44,4 @@ xyon outn p1 ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xydp vdda p2i ycp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xydn vdda p2i ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire
-cwsp sump vss 20f
-cwsn sumn vss 20f
-cwnp np vss 30f
-cwnn nn vss 30f
 .ends

@@ -38,9 +38,14 @@ xyon outn p2 ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xydp vdda p1i ycp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xydn vdda p1i ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire
-cwnp inp vss 30f
-cwnn inn vss 30f
+* wire, with the estimates for the cells' drains and amplifier outputs, which si_cell no longer
+* carries because the first integrator is drawn
+cwnp inp vss 50f
+cwnn inn vss 50f
+cwgcp cgcp vss 5f
+cwgcn cgcn vss 5f
+cwgdp cgdp vss 5f
+cwgdn cgdn vss 5f
 cwdp dacp vss 20f
 cwdn dacn vss 20f
 .ends

@@ -315,15 +315,128 @@ def test_settling_rejects_bad_windows_and_records():
 
 
 def test_sampled_noise_of_a_known_gate_variance():
-    # 1 pF of kT/C at 300 K is 64.4 uV; 0.8 mS makes 51.5 nA, and sqrt(2000/1.024e6) = 1/22.6
+    # 1 pF of kT/C at 300 K is 64.4 uV; 1250 ohm of gate voltage per input current makes 51.5 nA,
+    # and sqrt(2000/1.024e6) = 1/22.6
     variance = 1.380649e-23 * 300 / 1e-12
-    value = measure.sampled_input_rms(variance, 0.8e-3)
-    assert value == pytest.approx(0.8e-3 * math.sqrt(variance) / math.sqrt(512), rel=1e-9)
+    value = measure.sampled_input_rms(variance, 1250.0)
+    assert value == pytest.approx(math.sqrt(variance) / 1250.0 / math.sqrt(512), rel=1e-9)
     assert 2.2e-9 < value < 2.4e-9
 
 
 def test_sampled_noise_scales_and_rejects_bad_inputs():
-    assert measure.sampled_input_rms(4e-9, 1e-3) == pytest.approx(2 * measure.sampled_input_rms(1e-9, 1e-3))
-    for variance, gm in ((-1e-9, 1e-3), (1e-9, 0), (float("nan"), 1e-3), ("x", 1e-3)):
+    assert measure.sampled_input_rms(4e-9, 1000.0) == pytest.approx(2 * measure.sampled_input_rms(1e-9, 1000.0))
+    assert measure.sampled_input_rms(1e-9, 500.0) == pytest.approx(2 * measure.sampled_input_rms(1e-9, 1000.0))
+    for variance, ohm in ((-1e-9, 1e3), (1e-9, 0), (float("nan"), 1e3), ("x", 1e3)):
         with pytest.raises(measure.MeasureError):
-            measure.sampled_input_rms(variance, gm)
+            measure.sampled_input_rms(variance, ohm)
+
+
+def log_grid(low, high, per_decade=20):
+    count = round(per_decade * math.log10(high / low))
+    return [low * (high / low) ** (k / count) for k in range(count + 1)]
+
+
+def test_held_variance_of_white_noise_is_its_integral():
+    frequencies = log_grid(1, 1e10)
+    variance = measure.sampled_variance(frequencies, [1e-18] * len(frequencies))
+    # odd harmonics of 1.024 MHz up to 10 GHz, each for a strip of 2.048 MHz
+    assert variance == pytest.approx(1e-18 * 1e10, rel=2e-3)
+
+
+def test_held_variance_of_a_single_pole():
+    # 1e-18 V2/Hz through a pole at 50 MHz holds 1e-18 x pi/2 x 50 MHz
+    frequencies = log_grid(1, 1e11, 40)
+    densities = [1e-18 / (1 + (f / 50e6) ** 2) for f in frequencies]
+    assert measure.sampled_variance(frequencies, densities) == pytest.approx(1e-18 * math.pi / 2 * 50e6, rel=0.03)
+
+
+def test_noise_well_below_the_clock_cancels():
+    # flicker that ends at 10 kHz leaves nothing, though its plain integral is large
+    frequencies = log_grid(1, 1e10)
+    densities = [1e-12 / f if f < 1e4 else 0.0 for f in frequencies]
+    assert measure.sampled_variance(frequencies, densities) == pytest.approx(0, abs=1e-30)
+    assert measure.band_rms(frequencies, densities) > 1e-6
+
+
+def test_held_variance_reads_odd_harmonics_only():
+    # density only between 1.5 and 2.5 MHz falls between the first and third harmonic
+    frequencies = log_grid(1, 1e10, 200)
+    between = [1e-15 if 1.5e6 < f < 2.5e6 else 0.0 for f in frequencies]
+    at_clock = [1e-15 if 0.9e6 < f < 1.15e6 else 0.0 for f in frequencies]
+    assert measure.sampled_variance(frequencies, between) == pytest.approx(0, abs=1e-30)
+    assert measure.sampled_variance(frequencies, at_clock) == pytest.approx(1e-15 * 2.048e6, rel=1e-6)
+
+
+def test_held_variance_does_not_depend_on_the_order_of_points():
+    frequencies = log_grid(1, 1e10)
+    densities = [1e-18 / (1 + (f / 50e6) ** 2) for f in frequencies]
+    forward = measure.sampled_variance(frequencies, densities)
+    assert measure.sampled_variance(frequencies[::-1], densities[::-1]) == pytest.approx(forward)
+
+
+def test_held_variance_rejects_bad_spectra():
+    frequencies = log_grid(1, 1e10)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_variance(log_grid(1, 1e7), [1e-18] * len(log_grid(1, 1e7)))
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_variance(log_grid(2e6, 1e10), [1e-18] * len(log_grid(2e6, 1e10)))
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_variance(frequencies, [1e-18] * (len(frequencies) - 1))
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_variance(frequencies, [-1e-18] + [1e-18] * (len(frequencies) - 1))
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_variance(frequencies, [float("nan")] + [1e-18] * (len(frequencies) - 1))
+
+
+def second_order(damping, step=10e-6, initial=80e-6, natural=2 * math.pi * 20e6):
+    times = [k * 0.2e-9 for k in range(0, 2501)]
+    values = []
+    damped = natural * math.sqrt(1 - damping ** 2)
+    for t in times:
+        if t < 100e-9:
+            values.append(initial)
+            continue
+        x = t - 100e-9
+        response = 1 - math.exp(-damping * natural * x) * (
+            math.cos(damped * x) + damping / math.sqrt(1 - damping ** 2) * math.sin(damped * x))
+        values.append(initial + step * response)
+    return times, values
+
+
+def test_overshoot_of_a_known_second_order_step():
+    # damping 0.5 overshoots by exp(-pi 0.5 / sqrt(0.75)) = 16.3 %, and the next swing is its square
+    times, values = second_order(0.5)
+    over, ring = measure.overshoot(times, values, 100e-9, 500e-9)
+    assert over == pytest.approx(0.163, abs=0.002)
+    assert ring == pytest.approx(0.163 ** 2, abs=0.002)
+
+
+def test_overshoot_of_a_falling_step_and_of_a_first_order_step():
+    times, values = second_order(0.5, step=-10e-6)
+    over, ring = measure.overshoot(times, values, 100e-9, 500e-9)
+    assert over == pytest.approx(0.163, abs=0.002)
+    times, values = exponential(20e-9)
+    assert measure.overshoot(times, values, 100e-9, 600e-9) == (0.0, 0.0)
+
+
+def test_overshoot_grows_as_damping_falls():
+    light = measure.overshoot(*second_order(0.3), 100e-9, 500e-9)
+    heavy = measure.overshoot(*second_order(0.7), 100e-9, 500e-9)
+    assert light[0] > 2 * heavy[0]
+    assert light[1] > heavy[1]
+
+
+def test_overshoot_rejects_bad_windows_and_records():
+    times, values = second_order(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(times, values, 500e-9, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(times, [80e-6] * len(times), 100e-9, 500e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(times, values[:-1], 100e-9, 500e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(times, values, 100e-9, 100.3e-9)
+    garbled = list(values)
+    garbled[-1] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(times, garbled, 100e-9, times[-1])

@@ -46,7 +46,7 @@ The testbench benches/phases.sp drives clk through a buf_2, loads every output w
 
 ## Results
 
-Runs of `signoff sim signoff/elvasi.toml phases --corner C` on the schematic, with the 32 um by 31.5 um ramp capacitors. The sign-off corners set the MIM capacitance as well (high at ss_cold, low at ff_hot).
+Runs of `signoff sim signoff/elvasi.toml phases --corner C` on the schematic, with the 32 um by 31.5 um ramp capacitors, made before the rows took mismatch samples. Since the rows carry `samples = 8`, the same nominal figures need `--samples 0` (checked at tt, where every figure repeated). The sign-off corners set the MIM capacitance as well (high at ss_cold, low at ff_hot).
 
 | Corner | gap_ns | advance_ns | overlap_ns | edge_ns | sample_ns |
 |---|---|---|---|---|---|
@@ -54,7 +54,37 @@ Runs of `signoff sim signoff/elvasi.toml phases --corner C` on the schematic, wi
 | ss_cold | 13.92 | 10.18 | 13.72 | 0.79 | 463.13 |
 | ff_hot | 6.56 | 3.62 | 6.43 | 0.50 | 477.36 |
 
-Five mismatch samples at ff_hot (`--samples 5 --seed 1`) gave a gap of 6.35 to 6.68 ns (standard deviation 0.13 ns) and an advance of 3.50 to 3.70 ns (standard deviation 0.08 ns), so three standard deviations stay 0.38 ns above the advance limit. Mismatch was not run at tt or ss_cold for this size.
+The four phase rows are judged on 8 mismatch samples at each sign-off corner. The ranges below are from `signoff sim signoff/elvasi.toml phases --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out build/signoff/phase-mm` (schematic, seeds 1 to 8). Every sample met every row.
+
+| Corner | gap_ns | advance_ns | overlap_ns | edge_ns | sample_ns |
+|---|---|---|---|---|---|
+| tt | 8.92 to 9.26 | 5.26 to 5.62 | 8.77 to 9.12 | 0.558 to 0.564 | 472.28 to 472.95 |
+| ss_cold | 13.32 to 14.09 | 9.44 to 10.23 | 13.14 to 13.91 | 0.785 to 0.801 | 462.37 to 463.40 |
+| ff_hot | 6.42 to 6.63 | 3.44 to 3.65 | 6.29 to 6.50 | 0.495 to 0.502 | 477.07 to 477.53 |
+
+The least margin is that of the advance at ff_hot, where the worst sample (seed 1) gave 3.44 ns against the 3 ns limit. The eight samples there have a mean of 3.57 ns and a standard deviation of 0.065 ns, so the limit lies 8.8 standard deviations below the mean. Eight samples cannot rule out a standard deviation 1.8 times larger (95 % confidence), which still leaves 4.9. The gap at ff_hot keeps 1.42 ns in its worst sample. The ramp capacitors were therefore left at their size, which keeps the shorter sampling window at 462.4 ns at ss_cold and leaves the simulation cost and the clock lag unchanged. Note that no layout is drawn. Wire capacitance at the nand2 and inv_6 of p1a delays its fall and can shorten the advance, so the advance must be checked again on the extracted netlist.
+
+### Corners beyond sign-off
+
+The corners of crossings/crossings.toml were run once each without samples, one corner a run (`signoff sim crossings/crossings.toml phases --corner C --samples 0 -j 2 --out build/signoff/phase-crossings-C`, schematic). A single run over all four corners with `--samples 0` stops with an error that the deck never uses {vdd}, although the rows' reason says so.
+
+| Corner | gap_ns | advance_ns | overlap_ns | edge_ns | sample_ns |
+|---|---|---|---|---|---|
+| ss_hot | 14.58 | 8.36 | 14.44 | 0.692 | 464.32 |
+| ff_cold_low_supply | 6.69 | 4.87 | 6.50 | 0.592 | 475.89 |
+| ss_low_passives | 11.17 | 8.11 | 10.97 | 0.788 | 467.96 |
+| ff_high_passives | 8.24 | 4.60 | 8.11 | 0.501 | 474.68 |
+
+The same four corners with the rows' 8 samples (`signoff sim crossings/crossings.toml phases --corner ss_hot,ff_cold_low_supply,ss_low_passives,ff_high_passives -j 2`, schematic) gave the ranges below, and every sample met every row.
+
+| Corner | gap_ns | advance_ns | overlap_ns | edge_ns | sample_ns |
+|---|---|---|---|---|---|
+| ss_hot | 14.11 to 14.77 | 7.90 to 8.45 | 14.00 to 14.65 | 0.686 to 0.698 | 463.43 to 464.57 |
+| ff_cold_low_supply | 6.51 to 6.78 | 4.58 to 4.91 | 6.32 to 6.59 | 0.589 to 0.598 | 475.61 to 476.01 |
+| ss_low_passives | 10.69 to 11.31 | 7.52 to 8.15 | 10.51 to 11.12 | 0.783 to 0.801 | 467.36 to 468.17 |
+| ff_high_passives | 8.06 to 8.32 | 4.39 to 4.65 | 7.94 to 8.20 | 0.499 to 0.505 | 474.31 to 474.87 |
+
+Neither fast crossing is thin. The 1.71 V supply slows the ramp inverter at ff_cold_low_supply by more than the cold speeds it, and the high MIM corner lengthens both ramps at ff_high_passives. The fastest case in the supply and temperature ranges is ff at -40 C with 1.89 V and the low MIM corner, which no configuration holds. Scratch copies of the ff_hot decks of build/signoff/phase-mm with `.temp -40` (ngspice, one thread, seeds 1 to 8) gave a gap of 5.56 to 5.73 ns, an advance of 3.37 to 3.59 ns, an overlap of 5.38 to 5.56 ns, edges of at most 0.516 ns and a sampling window of 478.10 to 478.45 ns. A scratch copy of the ff_cold_low_supply deck of build/signoff/phase-crossings-ff_cold_low_supply with vddd at 1.89 V gave 5.67 ns of gap and 3.56 ns of advance without mismatch. This is the least margin found for both delays. The advance limit lies 7.3 standard deviations (0.070 ns) below the mean of 3.51 ns and the gap limit 10.5 standard deviations (0.058 ns) below the mean of 5.61 ns.
 
 The figures below are those of the earlier 29 um by 28.5 um capacitors (about 1.65 pF), from the runner at five corners with the nominal MIM capacitance. They show how the delays move with temperature, which the larger capacitor scales by about 1.2.
 
