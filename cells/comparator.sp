@@ -1,30 +1,31 @@
 .subckt comparator vdda vddd vss inp inn p2 p2a d db
 
 * latch on the inputs
-xcross_low_inp inp inn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm for 20 na in 3 ns, sets inputs near 0.75 v
-xcross_low_inn inn inp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm for 20 na in 3 ns, sets inputs near 0.75 v
-xcross_high_inp inp inn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only keeps the decision
-xcross_high_inn inn inp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only keeps the decision
+xcross_low_inp inp inn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ w/l of 4 sets inputs near 0.7 v, four times the area of w=2 l=0.5 halves their offset
+xcross_low_inn inn inp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ w/l of 4 sets inputs near 0.7 v, four times the area of w=2 l=0.5 halves their offset
+xcross_high_inp inp inn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only keeps the decision; l=2 loads the inputs less than l=4
+xcross_high_inn inn inp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only keeps the decision; l=2 loads the inputs less than l=4
 xequalize inp p2a inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outweighs the latch gm at ss_cold
 
 * tracking sources
-xsource_inp_0 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xsource_inp_1 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xsource_inp_2 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xsource_inp_3 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xsource_inp_4 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xsource_inn_0 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xsource_inn_1 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xsource_inn_2 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xsource_inn_3 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xsource_inn_4 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 11.5 to 15.7 ua a side
-xbias_diode bias_gate bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xsource_inp_0 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xsource_inp_1 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xsource_inp_2 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xsource_inp_3 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xsource_inp_4 inp bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xsource_inn_0 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xsource_inn_1 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xsource_inn_2 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xsource_inn_3 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xsource_inn_4 inn bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of four times the area of w=1 l=1, 10.8 to 14.9 ua a side
+xbias_diode bias_gate bias_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as the sources
 xbias_switch bias_gate bias_on bias_load vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small kick on bias_gate
-xbias_load bias_load vdda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, 2.3 to 3.1 ua
+xbias_load bias_load vdda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, 2.2 to 3.0 ua
 xbias_off bias_gate bias_on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 * bias_load rests at vss between phases, and sharing its charge pulls bias_gate close to its
-* working level as p2 rises. without it the inputs stay below 0.5 v for 15 to 21 ns into p2.
-xbias_kick bias_load vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff
+* working level as p2 rises. with the first source sizes and no capacitor the inputs stayed
+* below 0.5 v for 15 to 21 ns into p2.
+xbias_kick bias_load vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 400 ff, scaled with the source gates
 
 * release when p2 falls
 xrelease_p release p2 vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small

@@ -19,9 +19,11 @@ The reference thesis uses a continuous-time current comparator with positive fee
 
 ## Circuit
 
-Each pin is fed by five pfet W=1 L=1 units that mirror bias_diode. The diode current, 2.3 to 3.1 uA over the corners, is set by a long nfet (W=0.42 L=16) in triode with its gate at vdda, which gives 11.5 to 15.7 uA a side. With the pins equalized, the NMOS pair (W=2 L=0.5) holds them at 0.71 to 0.79 V for a common mode of 3 to 7 uA. The copies therefore keep at least 0.2 V of margin above their 0.5 V limit, and the nfet equalize switch still conducts well at ss_cold. The PMOS pair (W=0.42 L=4) is weak on purpose. It only keeps the decided state and takes less than 0.5 uA a side while the pins are equalized.
+Each pin is fed by five pfet W=2 L=2 units that mirror bias_diode. The diode current, 2.2 to 3.0 uA over the corners, is set by a long nfet (W=0.42 L=16) in triode with its gate at vdda, which gives 10.8 to 14.9 uA a side. With the pins equalized, the NMOS pair (W=4 L=1) holds them at 0.69 to 0.73 V for a common mode of 5 uA. The copies therefore keep at least 0.13 V of margin above their 0.5 V limit (track_min_v), and the nfet equalize switch still conducts well at ss_cold. The PMOS pair (W=0.42 L=2) is weak on purpose. It only keeps the decided state and takes little current while the pins are equalized.
 
-The bias leg is switched by bias_on. This signal is high through p2 and stays high after p2 falls until one side has won, then bias_off parks bias_gate at vdda. The latch then holds its state with no static current until the next p2. When p2 rises, the charge of the MIM capacitor on bias_load (about 100 fF, at vss while idle) brings bias_gate close to its working level at once. The pins are reset from full swing at that moment and recover above 0.5 V within 1.2 ns (ff_hot) to 3 ns (ss_cold) of the p2 edge.
+The NMOS pair and the source units set the offset, and both have four times the area of the first cut at the same W/L, so the pin level and the currents stayed where they were. The PMOS pair was shortened from L=4 to L=2 to take gate load off the pins and win back part of the decision time that the larger NMOS pair costs.
+
+The bias leg is switched by bias_on. This signal is high through p2 and stays high after p2 falls until one side has won, then bias_off parks bias_gate at vdda. The latch then holds its state with no static current until the next p2. When p2 rises, the charge of the MIM capacitor on bias_load (about 400 fF, at vss while idle) brings bias_gate close to its working level at once. The capacitor was scaled with the gate area of the source units. The pins are reset from full swing at that moment and are back above 0.5 V within 10 ns of the p2 edge at every corner (track_min_v).
 
 The decision gates set_n and reset_n are enabled by release (p2 inverted). Their pin-driven nfet is weak and long, so they trip only when a pin passes about 1.2 V and ignore the equalized level. The output latch is cross-coupled through slow inverter pairs taken from the buffered outputs. The rising output is therefore fully high before the other one starts to fall, and d and db are both above 90 % of vddd for 0.6 ns (ff_hot) to 1.0 ns (ss_cold) at each change. This make-before-break is required by feedback_dac, whose NMOS switches must never both be open. The drivers are sized for the dac switch gates and the pin, about 0.9 pF on d and 0.85 pF on db.
 
@@ -40,21 +42,55 @@ benches/comparator.sp drives p2 and p2a from PWL sources with 1 ns edges (p2 hig
 
 ## Results
 
-Runs of benches/comparator.sp with cells/comparator.sp at each corner.
+Runs of benches/comparator.sp with cells/comparator.sp at each corner (`signoff sim signoff/elvasi.toml comparator --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/cmp-nominal`, schematic).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | resolve_na | 2 | 2 | 2 | at most 20 |
-| decide_ns | 3.20 | 3.51 | 3.16 | below 5 (the gap after p2) |
-| idd_ua | 14.9 | 12.4 | 17.6 | at most 20 |
-| track_min_v | 0.730 | 0.757 | 0.709 | at least 0.5 |
+| decide_ns | 4.68 | 4.92 | 4.46 | below 5 (the gap after p2) |
+| idd_ua | 14.8 | 11.8 | 18.1 | at most 20 |
+| track_min_v | 0.683 | 0.635 | 0.670 | at least 0.5 |
 
-The slowest decision is always a falling d, which waits for db to rise first, with 20 nA at 7 uA of common mode. In that case the difference between the pins at p2 fall is 62 mV at ss_cold and 77 mV at tt, and the latch completes after the copies are disconnected. With p2a falling only 3 ns before p2, the same bench gives decide_ns = 3.80 at ss_cold.
+The slowest decision is always a falling d, which waits for db to rise first, with 20 nA at 7 uA of common mode. The latch completes after the copies are disconnected. The bench lets p2a fall 4 ns before p2. With the 3 ns that the phase generator guarantees, scratch copies of the same decks give decide_ns = 5.37 at ss_cold and 5.14 at ff_hot. The phase generator gives 10.2 ns of advance at ss_cold and at least 3.4 ns at ff_hot, where its gap is 6.6 ns, so both cases stay inside the gap that the phase generator provides. They do not stay inside the comparator's own 5 ns.
 
-resolve_na is a nominal figure. Two mismatch samples at tt (MM=1, seeds 1 and 2) resolved only 1000 nA and 200 nA, so the offset is of the order of a few hundred nA. In the loop an offset at the comparator is divided by the gain of both integrators in front of it.
+resolve_na is a nominal figure. Under mismatch the decision is set by the offset below.
+
+## Offset
+
+benches/comparator_offset.sp runs the same input sinks and loads as the nominal bench, but measures the current that reaches each pin through a probe source, so the mismatch of the sinks is not counted. One run has two periods. The first applies a leading step of 8 uA of either sign, which sets the previous decision, and the second applies the trial difference. Fourteen trials bisect the difference between -8 and +8 uA, once after each sign of the leading step and at 3, 5 and 7 uA of common mode. The threshold after each leading step is the mean of the measured differences of the last trials on either side. offset_na is the mean of the two thresholds at the common mode where it is largest in magnitude, with its sign (positive when inp must sink more than inn to set d), and hysteresis_na is the largest difference between the two thresholds. The row runs 8 mismatch samples (seeds 1 to 8) at each corner.
+
+| Corner | Worst offset_na | Sample | Standard deviation | Largest hysteresis_na |
+|---|---|---|---|---|
+| tt | -705.1 | 6 | 370 | 0.96 |
+| ss_cold | -666.8 | 6 | 348 | 0.97 |
+| ff_hot | -766.7 | 6 | 405 | 1.00 |
+
+The run was `signoff sim signoff/elvasi.toml comparator_offset --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/cmp-offset` (schematic) and took 17 min 47 s for the 24 samples on two threads, about 85 s a sample. The largest magnitude always occurs at 3 uA of common mode, where the NMOS pair carries the most current. The hysteresis is within the 1 nA resolution of the bisection.
+
+### Limit
+
+The comparator reads a copy of integrator2's cell c during p2. The copy devices are two of the six memory fingers, so each pin sinks one third of its side's memory current. An offset I_os at the comparator moves the state at which the loop toggles, so every held current of integrator2 moves by I_os x 3 / 2 on one side and by the same amount the other way on the other side.
+
+The whole modulator at +-0.9 FS (`signoff sim signoff/elvasi.toml transfer --corner tt,ss_cold --at input_fs=-0.9,0.9 -j 4 --out build/runs/full_scale`, schematic, first-cut comparator) gave the held currents of integrator2 below.
+
+| Corner, input | int2_min_ua | int2_peak_ua |
+|---|---|---|
+| tt, -0.9 FS | 11.89 | 29.18 |
+| tt, +0.9 FS | 13.78 | 27.32 |
+| ss_cold, -0.9 FS | 9.31 | 29.98 |
+| ss_cold, +0.9 FS | 10.60 | 28.65 |
+
+The plan sizes integrator2 for its +1.0 FS state, 14.1 uA either side of 20 uA, so the smaller side may fall to 5.9 uA and the larger may reach 34.1 uA. The smaller side is the tighter bound. With a scratch DC sweep of one memory finger (L=1) and one cascode finger (L=0.35), 5.9 uA still gives 0.572 V of gate-source voltage at ff_hot, which leaves the cascode 0.125 V above its saturation voltage with vx at 0.34 V and 34.1 uA in the larger side. At 34.1 uA the memory device's saturation voltage is at most 0.173 V (ff_hot), 0.127 V below vx at 0.30 V.
+
+The smallest held current is 9.31 uA (ss_cold, -0.9 FS), 3.41 uA above the 5.9 uA floor. That room corresponds to 3.41 x 2 / 3 = 2.27 uA at the comparator. The row keeps half of it, because ff_hot was not run at full scale and the copy ratio drifts by about 3 % at the corners, and sets the limit at +-1100 nA. The worst sample, -766.7 nA, uses 68 % of that limit and moves integrator2's smaller side by 1.15 uA.
+
+### Replay in the modulator
+
+benches/transfer.py replays an offset by shifting the threshold of xcross_low_inp (COMPARATOR_SHIFT_MV). In a scratch copy of benches/comparator_offset.sp with nominal models at tt, a shift of +5 mV gave offset_na = +580.6 nA and a shift of -6.07 mV gave -703.6 nA, against -705.1 nA for the worst sample at tt (sample 6). COMPARATOR_SHIFT_MV = -6.07 therefore replays that sample within the resolution of the bisection. The shift reproduces the sample's offset at 3 uA of common mode only. At 5 and 7 uA it gives -601 and -488 nA where the sample gave -651 and -593 nA.
 
 ## Design failures met
 
-- The first bias leg switched the gate of the long triode load itself. Its channel capacitance kicked bias_gate above vdda as p2 rose, the tracking sources came on only after about 20 ns, and the pins fell to 0.32 V meanwhile. The load gate is now tied to vdda with a minimum switch in series, and the capacitor on bias_load pre-charges bias_gate. Without the capacitor the pins still stay below 0.5 V for 15 to 21 ns.
-- With four source units a side and a PMOS pair of L=1, only 2.2 uA was left in each NMOS latch device at ss_cold and 7 uA of common mode, and 20 nA gave 11 mV between the pins at p2 fall. The PMOS pair took 2.4 uA a side at ff_hot while equalized. It was lengthened to L=4, and the saved current pays for a fifth source unit, giving 62 mV at p2 fall for 1.4 uA more at ff_hot.
+- The first bias leg switched the gate of the long triode load itself. Its channel capacitance kicked bias_gate above vdda as p2 rose, the tracking sources came on only after about 20 ns, and the pins fell to 0.32 V meanwhile. The load gate is now tied to vdda with a minimum switch in series, and the capacitor on bias_load pre-charges bias_gate. With the first source units and no capacitor the pins still stayed below 0.5 V for 15 to 21 ns.
+- With four source units a side and a PMOS pair of L=1, only 2.2 uA was left in each NMOS latch device at ss_cold and 7 uA of common mode, and 20 nA gave 11 mV between the pins at p2 fall. The PMOS pair took 2.4 uA a side at ff_hot while equalized. It was lengthened to L=4, and the saved current paid for a fifth source unit, giving 62 mV at p2 fall for 1.4 uA more at ff_hot. The offset resizing below later shortened it to L=2.
 - With the output latch fed back directly from d and db, the two were both above 90 % of vddd for at most 0.2 ns, and the higher of the two dipped to 1.6 V at ss_cold. That is not enough to keep a dac switch on at an output of 0.95 V. The slow inverter pairs (L=1) in the feedback fixed it.
+- The first cut (NMOS pair W=2 L=0.5, source units W=1 L=1, PMOS pair L=4, 100 fF on bias_load) gave offsets from -1485.2 to +1268.1 nA over 8 samples at tt, with a standard deviation of 782 nA (`signoff sim signoff/elvasi.toml comparator_offset --corner tt -j 2 --out build/signoff/cmp-offset-tt`, schematic). The worst sample fell outside the 1100 nA limit. The currents of the equalized latch, taken from scratch operating points over 30 seeds, split the standard deviation into 890 nA from the NMOS pair and 415 nA from the source units, with 7 nA from the PMOS pair. Four times the area at the same W/L halved both parts. An NMOS pair of W=6 L=1.5 gave a decision time of 6.6 ns at ss_cold, and one of W=8 L=2 with the larger source units 10 ns, and source units of W=1 L=2 lowered the source current and let the pins fall to 0.48 V. The NMOS pair is therefore W=4 L=1, the source units W=2 L=2 with the bias capacitor scaled to about 400 fF, and the PMOS pair L=2, which brought decide_ns at ss_cold from 5.17 back to 4.92 ns.

@@ -45,7 +45,13 @@ The block has 50 devices. Before this change, the power-up settling was 110 us, 
 
 ## Layout
 
-The units will be drawn as one common-centroid array with dummies, 132 units in all (32 output units and the 100 units of the diode). Netgen merges parallel devices but not series ones. The schematic therefore keeps each group's tap nets shared between its units. The n units of a group join their first, second and third taps (bitK_tap1 to bitK_tap3, diode_tap1 to diode_tap3), and the drawn array must join them the same way. Each series position then extracts as n parallel devices, which netgen merges back into the device with m = n. Writing the schematic unit by unit would need 528 pfets, and the whole modulator's 160-period transient carries this block. The diode's units set only the gain, so they may take the outer places of the array.
+layout/trim_dac.py draws the cell (`make layout` writes build/gds/trim_dac.gds). The 132 units are horizontal strips of four series pfets (W=0.5, L=20), stacked up the page at a pitch of 0.8 um in five blocks that share four vertical poly sheets, one per series position. N-tap rows between the blocks keep every strip within the latch-up distance of a tap. The 32 output units fill the middle of the central block, flanked by one diode unit each side, and the outer blocks hold the other 98 diode units. In the centre the units go in pairs placed symmetrically about the block's middle line, so every group of two or more units has its centroid exactly there (bit0 and the fixed unit share the innermost pair). One dummy strip with every terminal on vdda closes each end of the array.
+
+Each group's taps are joined as the schematic joins them. Vertical met1 tracks run beside each series position, one track a group, and every unit of the group contacts the same three tap tracks and its drain track, so netgen merges each series position into one device with m = n. The steering switches, the inverters for the complements and the reference sink sit in a row under the array. The cell is 11,704 um2.
+
+`signoff run signoff/trim_dac.toml -j 2` (build/signoff/trim_dac) gives zero DRC errors in the KLayout and Magic decks, an LVS match of 60 merged devices and 43 nets, and SIGNOFF PASS. On the extracted netlist the 31 steps are 24.947 to 24.995 nA (tt), 24.686 to 24.734 nA (ss_cold) and 25.118 to 25.208 nA (ff_hot), against 12.5 to 37.5 nA for the locked row and 23.75 to 26.25 nA for the project's own.
+
+A unit drawn into the wrong group of the centre map (tests/faults/swapped_trim_unit.patch, one bit1 unit wired as bit2) is refused by lvs, which then finds bit1 at W=0.5 and bit2 at W=2.5 in place of 1 and 2 um.
 
 ## Results
 
@@ -68,7 +74,7 @@ The same run simulated 8 mismatch samples at each corner.
 
 Most of the spread under mismatch is the gain, from the single sink. It moves every step together and is taken up by the trim search.
 
-benches/trim_block.sp makes nb from 5 uA into four nb units (nfet W=4 L=8), as the bias mirror does, and loads the outputs in the same way. It feeds signoff/trim_dac.toml, whose row holds each step within 12.5 to 37.5 nA on the extracted netlist. `signoff run signoff/trim_dac.toml -j 2 --out build/signoff/trim-cfg` gave steps of 24.956 to 24.969 nA (tt), 24.695 to 24.707 nA (ss_cold) and 25.103 to 25.252 nA (ff_hot) on the schematic, and fails its row because the layout is not drawn yet.
+benches/trim_block.sp makes nb from 5 uA into four nb units (nfet W=4 L=8), as the bias mirror does, and loads the outputs in the same way. It feeds signoff/trim_dac.toml, whose row holds each step within 12.5 to 37.5 nA on the extracted netlist. `signoff run signoff/trim_dac.toml -j 2 --out build/signoff/trim-cfg` gave steps of 24.956 to 24.969 nA (tt), 24.695 to 24.707 nA (ss_cold) and 25.103 to 25.252 nA (ff_hot) on the schematic, before the layout was drawn.
 
 ### Crossings
 

@@ -1,0 +1,53 @@
+# Crossings
+
+The three sign-off corners pair the slow process with a low supply, high passives and -40 C, and the fast process with a high supply, low passives and 85 C. The ranges also allow the crossings below, where a block can lose margin that no sign-off corner shows. Each block's shortest bench runs once at each of them, outside CI, with the mismatch samples that its rows carry (8 for the phase generator and for the trim DAC's positive-step row).
+
+| Crossing | Process | vdda, vddd | Temperature | Resistors and MIM |
+|---|---|---|---|---|
+| ss_hot | ss | 1.71 V | 85 C | high |
+| ff_cold | ff | 1.89 V | -40 C | low |
+| ff_cold_low_supply | ff | 1.71 V | -40 C | low |
+| ss_low_passives | ss | 1.71 V | -40 C | low |
+| ff_high_passives | ff | 1.89 V | 85 C | high |
+
+The corners are defined in crossings/crossings.toml, which includes signoff/elvasi.toml and so its rows and limits. `make crossings` runs `signoff sim crossings/crossings.toml BENCHES --schematic --corner CROSSING --at temp=T -j 2 --out build/signoff/crossings-CROSSING` for each crossing, then `make headroom`. All figures below are from the schematic.
+
+## Results
+
+Worst value of each row, over the mismatch samples where the row has them.
+
+| Row | Limit | ss_hot | ff_cold | ff_cold_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|---|
+| settling (ns) | at most 400 | 219.1 | 71.9 | 65.9 | 225.9 | 90.5 |
+| stability (deg) | at least 60 | 77.6 | 71.8 | 71.8 | 72.0 | 77.4 |
+| phase_gap (ns) | at least 5 | 14.11 | 5.56 | 6.51 | 10.69 | 8.06 |
+| phase_advance (ns) | at least 3 | 7.90 | 3.37 | 4.58 | 7.52 | 4.39 |
+| phase_overlap (ns) | at least 3 | 14.00 | 5.38 | 6.32 | 10.51 | 7.94 |
+| phase_edge (ns) | at most 1 | 0.698 | 0.516 | 0.598 | 0.801 | 0.505 |
+| bias_pb (%) | -0.5 to 0.5 | -0.034 | -0.029 | -0.084 | -0.102 | 0.021 |
+| bias_pb_low (%) | -0.5 to 0.5 | -0.043 | -0.044 | -0.092 | -0.113 | 0.008 |
+| bias_pb_high (%) | -0.5 to 0.5 | -0.010 | -0.011 | -0.064 | -0.072 | 0.033 |
+| trim_step (nA) | 23.75 to 26.25 | 24.88 to 25.03 | 24.95 to 24.96 | 24.73 to 24.74 | 24.67 to 24.68 | 25.11 to 25.26 |
+| trim_step_positive (nA) | at least 0 | 23.48 | 22.76 | 22.55 | 22.73 | 23.59 |
+| trim_zero (nA) | -5 to 5 | 0.41 | 0.23 | 0.23 | 0.41 | 0.25 |
+| dac_level1 (uA) | 12.4625 to 12.5375 | 12.4988 | 12.4991 | 12.4982 | 12.4972 | 12.5007 |
+| dac_level2 (uA) | 6.23125 to 6.26875 | 6.2494 | 6.2496 | 6.2491 | 6.2486 | 6.2503 |
+
+Every row holds at every crossing. The phase generator is thinnest at ff_cold, where the fast process and the low MIM capacitance shorten the ramp delays, and its 5.56 ns of gap is the smallest margin in the table. Settling is slowest where the slow process meets the high capacitance of the memory MIMs (ss_hot) or -40 C (ss_low_passives).
+
+## Headroom
+
+`make headroom` runs benches/headroom.sp with `--schematic` at the three sign-off corners at -40, 27 and 85 C and at each crossing (build/signoff/headroom and build/signoff/headroom-CROSSING). It prints the smallest Vds - Vdsat of each device group of the first integrator at the peak state, against the 100 mV budget of the plan.
+
+| Case | Peak (uA) | Memory (mV) | Cascode (mV) | Node source (mV) | Input stage (mV) |
+|---|---|---|---|---|---|
+| tt, -40 / 27 / 85 C | 93.7 | 154.9 / 169.0 / 178.3 | 323.4 / 215.4 / 131.1 | 134.4 / 153.7 / 170.1 | 172.4 / 186.7 / 157.6 |
+| ss_cold, -40 / 27 / 85 C | 92.5 | 181.3 / 197.6 / 208.5 | 308.2 / 197.2 / 110.4 | 138.9 / 158.5 / 174.6 | 199.3 / 215.9 / 136.1 |
+| ff_hot, -40 / 27 / 85 C | 95.0 | 131.8 / 144.0 / 151.7 | 335.4 / 230.0 / 148.0 | 129.4 / 149.2 / 165.9 | 149.1 / 161.2 / 168.3 |
+| ss_hot | 92.6 | 208.5 | 110.4 | 174.6 | 136.1 |
+| ff_cold | 95.0 | 131.8 | 335.4 | 129.4 | 149.1 |
+| ff_cold_low_supply | 94.9 | 131.0 | 336.2 | 126.9 | 148.2 |
+| ss_low_passives | 92.5 | 181.2 | 308.2 | 138.5 | 199.2 |
+| ff_high_passives | 94.7 | 151.7 | 148.0 | 165.8 | 168.3 |
+
+The first cut kept only 92.6 mV on the cascodes at ss_hot and 96.8 mV on the input stages at ff_cold. Shortening the cascodes to L=0.35 and lengthening the bias units (doc/notes/integrator1.md) brought every group above 110 mV, and the smallest margin is now the cascode's 110.4 mV at ss_hot. The headroom bench probes devices, so it stays a schematic figure and is not a row of CI.
