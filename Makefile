@@ -89,8 +89,8 @@ crossings: layout
 	$(MAKE) headroom
 
 run_offset_drift:
-	@echo "make run_offset_drift: offset of 8 samples at tt, at 27 C and at -40 C in one session each"
-	signoff sim signoff/elvasi.toml offset_trim --corner tt --samples 8 --at temp=-40 -j $(JOBS) --out build/runs/offset_drift
+	@echo "make run_offset_drift: offset of 8 samples at tt, at 27 C and at -40 C in one session each (schematic)"
+	signoff sim signoff/elvasi.toml offset_trim --schematic --corner tt --samples 8 --at temp=-40 -j $(JOBS) --out build/runs/offset_drift
 	$(PYTHON) benches/offset_drift.py build/runs/offset_drift/spec/offset_trim > build/runs/offset_drift/drift.txt
 	@cat build/runs/offset_drift/drift.txt
 

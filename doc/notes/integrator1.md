@@ -87,3 +87,67 @@ The cascodes are now L=0.35 in place of 0.5, which lowers their saturation volta
 at ss and 85 C. The nb units are now W=4 L=8 (bias_mirror.md), whose lower saturation voltage gave
 the pin-bias devices 136 mV or more. With both changes every group keeps at least 110 mV at the
 three corners at -40, 27 and 85 C and at the five crossings (doc/notes/crossings.md).
+
+## Layout
+
+layout/integrator1.py draws the cell (`$PYTHON_EXE layout/integrator1.py build/gds/integrator1.gds`). It is 168.3 by 236.9 um, 39,871 um2, of which the four memory capacitors take the lower 130 um. The matched arrays are stacked in the middle, from the bottom up: the memory devices, the feedforward mirror, the node sources and the pin-bias units. Their met2 tracks end on two vertical met1 channels, cell a's nets on the left and cell b's on the right. The regulating amplifiers of each cell, the input stage of that side and their own capacitors stand on the outer edges, with a channel of their own that is joined to the inner one on met3. The compensation capacitors (7 by 7 um) lie over their amplifiers and the input stage's 16 by 16 um capacitor beside its amplifier. The four memory capacitors form a square under the memory array on one vss bottom plate. The diode, sense, copy and steering switches sit in one row at the top with the eight clock lines above it, so the clock lines are at the far end of the cell from the memory capacitors.
+
+### Matching
+
+Every array is built from stacked pairs, each a device finger, its cascode finger, a shared drain, a second cascode finger and a second device finger. Every row ends in a dummy finger tied to the row's rail on gate, drain and source, which lvs drops as shorted. In the order below, A and B are cell a's memory devices (gap, gan), C and D cell b's (gbp, gbn), P and N the two sides of a mirror, and F the feedforward diode.
+
+| Array | Rows | Order of pairs |
+|---|---|---|
+| memory, W=1.875 | lower | sense pair of a, ABCDDCBA ABCDDCBA, sense pair of b |
+| | upper | copy pair on gbp, CDABBADC CDABBADC, copy pair on gbn |
+| feedforward, W=1.25 | first and second | PNNPPN F NPPNNP |
+| | third | NPPNNP F PNNPPN |
+| | fourth | NPPNNPNPNNPP |
+| node sources, W=2.5 | first and second | PNNPPNNPPNNP |
+| | third | NPPNNPPNNPP |
+| | fourth | NPPNNNPNNPP |
+| pin bias, W=4 L=8, two fingers a pair | lower | PNP |
+| | upper | NPN |
+
+Each memory device has four pairs in each row, symmetric about the array's middle, so all four share one centroid. The sense fingers (xep, xen) and the copy fingers of cell b (xyp, xyn) close the two rows inside the dummies.
+
+### Memory gates and clock lines
+
+The memory gates leave the switch row on its lowest met2 levels, under the diffusions, and the clock lines run above the gate pads. `$PYTHON_EXE layout/integrator1.py build/gds/integrator1.gds --clearance` traces the nets of the GDS and gives 1.00 um from any memory-gate metal to any clock metal, between a diode switch's gate pad and its memory-gate column, and 101.35 um from the memory capacitors to the nearest clock metal. Within each diode switch the clock's poly lies beside the memory gate's diffusion contact, as in any switch, so li and poly are not counted.
+
+### Results
+
+`signoff run signoff/integrator1.toml -j 2 --out build/signoff/layout1-full` gives SIGNOFF PASS in 4 min 2 s.
+
+| Check | Result |
+|---|---|
+| drc | no violation in the KLayout and Magic decks |
+| lvs | 104 devices and 20 ports match |
+| pex | 3,614 fF of wiring capacitance (capacitance only) |
+| spec, settling | met, 342.7 ns at ss_cold and -40 C against 400 ns |
+
+The extracted netlist carries the labelled nets gap, gan, gbp, gbn, np, nn and cm, which the benches probe. The settling bench on the extracted netlist (the run above) and on the schematic (`signoff sim signoff/integrator1.toml settling --schematic -j 2 --out build/signoff/layout1-schematic`) gave:
+
+| Corner | Temperature | settle_ns extracted | settle_ns schematic | overshoot_pct extracted | ring_pct extracted | peak_ua extracted |
+|---|---|---|---|---|---|---|
+| tt | -40 | 156.2 | 72.4 | 123 | 0.022 | 93.91 |
+| tt | 27 | 179.0 | 85.1 | 106.5 | 0.025 | 93.86 |
+| tt | 85 | 198.7 | 88.5 | 102.4 | 0.032 | 93.85 |
+| ss_cold | -40 | 342.7 | 255.9 | 59.6 | 6.33 | 93.83 |
+| ss_cold | 27 | 252.5 | 235.3 | 129.9 | 1.38 | 93.76 |
+| ss_cold | 85 | 235.3 | 219.1 | 163.7 | 0.0005 | 93.74 |
+| ff_hot | -40 | 149.3 | 71.9 | 61.1 | 0.004 | 93.99 |
+| ff_hot | 27 | 180.3 | 80.8 | 61.7 | 0.046 | 93.95 |
+| ff_hot | 85 | 187.2 | 83.5 | 63.7 | 0.018 | 93.93 |
+
+The extracted cell settles about twice as slowly as the schematic at tt and ff_hot. Its waveform at tt and 27 C (settling.dat of the two runs) shows a slower main exponential and then a tail near 5e-4 of the final current that lasts about 100 ns. The largest wiring loads are about 0.42 pF on each memory gate, 0.2 pF on np, nn and cm, and 47 fF from pc to np on neighbouring tracks. Doubling the pitch of the memory array's tracks cut the memory drains' load from 55 to 43 fF and left settle_ns at tt and 27 C at 182.5 ns (`signoff sim signoff/integrator1.toml settling --corner tt --at temp=27 -j 2 --out build/signoff/layout1-tt`, extracted), so that change was not kept. The cause of the slower settling is not yet found.
+
+Each memory gate's wiring capacitance to vss (0.36 pF) follows the capacitor's area, as does that of the input stage's capacitors, because Magic's extraction rules also count metal4 over metal3 inside a MIM capacitor as wiring. The capm plate lies between the two metals, so this part, about 4 % of the 8 pF, is very likely counted twice.
+
+### Layout faults met
+
+The amplifier cell's n-tap rail put its well 0.2 um outside the well of the input pair and of the tail source, which left n-well strips 0.2 um wide (nwell.1, both decks). Each well now starts at the tap's well edge.
+
+The common-gate nfets had no p-tap within 15 um (LU.2, Magic). The common-gate cell now carries its own substrate tap rail on vss.
+
+Via stacks drawn on a point had met3 landings of 0.38 um square, under the 0.24 um2 minimum area (m3.6, both decks). via_stack in layout/devices.py now grows each landing to the minimum area of its metals.
