@@ -11,7 +11,7 @@ DRAWN := integrator1 trim_dac
 CROSSINGS := ss_hot:85 ff_cold:-40 ff_cold_low_supply:-40 ss_low_passives:-40 ff_high_passives:85
 CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling stability
 
-.PHONY: sim test pytest layout signoff stability settling noise supply offset timing pin-resistance \
+.PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance \
 	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs clean
 
 # signoff sim also judges the model's row of this bench, which is not built yet, so the run counts
@@ -24,7 +24,7 @@ sim: | build
 	$(PYTHON) benches/plot_sim.py build/sim/spec/transfer/tt_input_fs_$(INPUT_FS) $(INPUT_FS) build/sim/transfer.png
 	@echo "make sim: held memory currents and running bit mean in build/sim/transfer.png"
 
-test: pytest layout signoff
+test: pytest layout extracted signoff
 
 pytest:
 	@echo "make pytest: measurement code and bench tests"
@@ -38,6 +38,15 @@ build/gds/%.gds: layout/%.py layout/devices.py
 	@echo "make layout: $< writes $@"
 	$(LAYOUT_PYTHON) $< $@
 
+# Magic's netlists of the drawn cells, and the same with parallel fingers merged for the models
+# configuration's benches
+extracted: $(DRAWN:%=build/extracted/fingers/%.spice)
+
+build/extracted/fingers/%.spice: build/gds/%.gds layout/merge_fingers.py
+	@echo "make extracted: signoff extract of $*, then its fingers merged into $@"
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py $* build/extracted/$*.spice $@
+
 # committed pictures of the drawn cells, written from the built GDS
 plots: layout
 	@mkdir -p doc/img
@@ -46,7 +55,7 @@ plots: layout
 	  $(LAYOUT_PYTHON) layout/snapshot.py build/gds/$$cell.gds doc/img/$$cell.png || exit 1; \
 	done
 
-signoff: layout
+signoff: layout extracted
 	@for config in $(CONFIGS); do \
 	  echo "make signoff: signoff run $$config"; \
 	  signoff run $$config || exit 1; \

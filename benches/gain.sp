@@ -1,7 +1,7 @@
 first integrator gain: 1 uA of differential input moves cell b by 2 uA a period
 .param trim_code=0 input_ua=1
 .include benches/offset_bench.sp
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear
+.options klu reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear
 .control
 save i(vcopyp) i(vcopyn)
 tran 2n 19.54u 0 20n

@@ -77,19 +77,21 @@ def held_parts(path):
     frequencies = vectors["frequency"]
     sums = {name: [0.0] * len(frequencies) for name, _ in PARTS}
     sums["rest"] = [0.0] * len(frequencies)
-    named_devices = 0
+    found = {name: 0 for name, _ in PARTS}
     for name, densities in vectors.items():
         match = DEVICE.match(name)
         if match:
             part = next((key for key, pattern in PARTS if pattern.match(match.group(1))), "rest")
-            named_devices += part != "rest"
+            found[part] = found.get(part, 0) + 1
         elif name.startswith("onoise_r") and "_" not in name[len("onoise_"):]:
             # resistors of the bench
             part = "rest"
         else:
             continue
         sums[part] = [total + value ** 2 for total, value in zip(sums[part], densities)]
-    if named_devices == 0:
+    # an extracted first integrator renames its devices, while the schematic blocks around it keep
+    # their names: the split is given only when the integrator's own parts are found
+    if not (found["memory"] and found["node"] and found["input"]):
         return None
     return {part: measure.sampled_variance(frequencies, total, CLOCK) for part, total in sums.items()}
 
@@ -125,7 +127,8 @@ def body():
     figure("gate_noise_uv", math.sqrt(held) * 1e6, 4)
     figure("gate_ohm", gate_ohm, 4)
     if parts is None:
-        print("split of the held noise: the netlist keeps no device names of the schematic, so only its total is given")
+        print("split of the held noise: the first integrator's netlist keeps no device names of the schematic, "
+              "so only the total is given")
     else:
         if abs(sum(parts.values()) - held) > 0.01 * held:
             raise BenchError("the per-device spectra do not add up to the gate noise")

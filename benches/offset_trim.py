@@ -92,7 +92,7 @@ def body():
         runner.deck_head("first integrator offset and trim")
         + ".param trim_code=0 input_ua=0\n"
         + f".include {runner.ROOT / 'benches' / 'offset_bench.sp'}\n"
-        + ".options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n"
+        + ".options klu reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n"
         + ".save i(vcopyp) i(vcopyn)\n"
         + ".end\n")
     # one session for the search and the measurement, so the mismatch sample stays the same

@@ -7,7 +7,7 @@ ereplica replica_drain 0 vx 0 1
 vreplica replica replica_drain 0
 xreplica replica xint1.gap 0 0 sky130_fd_pr__nfet_01v8 w=1.875 l=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
 
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7
+.options klu reltol=1e-5 abstol=1e-12 vntol=1e-7
 .control
 save v(p1a) i(vreplica)
 tran 0.5n 2.5u 0 2n

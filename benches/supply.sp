@@ -2,7 +2,7 @@ analog supply current of the whole modulator, averaged over whole clock periods
 .param input_fs=0.5 trim_code=0 ramp=500n source_ohm=1meg
 .include benches/modulator_bench.sp
 .include cells/modulator.sp
-.options reltol=1e-4 abstol=1e-11 vntol=1e-7 method=gear
+.options klu reltol=1e-4 abstol=1e-11 vntol=1e-7 method=gear
 .control
 save i(vsupa) i(vsupd) v(dout)
 tran 2n 23.4475u 0 20n

@@ -47,7 +47,9 @@ def build_deck(folder, input_fs, sine_fs, sine_hz, trim_code, periods, source_oh
         f"source_ohm={source_ohm}\n"
         f".include {runner.ROOT / 'benches' / 'modulator_bench.sp'}\n"
         + probes +
-        ".options reltol=2e-4 abstol=1e-11 vntol=1e-7 trtol=15\n"
+        # KLU ran 10 periods with the extracted first integrator in 56 s against 94 s with the
+        # default sparse solver, with held currents within 0.2 nA
+        ".options klu reltol=2e-4 abstol=1e-11 vntol=1e-7 trtol=15\n"
         ".control\n"
         + shift +
         f"save {' '.join(vectors)}\n"

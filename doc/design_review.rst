@@ -4,7 +4,7 @@ Design review
 The plan was read before any design work by reviewers who had no part in it, with only the
 specification and the plan in hand. Each finding below was shown by a half-period run of the loop
 equations or by arithmetic before the plan was changed. A second reading of the plan later added
-the case at the end of the table. The last column names the bench, test or recorded run that
+case 10, and the review of the first cut on the schematic added cases 11 to 20. The last column names the bench, test or recorded run that
 covers the case in this project.
 
 .. list-table::
@@ -25,8 +25,8 @@ covers the case in this project.
        DAC level.
      - The ``gain`` bench and its row ``integrator1_gain``: 1 uA of input moves cell b by
        1.995 uA a period at tt (schematic). ``transfer`` prints the peak memory current of each
-       integrator. The -6 dBFS whole-modulator run is not built yet and is listed in
-       ``signoff/pending``.
+       integrator. ``make run_minus6dbfs`` runs the whole modulator for two periods of a -6 dBFS
+       sine and keeps its bit stream (``doc/notes/recorded_runs.md``).
    * - 2
      - At 30 uA of bias the first integrator's memory device cuts off at the swing the gain of 2
        gives (30 uA a side at 0.5 FS, 42.5 uA at full scale).
@@ -56,7 +56,7 @@ covers the case in this project.
      - Only steered currents (input stages, DAC, trim) reach the input, so the node sources and
        the feedforward mirror, which are not steered, cancel between the two phases.
      - ``offset_trim`` rows at every corner with 8 samples. The recorded run of the samples at 27
-       and -40 C is not made yet and is listed in ``signoff/pending``.
+       and -40 C is ``make run_offset_drift`` (``doc/notes/recorded_runs.md``).
    * - 6
      - The locked rows implied about 237 core-minutes, and CI would take 40 to 60 minutes.
      - serious
@@ -72,7 +72,8 @@ covers the case in this project.
      - The second integrator at half the first one's bias cuts off above about 0.72 FS.
      - minor
      - Both inputs of the second integrator scaled down, 20 uA of bias.
-     - The full-scale runs are not built yet and are listed in ``signoff/pending``.
+     - ``make run_full_scale`` prints each integrator's peak and minimum memory current at
+       +-0.9 FS (``doc/notes/recorded_runs.md``).
    * - 9
      - A trim DAC of +-12.5 to +-387.5 nA has no zero code.
      - minor
@@ -86,3 +87,65 @@ covers the case in this project.
      - The pin amplifier has a 0.5 pF dominant pole and a 1.25 uA tail.
      - ``stability`` opens both input-stage loops with the 1 Mohm and 2 pF source and the steering
        load attached, next to the regulated-cascode loops, and reports the worst margin.
+   * - 11
+     - Input-referred noise of 6.9 to 8.1 nA rms against 6 nA, with the memory gates, the input
+       path and the DAC each over their share.
+     - serious
+     - The estimate corrected for correlated bias lines, then 8 pF memory capacitors, larger iref
+       legs and pin-bias units, and memory cascodes at L=0.35 (``doc/notes/integrator1.md``).
+     - The ``noise`` row at every corner and temperature on the extracted first integrator.
+   * - 12
+     - A comparator offset of 200 to 1000 nA in two samples, with no bound from the second
+       integrator's range.
+     - serious
+     - Latch pair and source units of four times the area, and a limit of 1100 nA from the second
+       integrator's headroom (``doc/notes/comparator.md``).
+     - The ``comparator_offset`` row with 8 samples at each corner, and ``make run_full_scale``
+       with the worst sample's shift on one latch device.
+   * - 13
+     - Trim steps of 21.6 to 27.0 nA over the corners, with ends of -376 and +352 nA at ff_hot.
+     - serious
+     - 32 equal PMOS units of 12.5 nA, mirrored from a diode of 100 units that carries one nb
+       unit, within 5 % of 25 nA at each corner.
+     - The ``trim_step`` row on every step of the extracted trim DAC, and ``trim_step_positive``
+       with 8 samples.
+   * - 14
+     - The phase generator's margin is thin at the fast corner, and no mismatch run was made.
+     - minor
+     - Rows run under mismatch.
+     - ``phase_gap``, ``phase_advance``, ``phase_overlap`` and ``phase_edge`` with 8 samples at each
+       corner, and the crossings table.
+   * - 15
+     - Headroom of 92.6 and 96.8 mV at two crossings against the 100 mV budget.
+     - minor
+     - Shorter cascodes and longer bias units, 110.4 mV at the worst crossing.
+     - ``make headroom`` and ``make crossings``, tabled in ``doc/notes/crossings.md``.
+   * - 16
+     - Device probes in ``settling``, ``noise`` and ``transfer`` fail on an extracted netlist and
+       void their rows.
+     - serious
+     - Benches read labelled nets, and replicas of one memory finger for currents.
+     - CI runs every row of the first integrator on its extracted netlist.
+   * - 17
+     - The noise estimate added the two input stages as independent, though their bias line is
+       common, and did not name the DAC's bias-line share.
+     - serious
+     - Both input stages on one bias mirror in the bench, and the pb line's share printed.
+     - ``noise`` prints noise_input_band_na from the differential output and noise_dac_line_na.
+   * - 18
+     - A node source of lower transconductance has no headroom while it shares pb and pc.
+     - serious
+     - The node sources were left as they are, since halving their transconductance would save
+       about a tenth of the held noise, and the memory capacitance was raised in its place.
+     - The noise attempts in ``doc/notes/integrator1.md``, with the margins at ss_cold from
+       ``make headroom``.
+   * - 19
+     - The trim DAC's series stacks do not match a unit array in LVS.
+     - minor
+     - The layout joins the taps of each group as the schematic does.
+     - ``lvs`` of ``signoff/trim_dac.toml``, and its fault ``swapped_trim_unit``.
+   * - 20
+     - The ``stability`` bench opens loops in schematic cells only.
+     - minor
+     - The drawn loops are judged by their step response.
+     - ``settling`` prints overshoot_pct and ring_pct of the extracted cell's output.

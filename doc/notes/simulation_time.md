@@ -44,3 +44,35 @@ benches that read a source current (`gain`, `offset_trim`, `supply`) now use gea
 `gain` then gave 1.995 at tt, and `offset_trim` at ss_cold gave trimmed offsets of 3.4 to 15.5 nA
 over its 8 samples (`signoff sim signoff/elvasi.toml offset_trim --corner ss_cold`, schematic).
 `transfer` keeps the trapezoidal rule because it reads node voltages and device currents only.
+
+## Extracted cells
+
+Magic writes each gate stripe of a drawn cell as a device of its own, so the extracted first
+integrator holds 630 transistors where its schematic holds 26 multi-finger ones, and the trim DAC
+591 where its schematic holds 50. With both drawn cells extracted, `make timing` gave 8.05 s a
+period at tt, and one `offset_trim` sample at tt took 215 s a run against about 40 s on the
+schematic. At that rate the transfer bench needed about 20 minutes at ss_cold and the whole CI
+run about 45 minutes on 8 cores.
+
+Two changes brought the extracted runs back to the schematic's cost.
+
+| Change | Run | Seconds |
+|---|---|---|
+| none | 10 periods of `transfer` at tt, scratch copy of the deck | 94 |
+| `.options klu` | the same | 56 |
+| KLU and parallel fingers merged | `make timing` | 1.39 a period |
+| KLU, fingers merged | one `offset_trim` run of 12 periods at tt | 46, against 40 on the schematic |
+
+KLU is ngspice's other sparse solver. Over the 10 periods the held memory currents of the two
+solvers agreed within 0.2 nA. `layout/merge_fingers.py` takes the netlist of `signoff extract`
+and joins the fingers that share all four nets, the model, the finger width and the length into
+one device with nf fingers and the summed junction areas, as the schematic writes them. The
+wiring capacitors stay as Magic gave them. The models configuration simulates this netlist
+(`extracted` key of each drawn cell), and `signoff run` checks that it matches the schematic and
+keeps Magic's capacitance. The two cells' own configurations still simulate Magic's netlist
+finger by finger, and the settling bench gave the same figures on both at tt (154.3, 178.9 and
+198.8 ns finger by finger, 154.2, 178.9 and 197.3 ns merged, at -40, 27 and 85 C).
+
+A merged device takes one mismatch draw for all its fingers, scaled by its total area, as the
+schematic's multi-finger device does. Magic's netlist draws each finger apart, which gives the
+same spread of the device's total current.
