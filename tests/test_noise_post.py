@@ -72,6 +72,17 @@ def test_parts_are_withheld_without_schematic_names(tmp_path):
     assert noise_post.held_parts(tmp_path / "c.raw") is None
 
 
+def test_parts_are_withheld_when_only_the_blocks_around_keep_names(tmp_path):
+    frequencies = grid()
+    write_raw(tmp_path / "d.raw", {
+        "frequency": frequencies,
+        "onoise.m.xint1.m17.msky130_fd_pr__nfet_01v8": [3e-9] * len(frequencies),
+        "onoise.m.xdac1.xunit0.msky130_fd_pr__nfet_01v8": [1e-9] * len(frequencies),
+        "onoise.m.xbias.xcopy0.msky130_fd_pr__pfet_01v8": [1e-9] * len(frequencies),
+    })
+    assert noise_post.held_parts(tmp_path / "d.raw") is None
+
+
 def test_garbled_raw_files_fail(tmp_path):
     frequencies = grid()
     write_raw(tmp_path / "short.raw", {"frequency": frequencies}, points=len(frequencies) + 1)
