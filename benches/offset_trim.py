@@ -8,6 +8,8 @@ import runner
 from runner import BenchError, figure
 
 STEP = 25e-9
+# 0.4 step, so that a step up to 20 % off 25 nA at the input still leaves the neighbour no better
+NEIGHBOUR_BOUND = 10e-9
 SETTLE_PERIODS = 4
 MEASURED_PERIODS = 8
 TRIM_CONDITIONS = (27.0, 1.8, 1.8)
@@ -82,6 +84,21 @@ def offset(session, folder, code, temperature, vdda, vddd, name):
     return measure.input_offset(periods, held)
 
 
+def search(measure_at):
+    """Offsets of the codes tried at the trim conditions, from code 0 to the nearest code and one beyond."""
+    tried = {0: measure_at(0)}
+    code = max(-16, min(15, round(-tried[0] / STEP)))
+    if code not in tried:
+        tried[code] = measure_at(code)
+    # the code one step further can only do better when the residual is near half a step
+    if abs(tried[code]) <= NEIGHBOUR_BOUND:
+        return tried
+    neighbour = code - (1 if tried[code] > 0 else -1)
+    if -16 <= neighbour <= 15 and neighbour not in tried:
+        tried[neighbour] = measure_at(neighbour)
+    return tried
+
+
 def body():
     temperature = float(runner.setting("TEMP"))
     vdda = float(runner.setting("VDD"))
@@ -100,15 +117,9 @@ def body():
     try:
         session.send("set wr_singlescale")
         trim_at = TRIM_CONDITIONS
-        untrimmed_27 = offset(session, folder, 0, *trim_at, "untrimmed_27c")
-        tried = {0: untrimmed_27}
-        code = max(-16, min(15, round(-untrimmed_27 / STEP)))
-        if code not in tried:
-            tried[code] = offset(session, folder, code, *trim_at, f"code_{code}_27c")
-        # one step further against the residual, if that is still a code
-        neighbour = code - (1 if tried[code] > 0 else -1)
-        if -16 <= neighbour <= 15 and neighbour not in tried:
-            tried[neighbour] = offset(session, folder, neighbour, *trim_at, f"code_{neighbour}_27c")
+        tried = search(lambda code: offset(
+            session, folder, code, *trim_at, "untrimmed_27c" if code == 0 else f"code_{code}_27c"))
+        untrimmed_27 = tried[0]
         best = min(tried, key=lambda key: abs(tried[key]))
         own = (temperature, vdda, vddd)
         if own == trim_at:

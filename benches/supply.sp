@@ -1,5 +1,5 @@
 analog supply current of the whole modulator, averaged over whole clock periods
-.param input_fs=0.5 trim_code=0 ramp=500n source_ohm=1meg
+.param input_fs=0.5 sine_fs=0 sine_hz=1000 trim_code=0 ramp=500n source_ohm=1meg
 .include benches/modulator_bench.sp
 .include cells/modulator.sp
 .options klu reltol=1e-4 abstol=1e-11 vntol=1e-7 method=gear

@@ -2,9 +2,10 @@
 
 Magic writes every gate stripe as a device of its own, which makes the extracted first integrator
 and trim DAC four times slower to simulate than their schematics. Fingers that share all four nets,
-the model, the finger width and the length become one device with nf fingers, the total width and
-the summed junction areas and perimeters, as the schematic writes them. Wiring capacitors and every
-other line are kept as they are.
+the model, the finger width and the length become one device of that width with m and mult set to
+their count, so the model bin stays that of one finger and the mismatch draw scales with the total
+area. Its junction areas and perimeters are the mean of the fingers', so their sums are kept. Wiring
+capacitors and every other line are kept as they are.
 """
 import re
 import sys
@@ -56,10 +57,11 @@ def merge_cell(lines):
     devices = []
     for index, (key, fingers) in enumerate(groups.items()):
         (drain, source), gate, body, model, width, length = key
-        total = {name: sum(finger[name] for finger in fingers) for name in ("ad", "as", "pd", "ps")}
+        count = len(fingers)
+        mean = {name: sum(finger[name] for finger in fingers) / count for name in ("ad", "as", "pd", "ps")}
         devices.append(
-            f"Xf{index} {drain} {gate} {source} {body} {model} w={width * len(fingers):.6g} l={length:.6g} "
-            f"nf={len(fingers)} ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}")
+            f"Xf{index} {drain} {gate} {source} {body} {model} w={width:.6g} l={length:.6g} "
+            f"ad={mean['ad']:.6g} as={mean['as']:.6g} pd={mean['pd']:.6g} ps={mean['ps']:.6g} m={count} mult={count}")
     return devices + kept, sum(len(fingers) for fingers in groups.values()), len(devices)
 
 

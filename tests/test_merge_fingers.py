@@ -29,16 +29,17 @@ def test_parallel_fingers_become_one_device_with_summed_junctions():
     first = devices(text)[0].split()
     assert first[1:6] == ["out", "in", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
     values = dict(item.split("=") for item in first[6:])
-    assert float(values["w"]) == 4
-    assert float(values["nf"]) == 2
-    assert float(values["ad"]) + float(values["as"]) == pytest.approx(0.7)
-    assert float(values["pd"]) + float(values["ps"]) == pytest.approx(7.4)
+    assert float(values["w"]) == 2
+    assert float(values["m"]) == 2
+    assert float(values["mult"]) == 2
+    assert 2 * (float(values["ad"]) + float(values["as"])) == pytest.approx(0.7)
+    assert 2 * (float(values["pd"]) + float(values["ps"])) == pytest.approx(7.4)
 
 
 def test_other_lengths_gates_and_lines_stay_apart():
     text, _, _ = merge_fingers.merge(CELL, "amp")
     lines = devices(text)
-    assert any(" l=2 " in line and " nf=1 " in line for line in lines)
+    assert any(" l=2 " in line and line.endswith(" m=1 mult=1") for line in lines)
     assert any(line.split()[2] == "vdd" and "pfet" in line for line in lines)
     assert "X4 out vss sky130_fd_pr__cap_mim_m3_1 l=7 w=7" in text
     assert "Cw0 out vss 1.5e-15" in text

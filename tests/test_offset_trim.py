@@ -22,3 +22,42 @@ def test_ordinary_session_lines_pass():
                  "Note: Starting dynamic gmin stepping",
                  "ngspice 159 -> alterparam trim_code=0"):
         assert not offset_trim.failed(line), line
+
+
+def linear(offset, step):
+    calls = []
+
+    def measure_at(code):
+        calls.append(code)
+        return offset + code * step
+    return measure_at, calls
+
+
+def test_search_lands_on_the_code_that_cancels_the_offset():
+    measure_at, calls = linear(-103e-9, 25e-9)
+    tried = offset_trim.search(measure_at)
+    assert calls == [0, 4]
+    assert min(tried, key=lambda code: abs(tried[code])) == 4
+    measure_at, calls = linear(103e-9, 25e-9)
+    tried = offset_trim.search(measure_at)
+    assert calls == [0, -4]
+
+
+def test_search_tries_the_neighbour_near_half_a_step():
+    # steps 20 % short: code 4 leaves -12 nA and code 5 leaves +8 nA
+    measure_at, calls = linear(-92e-9, 20e-9)
+    tried = offset_trim.search(measure_at)
+    assert calls == [0, 4, 5]
+    assert min(tried, key=lambda code: abs(tried[code])) == 5
+    measure_at, calls = linear(92e-9, 20e-9)
+    tried = offset_trim.search(measure_at)
+    assert calls == [0, -4, -5]
+
+
+def test_search_stops_at_the_ends_of_the_code():
+    measure_at, calls = linear(-500e-9, 25e-9)
+    tried = offset_trim.search(measure_at)
+    assert calls == [0, 15]
+    measure_at, calls = linear(500e-9, 25e-9)
+    tried = offset_trim.search(measure_at)
+    assert calls == [0, -16]

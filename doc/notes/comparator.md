@@ -94,3 +94,4 @@ benches/transfer.py replays an offset by shifting the threshold of xcross_low_in
 - With four source units a side and a PMOS pair of L=1, only 2.2 uA was left in each NMOS latch device at ss_cold and 7 uA of common mode, and 20 nA gave 11 mV between the pins at p2 fall. The PMOS pair took 2.4 uA a side at ff_hot while equalized. It was lengthened to L=4, and the saved current paid for a fifth source unit, giving 62 mV at p2 fall for 1.4 uA more at ff_hot. The offset resizing below later shortened it to L=2.
 - With the output latch fed back directly from d and db, the two were both above 90 % of vddd for at most 0.2 ns, and the higher of the two dipped to 1.6 V at ss_cold. That is not enough to keep a dac switch on at an output of 0.95 V. The slow inverter pairs (L=1) in the feedback fixed it.
 - The first cut (NMOS pair W=2 L=0.5, source units W=1 L=1, PMOS pair L=4, 100 fF on bias_load) gave offsets from -1485.2 to +1268.1 nA over 8 samples at tt, with a standard deviation of 782 nA (`signoff sim signoff/elvasi.toml comparator_offset --corner tt -j 2 --out build/signoff/cmp-offset-tt`, schematic). The worst sample fell outside the 1100 nA limit. The currents of the equalized latch, taken from scratch operating points over 30 seeds, split the standard deviation into 890 nA from the NMOS pair and 415 nA from the source units, with 7 nA from the PMOS pair. Four times the area at the same W/L halved both parts. An NMOS pair of W=6 L=1.5 gave a decision time of 6.6 ns at ss_cold, and one of W=8 L=2 with the larger source units 10 ns, and source units of W=1 L=2 lowered the source current and let the pins fall to 0.48 V. The NMOS pair is therefore W=4 L=1, the source units W=2 L=2 with the bias capacitor scaled to about 400 fF, and the PMOS pair L=2, which brought decide_ns at ss_cold from 5.17 back to 4.92 ns.
+- At the crossings of the corners (`make crossings`, schematic, doc/notes/crossings.md) the comparator decides in 8.66 ns with the slow process at 85 C and 1.71 V, sample 6 of the offset bench gives -1103.5 nA with the fast process at -40 C, and the pins stay down to 0.297 V after p2 rises with the slow process, low MIM capacitance and -40 C. The first stands as a row on the nearest sign-off corner (comparator_decision_hot), and all three are listed in signoff/pending until the latch is mended.

@@ -126,6 +126,8 @@ The memory gates leave the switch row on its lowest met2 levels, under the diffu
 | pex | 3,614 fF of wiring capacitance (capacitance only) |
 | spec, settling | met, 342.7 ns at ss_cold and -40 C against 400 ns |
 
+signoff/integrator1.toml simulates Magic's netlist finger by finger. The models configuration simulates the same netlist with its parallel fingers merged by layout/merge_fingers.py, which runs four times faster and gave the same settling times (doc/notes/simulation_time.md).
+
 The extracted netlist carries the labelled nets gap, gan, gbp, gbn, np, nn and cm, which the benches probe. The settling bench on the extracted netlist (the run above) and on the schematic (`signoff sim signoff/integrator1.toml settling --schematic -j 2 --out build/signoff/layout1-schematic`) gave:
 
 | Corner | Temperature | settle_ns extracted | settle_ns schematic | overshoot_pct extracted | ring_pct extracted | peak_ua extracted |

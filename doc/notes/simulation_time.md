@@ -66,13 +66,21 @@ Two changes brought the extracted runs back to the schematic's cost.
 KLU is ngspice's other sparse solver. Over the 10 periods the held memory currents of the two
 solvers agreed within 0.2 nA. `layout/merge_fingers.py` takes the netlist of `signoff extract`
 and joins the fingers that share all four nets, the model, the finger width and the length into
-one device with nf fingers and the summed junction areas, as the schematic writes them. The
-wiring capacitors stay as Magic gave them. The models configuration simulates this netlist
+one device of the finger's width with m and mult set to their count and the mean junction areas.
+The wiring capacitors stay as Magic gave them. The models configuration simulates this netlist
 (`extracted` key of each drawn cell), and `signoff run` checks that it matches the schematic and
 keeps Magic's capacitance. The two cells' own configurations still simulate Magic's netlist
 finger by finger, and the settling bench gave the same figures on both at tt (154.3, 178.9 and
 198.8 ns finger by finger, 154.2, 178.9 and 197.3 ns merged, at -40, 27 and 85 C).
 
-A merged device takes one mismatch draw for all its fingers, scaled by its total area, as the
-schematic's multi-finger device does. Magic's netlist draws each finger apart, which gives the
-same spread of the device's total current.
+A merged device takes one mismatch draw for all its fingers, scaled by its total area through
+mult. Magic's netlist draws each finger apart, which gives the same spread of the device's total
+current.
+
+The first merge wrote each group as one device of the total width with nf fingers, as the
+schematic writes its memory devices. In the first CI run with it, the trim DAC's steps at ss_cold
+spread from 23.1 to 27.0 nA and the first integrator's gain at ss_cold fell to 1.957, against 24.7
+nA and 1.969 on the schematic. The kit's models are binned by width, and the likely cause is that
+a device of many fingers does not take the bin of one finger, which was not examined further. Keeping the finger's width
+and multiplying with m and mult gave 24.66 to 24.71 nA and 1.979
+(`signoff sim signoff/elvasi.toml gain trim --corner ss_cold -j 2`).
