@@ -83,4 +83,6 @@ spread from 23.1 to 27.0 nA and the first integrator's gain at ss_cold fell to 1
 nA and 1.969 on the schematic. The kit's models are binned by width, and the likely cause is that
 a device of many fingers does not take the bin of one finger, which was not examined further. Keeping the finger's width
 and multiplying with m and mult gave 24.66 to 24.71 nA and 1.979
-(`signoff sim signoff/elvasi.toml gain trim --corner ss_cold -j 2`).
+(`signoff sim signoff/elvasi.toml gain trim --corner ss_cold -j 2`). A scratch copy of the
+configuration without the `extracted` keys, which simulates Magic's netlist finger by finger, gave
+the same 1.9792 and the same steps.
