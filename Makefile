@@ -17,6 +17,7 @@ CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling s
 # signoff sim also judges the model's row of this bench, which is not built yet, so the run counts
 # as working when it printed its dc error
 sim: | build
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "make sim: $(PYTHON) has no matplotlib for the plot; .ci/run installs it" >&2; exit 1; }
 	@echo "make sim: whole modulator at tt, input $(INPUT_FS) FS, 160 periods"
 	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=$(INPUT_FS) --out build/sim > build/sim.log 2>&1 || true
 	@grep -v '^row model_agreement' build/sim.log

@@ -21,39 +21,84 @@ yet) turns the stream into 25-bit words at 4 kHz.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and was made on this machine.
-"CI run" is `.ci/run` on a clean clone of the commit "Phase generator: size the ramp capacitors
-for the low MIM corner at ff_hot", with an empty HOME, which ran `make test` and so the whole
-`signoff run signoff/elvasi.toml`; the other runs are named by their command. The model, the
-decimator and the layouts are not built yet.
+"CI run" is `.ci/run` on a clean clone of the commit "Simulation-time note: merged and
+finger-by-finger netlists compared at ss_cold", with an empty HOME. It ran `make test`, and so
+`signoff run` on signoff/elvasi.toml (the whole modulator's rows), signoff/integrator1.toml and
+signoff/trim_dac.toml (the drawn cells). In the first configuration the first integrator and the
+trim DAC are simulated from their extracted layouts, as Magic extracted them with wiring
+capacitance and with parallel fingers merged (doc/notes/simulation_time.md), inside the schematic
+of every other block. signoff's table calls that view schematic, because the other blocks are not
+drawn. The two cells' own configurations simulate Magic's netlist finger by finger. Other runs are
+named by their command, and all were made on this machine. The model and the decimator are not
+built yet.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
-| DC error at +-0.5 FS, tt | at most 1 % FS | 0.06 and 0.06 % FS | CI run | schematic |
-| DC error at +-0.5 FS, tt, ss_cold, ff_hot | at most 2 % FS | 0 to 0.06 % FS | CI run | schematic |
-| First integrator settling to 0.1 %, -40, 27 and 85 C at each corner | at most 400 ns | 65 to 192 ns | CI run | schematic |
-| Worst phase margin, regulated cascodes and input stages | at least 60 deg | 72.0 to 77.8 deg | CI run | schematic |
-| Input-referred noise, 1 Hz to 2 kHz | at most 6 nA rms | 6.9 to 8.1 nA rms, not met | CI run | schematic, estimate from .noise |
-| Offset before trim, 8 samples at each corner | -400 to 400 nA | -71 to 199 nA | CI run | schematic |
-| Offset after trim at 27 C and 1.8 V, at the corner's own conditions | at most 50 nA | 0.5 to 15.5 nA | CI run | schematic |
-| Analog supply current, tt | at most 600 uA | 428.0 uA | CI run | schematic |
+| DC error at +-0.5 FS, tt | at most 1 % FS | 0.06 and 0 % FS | CI run | extracted integrator1 and trim DAC |
+| DC error at +-0.5 FS, every corner | at most 2 % FS | 0 to 0.06 % FS | CI run | extracted integrator1 and trim DAC |
+| First integrator settling to 0.1 %, -40, 27 and 85 C at each corner | at most 400 ns | 150 to 348.3 ns | CI run | extracted, merged fingers |
+| The same, integrator1's own configuration | at most 400 ns | 148.3 to 344.6 ns | CI run | extracted, finger by finger |
+| Worst phase margin, regulated cascodes and input stages | at least 60 deg | 71.8 to 77.6 deg | CI run | schematic cells |
+| Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 6 nA rms (stretch 4) | 3.15 to 3.67 nA rms | CI run | extracted integrator1 and trim DAC |
+| Offset before trim, 8 samples at each corner | -400 to 400 nA | -31.4 to 97.3 nA | CI run | extracted integrator1 and trim DAC |
+| Offset after trim at 27 C and 1.8 V, at the corner's own conditions, 8 samples | at most 50 nA | 0.6 to 19.7 nA | CI run | extracted integrator1 and trim DAC |
+| Analog supply current, tt | at most 600 uA | 428.6 uA | CI run | extracted integrator1 and trim DAC |
+| First integrator gain (own row) | 1.96 to 2.04 | 1.979 to 1.989 | CI run | extracted, merged fingers |
+| Trim step, each of the 31 (locked row of trim_dac) | 12.5 to 37.5 nA | 24.69 to 25.21 nA | CI run | extracted, finger by finger |
+| Trim step within 5 % (own row) | 23.75 to 26.25 nA | 24.66 to 25.21 nA | CI run | extracted, merged fingers |
+| Trim step under mismatch, 8 samples (own row) | above 0 | 21.5 nA at least | CI run | extracted, merged fingers |
+| Phase gap, advance, overlap, edge, 8 samples (own rows) | 5, 3, 3 ns at least; 1 ns at most | 6.42, 3.44, 6.29 ns; 0.80 ns | CI run | schematic |
+| Comparator resolution, nominal (own row) | at most 20 nA | 2 nA | CI run | schematic |
+| Comparator offset, 8 samples at each corner (own row) | -1100 to 1100 nA | -766.7 to 670.4 nA | CI run | schematic |
+| Comparator decision after p2 falls (own row) | at most 5 ns | 4.46 to 4.92 ns | CI run | schematic |
+| The same at ss_cold and 85 C, the ss_hot crossing (own row) | at most 5 ns | 8.66 ns, not met | CI run | schematic |
 | Model against transistors, SNDR | | not built | | |
 
-Figures printed by `transfer` in the CI run (160 periods, +-0.5 FS, trim code 0, schematic):
+The first integrator's settling on the extracted netlist is about twice as long as on the
+schematic (65 to 256 ns), and the cause is not yet found (doc/notes/integrator1.md). The settling
+bench also prints the overshoot of the cell output in its sampling window, 60 to 164 % of the
+output's change over that window, and the ringing after the overshoot, at most 6.9 % at ss_cold
+and -40 C.
+
+Figures printed by `transfer` in the CI run (160 periods, +-0.5 FS, trim code 0):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| seconds per period (one thread, six runs at once) | 1.73, 1.74 | 2.22, 2.28 | 1.82, 1.82 |
-| mean differential pin voltage | +-0.34 mV | +-0.24 mV | +-0.51 mV |
-| first integrator memory current, peak and minimum | 85.2 and 27.3 uA | 85.2 and 24.7 uA | 87.6 and 26.9 uA |
-| second integrator memory current, peak and minimum | 27.4 and 13.6 uA | 27.3 and 13.2 uA | 28.1 and 13.4 uA |
+| seconds per period (one thread, six runs at once) | 1.58, 1.50 | 1.82, 1.76 | 1.50, 1.42 |
+| mean differential pin voltage | +-0.35 mV | +-0.25 mV | +-0.53 mV |
+| first integrator memory current, peak and minimum | 86.9 and 25.4 uA | 86.2 and 26.2 uA | 86.8 and 25.7 uA |
+| second integrator memory current, peak and minimum | 27.9 and 13.1 uA | 26.6 and 12.5 uA | 28.8 and 13.9 uA |
 
-The first integrator's gain is 1.995 uA of cell b per uA of input a period at tt, 1.976 at ss_cold
-and 2.006 at ff_hot (`gain` bench, CI run).
-The two 1 Mohm source resistors against 1 Gohm moved neither the bit mean nor the pin voltage
-beyond 13 uV (`make pin-resistance`, tt, schematic). The method of the noise estimate is in
-`doc/noise_estimate.md`, the review of the plan in `doc/design_review.rst`, and design notes with
-the failures met in `doc/notes/`.
+The recorded runs outside CI are in doc/notes/recorded_runs.md: the whole modulator at +-0.9 FS
+(`make run_full_scale`, the smallest memory currents 20.3 uA in the first integrator and 11.1 uA in
+the second), a -6 dBFS sine over two signal periods (`make run_minus6dbfs`), and the offset drift
+of 8 samples from 27 to -40 C (`make run_offset_drift`, at most 0.178 nA/K), all on the schematic.
+The crossings of the corners are tabled in doc/notes/crossings.md (`make crossings`, schematic).
+
+## Layout
+
+| Cell | Size | Area | Checks in the CI run | Wiring capacitance |
+|---|---|---|---|---|
+| integrator1 | 168.3 x 236.9 um | 39,871 um2 | drc clean (KLayout and Magic decks), lvs 104 devices and 20 ports | 3,614 fF |
+| trim_dac | 83.2 x 140.8 um | 11,704 um2 | drc clean, lvs 50 devices and 10 ports, the planted fault swapped_trim_unit caught by lvs | 1,965 fF |
+
+![integrator1](doc/img/integrator1.png)
+![trim_dac](doc/img/trim_dac.png)
+
+`make layout` writes build/gds/CELL.gds from layout/CELL.py with $PYTHON_EXE, `make extracted`
+writes Magic's netlists and the merged ones under build/extracted, and `make plots` writes the two
+pictures above from the GDS. The matching and the distance of the memory gates from the clock
+lines are in doc/notes/integrator1.md and doc/notes/trim_dac.md.
+
+## Open points
+
+- The comparator misses its own 5 ns decision row at the ss_hot crossing (8.66 ns), one offset
+  sample lies 3.5 nA outside the 1100 nA limit at ff_cold, and its pins fall to 0.297 V at
+  ss_low_passives. All three are in signoff/pending.
+- The comparator's decision keeps 0.08 ns of margin at ss_cold, and with the 3 ns advance that the
+  phase generator guarantees it takes 5.37 ns there (doc/notes/comparator.md).
+- The extracted first integrator settles about twice as slowly as its schematic.
+- The real-number model, the decimator, the trim procedure and the datasheet are not built.
 
 ## Use
 
@@ -61,7 +106,7 @@ Set-up on a fresh machine and the test command:
 
     .ci/run          # installs what it uses, then runs make test
     make sim         # whole modulator at tt, +0.5 FS, 160 periods, prints the bit mean and error_pct
-    make test        # pytest of the measurement code, then signoff run on every configuration in signoff/
+    make test        # pytest, the layouts and their extraction, then signoff run on every configuration in signoff/
 
 `make sim INPUT_FS=-0.5` runs another DC input. `make timing` times 10 periods, and
 `make pin-resistance` repeats the 160-period run with 1 Mohm and with 1 Gohm source resistors.
@@ -71,8 +116,10 @@ tt.
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45 and the
 sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `signoff run`
-prints. The CI run took 16 min 36 s of wall time on 8 cores (126 core-minutes), of which `signoff run`
-took 16 min 19 s for its rows and 14 s for the fault.
+prints. The CI run took 20 min 48 s of wall time on 8 cores. `signoff run signoff/elvasi.toml` took
+18 min 56 s for its rows and 14 s for its fault, signoff/integrator1.toml about 1.5 minutes and
+signoff/trim_dac.toml about 15 s. The three signoff runs give SIGNOFF OPEN, SIGNOFF PASS and
+SIGNOFF PASS.
 
 ## Layout of the project
 
@@ -80,9 +127,11 @@ took 16 min 19 s for its rows and 14 s for the fault.
 |---|---|
 | cells/ | one SPICE subcircuit a file; `modulator.sp` holds only the top level |
 | benches/ | ngspice decks, command benches and their post scripts, `measure.py` |
-| signoff/ | `elvasi.toml`, the locked limits copy, `pending` |
+| signoff/ | `elvasi.toml`, `integrator1.toml`, `trim_dac.toml`, the locked limits copies, `pending` |
+| layout/ | one klayout.db script a drawn cell, `devices.py`, `merge_fingers.py`, `snapshot.py` |
+| crossings/ | corners beyond the sign-off ones, for `make crossings` and `make headroom` |
 | tests/ | pytest of the measurement code, `cases/`, `faults/` |
-| doc/ | design review, noise method, design notes |
+| doc/ | design review, noise method, design notes, layout pictures |
 
 ## Ports
 

@@ -43,9 +43,9 @@ folder, for the comparison with the model.
 | second integrator memory current, peak and minimum | 27.7 and 13.4 uA |
 | seconds per period | 1.59 |
 
-Both integrators' extremes lie between those of the DC runs at 0.5 FS (tt, README) and at 0.9 FS
-(above), so the loop held the sine without the growth that the first plan's loop showed at this
-level (doc/design_review.rst, case 1). The bit
+Both integrators' extremes stay inside those of the DC runs at 0.9 FS above, so the loop held the
+sine without the growth that the first plan's loop showed at this level (doc/design_review.rst,
+case 1). The bit
 stream's spectrum is not measured by the project yet.
 
 ## Offset drift

@@ -51,8 +51,8 @@ Magic writes each gate stripe of a drawn cell as a device of its own, so the ext
 integrator holds 630 transistors where its schematic holds 26 multi-finger ones, and the trim DAC
 591 where its schematic holds 50. With both drawn cells extracted, `make timing` gave 8.05 s a
 period at tt, and one `offset_trim` sample at tt took 215 s a run against about 40 s on the
-schematic. At that rate the transfer bench needed about 20 minutes at ss_cold and the whole CI
-run about 45 minutes on 8 cores.
+schematic. At those rates, by arithmetic, the transfer bench would have needed about 20 minutes at
+ss_cold and the whole CI run about 45 minutes on 8 cores.
 
 Two changes brought the extracted runs back to the schematic's cost.
 
@@ -68,9 +68,9 @@ solvers agreed within 0.2 nA. `layout/merge_fingers.py` takes the netlist of `si
 and joins the fingers that share all four nets, the model, the finger width and the length into
 one device of the finger's width with m and mult set to their count and the mean junction areas.
 The wiring capacitors stay as Magic gave them. The models configuration simulates this netlist
-(`extracted` key of each drawn cell), and `signoff run` checks that it matches the schematic and
-keeps Magic's capacitance. The two cells' own configurations still simulate Magic's netlist
-finger by finger, and the settling bench gave the same figures on both at tt (154.3, 178.9 and
+(`extracted` key of each drawn cell, built by `make extracted`), and its report lists the two files
+among the run's inputs. The two cells' own configurations judge the layout (drc, lvs, pex) and
+simulate Magic's netlist finger by finger, and the settling bench gave the same figures on both at tt (154.3, 178.9 and
 198.8 ns finger by finger, 154.2, 178.9 and 197.3 ns merged, at -40, 27 and 85 C).
 
 A merged device takes one mismatch draw for all its fingers, scaled by its total area through
@@ -80,9 +80,13 @@ current.
 The first merge wrote each group as one device of the total width with nf fingers, as the
 schematic writes its memory devices. In the first CI run with it, the trim DAC's steps at ss_cold
 spread from 23.1 to 27.0 nA and the first integrator's gain at ss_cold fell to 1.957, against 24.7
-nA and 1.969 on the schematic. The kit's models are binned by width, and the likely cause is that
-a device of many fingers does not take the bin of one finger, which was not examined further. Keeping the finger's width
+nA and 1.969 on the schematic. The kit's corner shift of the threshold follows a device's total
+width, as the trim DAC's schematic had already shown (doc/notes/trim_dac.md), so fingers written as
+one wide device do not behave like the fingers at the corners. Keeping the finger's width
 and multiplying with m and mult gave 24.66 to 24.71 nA and 1.979
 (`signoff sim signoff/elvasi.toml gain trim --corner ss_cold -j 2`). A scratch copy of the
 configuration without the `extracted` keys, which simulates Magic's netlist finger by finger, gave
 the same 1.9792 and the same steps.
+
+With both changes, `.ci/run` on a clean clone took 20 min 48 s on 8 cores, of which the models
+configuration's rows took 18 min 56 s (README).
