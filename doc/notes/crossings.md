@@ -39,7 +39,7 @@ Worst value of each row, over the mismatch samples where the row has them.
 
 The comparator's two benches ran later than the others, with `make crossings` as it is now (`comparator comparator_offset` in place of the bench list, build/signoff/crossings-cmp-CROSSING), and three of their figures fail at a crossing.
 
-- At ss_hot the slowest decision takes 8.66 ns against 5 ns. The phase generator leaves 14.11 ns of gap after p2 there, so the feedback DAC still switches before p1, but the comparator's own row is missed. The row stays in CI as comparator_decision_hot, at ss_cold and 85 C, which is the ss_hot crossing, and is listed in signoff/pending.
+- At ss_hot the slowest decision takes 8.66 ns against 5 ns. The phase generator leaves 14.11 ns of gap after p2 there, so the feedback DAC still switches before p1, but the comparator's own row is missed. The row stays in CI as comparator_decision_hot, at ss_cold and 85 C, which is the ss_hot crossing, and is listed in signoff/pending. The bench's log gives the delay of each step. It grows by about 1 ns for each fourfold drop of the input difference, from 3.3 ns at 8000 nA to 7.8 ns at 20 nA for a falling d, so the latch's regeneration sets it and the output latch adds about 1.5 ns to a falling d. A mend needs more transconductance per pin capacitance in the NMOS pair at the same gate area, which moves its operating point and its offset.
 - At ff_cold sample 6 gives -1103.5 nA against the 1100 nA limit. Its 8 samples would add 13 core-minutes to CI, so the case is listed in signoff/pending and not kept as a row.
 - At ss_low_passives the pins fall to 0.297 V after p2 rises, against the 0.5 V that integrator2's copies need. The small MIM capacitor on bias_load gives bias_gate too little charge to recover within 10 ns at the slow process and -40 C. Resolution and decision still hold there, so the pins recover before p2a falls. No row holds this figure, and it is listed.
 
