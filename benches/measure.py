@@ -88,12 +88,8 @@ def input_offset(periods, held_b):
     return -drift_per_period(periods, held_b) / 2
 
 
-def band_rms(frequencies, densities, low=1.0, high=2000.0):
-    """Square root of the integral of a one-sided power density over low..high.
-
-    Between two points the density is taken as a power law of frequency (straight on a log-log
-    plot), which is exact for white and 1/f noise; a segment that touches zero is taken as linear.
-    """
+def _spectrum(frequencies, densities):
+    """(frequency, density) points of a one-sided power density, sorted, after checking each value."""
     if len(frequencies) != len(densities) or len(frequencies) < 2:
         raise MeasureError("noise spectrum is empty or its columns differ in length")
     points = []
@@ -106,6 +102,16 @@ def band_rms(frequencies, densities, low=1.0, high=2000.0):
             raise MeasureError(f"frequency {frequency} is not positive")
         points.append((frequency, density))
     points.sort()
+    return points
+
+
+def band_rms(frequencies, densities, low=1.0, high=2000.0):
+    """Square root of the integral of a one-sided power density over low..high.
+
+    Between two points the density is taken as a power law of frequency (straight on a log-log
+    plot), which is exact for white and 1/f noise; a segment that touches zero is taken as linear.
+    """
+    points = _spectrum(frequencies, densities)
     if points[0][0] > low or points[-1][0] < high:
         raise MeasureError(f"spectrum {points[0][0]} to {points[-1][0]} Hz does not cover {low} to {high} Hz")
     total = 0.0
@@ -227,18 +233,7 @@ def sampled_variance(frequencies, densities, clock=1.024e6):
     clock = _finite(clock, "clock")
     if clock <= 0:
         raise MeasureError("the clock must be positive")
-    if len(frequencies) != len(densities) or len(frequencies) < 2:
-        raise MeasureError("noise spectrum is empty or its columns differ in length")
-    points = []
-    for frequency, density in zip(frequencies, densities):
-        frequency = _finite(frequency, "frequency")
-        density = _finite(density, "density")
-        if density < 0:
-            raise MeasureError(f"negative power density {density} at {frequency} Hz")
-        if frequency <= 0:
-            raise MeasureError(f"frequency {frequency} is not positive")
-        points.append((frequency, density))
-    points.sort()
+    points = _spectrum(frequencies, densities)
     if points[0][0] > clock or points[-1][0] < 100 * clock:
         raise MeasureError(f"spectrum {points[0][0]} to {points[-1][0]} Hz does not span the clock to 100 clocks")
     total = 0.0
