@@ -111,7 +111,14 @@ Set-up on a fresh machine and the test command:
 `make sim INPUT_FS=-0.5` runs another DC input. `make timing` times 10 periods, and
 `make pin-resistance` repeats the 160-period run with 1 Mohm and with 1 Gohm source resistors.
 `make stability`, `make settling`, `make noise`, `make supply` and `make offset` run one bench at
-tt.
+tt. `make sim` also draws both integrators' held memory currents and the running bit mean into
+build/sim/transfer.png.
+
+Runs outside CI: `make crossings` and `make headroom` (the corners beyond the sign-off ones),
+`make run_full_scale`, `make run_minus6dbfs` (about 55 minutes on one thread) and
+`make run_offset_drift`. `JOBS=N` sets the threads of those that take it, 2 by default. The layout
+targets are `make layout`, `make extracted` and `make plots`, which need `$PYTHON_EXE` with the
+klayout module.
 
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45 and the
 sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
@@ -119,7 +126,9 @@ sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff 
 prints. The CI run took 20 min 48 s of wall time on 8 cores. `signoff run signoff/elvasi.toml` took
 18 min 56 s for its rows and 14 s for its fault, signoff/integrator1.toml about 1.5 minutes and
 signoff/trim_dac.toml about 15 s. The three signoff runs give SIGNOFF OPEN, SIGNOFF PASS and
-SIGNOFF PASS.
+SIGNOFF PASS. A later `.ci/run` on a clean clone of "Crossings note: what sets the comparator's
+decision time at ss_hot", with the same three verdicts, took 24 min 35 s while a `make sim` run
+shared the machine for its first minutes.
 
 ## Layout of the project
 
