@@ -128,7 +128,7 @@ prints. The CI run took 20 min 48 s of wall time on 8 cores. `signoff run signof
 signoff/trim_dac.toml about 15 s. The three signoff runs give SIGNOFF OPEN, SIGNOFF PASS and
 SIGNOFF PASS. A later `.ci/run` on a clean clone of "Crossings note: what sets the comparator's
 decision time at ss_hot", with the same three verdicts, took 24 min 35 s while a `make sim` run
-shared the machine for its first minutes.
+shared the machine for about five minutes.
 
 ## Layout of the project
 
