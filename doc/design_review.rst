@@ -118,7 +118,8 @@ covers the case in this project.
    * - 15
      - Headroom of 92.6 and 96.8 mV at two crossings against the 100 mV budget.
      - minor
-     - Shorter cascodes and longer bias units, 110.4 mV at the worst crossing.
+     - Shorter cascodes and longer bias units, 110.4 mV at the worst crossing (``make headroom``,
+       schematic).
      - ``make headroom`` and ``make crossings``, tabled in ``doc/notes/crossings.md``.
    * - 16
      - Device probes in ``settling``, ``noise`` and ``transfer`` fail on an extracted netlist and

@@ -50,8 +50,12 @@ def merge_cell(lines):
             continue
         drain, gate, source, body, model, text = match.groups()
         values = parameters(text, line)
-        # source and drain of one finger are interchangeable
+        # source and drain of one finger are interchangeable, so a flipped finger takes its
+        # junctions along to the other end
         ends = tuple(sorted((drain, source)))
+        if ends != (drain, source):
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
         key = (ends, gate, body, model, values["w"], values["l"])
         groups.setdefault(key, []).append(values)
     devices = []

@@ -32,8 +32,11 @@ def test_parallel_fingers_become_one_device_with_summed_junctions():
     assert float(values["w"]) == 2
     assert float(values["m"]) == 2
     assert float(values["mult"]) == 2
-    assert 2 * (float(values["ad"]) + float(values["as"])) == pytest.approx(0.7)
-    assert 2 * (float(values["pd"]) + float(values["ps"])) == pytest.approx(7.4)
+    # X1 is flipped: its 0.3 um2 and 3.1 um belong to out, as X0's 0.2 um2 and 2.1 um do
+    assert float(values["ad"]) == pytest.approx(0.25)
+    assert float(values["as"]) == pytest.approx(0.1)
+    assert float(values["pd"]) == pytest.approx(2.6)
+    assert float(values["ps"]) == pytest.approx(1.1)
 
 
 def test_other_lengths_gates_and_lines_stay_apart():

@@ -48,6 +48,10 @@ sine without the growth that the first plan's loop showed at this level (doc/des
 case 1). The bit
 stream's spectrum is not measured by the project yet.
 
+When the sine source went into benches/modulator_bench.sp for this run, benches/supply.sp, which
+includes it, did not set sine_fs and sine_hz, and its runs stopped on an undefined parameter. The
+first CI run with the extracted cells showed it. supply.sp now sets both, to no sine.
+
 ## Offset drift
 
 `make run_offset_drift JOBS=3` runs `offset_trim` on 8 mismatch samples at tt and -40 C. Each

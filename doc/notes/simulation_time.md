@@ -71,7 +71,9 @@ The wiring capacitors stay as Magic gave them. The models configuration simulate
 (`extracted` key of each drawn cell, built by `make extracted`), and its report lists the two files
 among the run's inputs. The two cells' own configurations judge the layout (drc, lvs, pex) and
 simulate Magic's netlist finger by finger, and the settling bench gave the same figures on both at tt (154.3, 178.9 and
-198.8 ns finger by finger, 154.2, 178.9 and 197.3 ns merged, at -40, 27 and 85 C).
+198.8 ns finger by finger, 154.2, 178.9 and 197.3 ns merged, at -40, 27 and 85 C, from
+`signoff sim signoff/elvasi.toml settling --corner tt` before and after the `extracted` keys went
+in, extracted).
 
 A merged device takes one mismatch draw for all its fingers, scaled by its total area through
 mult. Magic's netlist draws each finger apart, which gives the same spread of the device's total
@@ -90,3 +92,11 @@ the same 1.9792 and the same steps.
 
 With both changes, `.ci/run` on a clean clone took 20 min 48 s on 8 cores, of which the models
 configuration's rows took 18 min 56 s (README).
+
+The first merge kept each finger's ad and as in the order Magic wrote them, so a finger written
+with drain and source the other way round gave its drain junction to the merged device's source.
+The sums were kept but not their split between the two ends. A flipped finger now takes its
+junctions along. This came after both CI runs above. On the extracted netlist with the fix,
+`signoff sim signoff/elvasi.toml settling --corner tt` gave 152.6, 178.9 and 196.9 ns against
+155.7, 179.0 and 198.8 ns in the CI run, and `gain trim --corner ss_cold` gave the same 1.9792 and
+the same steps.
