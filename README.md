@@ -54,6 +54,10 @@ built yet.
 | The same at ss_cold and 85 C, the ss_hot crossing (own row) | at most 5 ns | 8.66 ns, not met | CI run | schematic |
 | Model against transistors, SNDR | | not built | | |
 
+After both CI runs, a fix to the junction areas of flipped fingers in the merged netlist moved
+the settling at tt by up to 3 ns (doc/notes/simulation_time.md). The table keeps the CI run's
+figures.
+
 The first integrator's settling on the extracted netlist is about twice as long as on the
 schematic (65 to 256 ns), and the cause is not yet found (doc/notes/integrator1.md). The settling
 bench also prints the overshoot of the cell output in its sampling window, 60 to 164 % of the

@@ -93,7 +93,7 @@ the same 1.9792 and the same steps.
 With both changes, `.ci/run` on a clean clone took 20 min 48 s on 8 cores, of which the models
 configuration's rows took 18 min 56 s (README).
 
-The first merge kept each finger's ad and as in the order Magic wrote them, so a finger written
+Until then the merge kept each finger's ad and as in the order Magic wrote them, so a finger written
 with drain and source the other way round gave its drain junction to the merged device's source.
 The sums were kept but not their split between the two ends. A flipped finger now takes its
 junctions along. This came after both CI runs above. On the extracted netlist with the fix,
