@@ -37,7 +37,9 @@ def build_deck(folder, input_fs, sine_fs, sine_hz, trim_code, periods, source_oh
     stop = periods * runner.PERIOD + CLOCK_DELAY
     shift = ""
     if comparator_shift:
-        # a threshold shift on one latch device stands for a mismatch sample's comparator offset
+        # a threshold shift on one latch device stands for a mismatch sample's comparator offset;
+        # the probe needs the comparator's schematic names, so the comparator must stay undrawn
+        # or the run must use --schematic, as make run_full_scale does
         shift = f"alter @m.xmod.xcmp.{SHIFTED}.msky130_fd_pr__nfet_01v8[delvto] = {comparator_shift}\n"
     # reltol 2e-4 with trtol 15 runs 1.7 times faster than 1e-4 with 7; over 160 periods at +0.5 FS
     # the two gave error_pct of 0.12 and 0.06 % FS, inside the 0.18 % FS that the start state alone moves
