@@ -290,3 +290,103 @@ def overshoot(times, values, start, end):
     back = next(k for k in range(peak, len(past)) if past[k] <= 0)
     ring = max(abs(value) for value in past[back:])
     return past[peak] / abs(step), ring / abs(step)
+
+
+def _solve(matrix, vector):
+    """Solution of a small linear system by elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("the fit is singular: the states or inputs do not vary")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+def integrator_fit(states, inputs, dac_states, reads, lag=0):
+    """Gain, leakage, dac level and input-referred offset of an integrator from held states.
+
+    states[k] is the state read in period k, inputs[k] the input and dac_states[k] the dac state
+    (+1 or -1) during period k. Each read k in reads gives one step to read k + 1, fitted as
+    state[k+1] - state[k] = -leak state[k] + gain (input[k+lag] + offset - dac dac_state[k+lag]).
+    """
+    steps = []
+    for k in reads:
+        if k < 0 or k + 1 >= len(states) or k + lag >= min(len(inputs), len(dac_states)):
+            raise MeasureError(f"read {k + 1} or input {k + lag} is past the record")
+        if dac_states[k + lag] not in (-1, 1):
+            raise MeasureError(f"dac state {dac_states[k + lag]!r} is not +1 or -1")
+        state = _finite(states[k], "state")
+        regressors = (-state, _finite(inputs[k + lag], "input"), -dac_states[k + lag], 1.0)
+        steps.append((regressors, _finite(states[k + 1], "state") - state))
+    if len(steps) < 6:
+        raise MeasureError(f"{len(steps)} steps, at least 6 are needed")
+    normal = [[sum(r[i] * r[j] for r, _ in steps) for j in range(4)] for i in range(4)]
+    right = [sum(r[i] * change for r, change in steps) for i in range(4)]
+    leak, gain, dac_gain, offset_gain = _solve(normal, right)
+    if gain == 0:
+        raise MeasureError("the integrator shows no gain")
+    return {"gain": gain, "leak": leak, "dac": dac_gain / gain, "offset": offset_gain / gain}
+
+
+def flip_point(levels, decisions):
+    """Input at which a comparator's decision changes, midway between the two levels around it."""
+    if len(levels) != len(decisions) or len(levels) < 2:
+        raise MeasureError("levels and decisions are empty or differ in length")
+    pairs = sorted(zip((_finite(level, "level") for level in levels), decisions))
+    for _, decision in pairs:
+        if decision not in (0, 1):
+            raise MeasureError(f"decision {decision!r} is not 0 or 1")
+    changes = [index for index in range(1, len(pairs)) if pairs[index][1] != pairs[index - 1][1]]
+    if len(changes) != 1:
+        raise MeasureError(f"the decision changes {len(changes)} times over the levels, not once")
+    index = changes[0]
+    return (pairs[index - 1][0] + pairs[index][0]) / 2
+
+
+def settle_residual(settle, window):
+    """Share of a sample's change left at the end of its window, for a single-pole settling that
+    reaches 0.1 % in settle."""
+    settle = _finite(settle, "settling time")
+    window = _finite(window, "window")
+    if settle <= 0 or window <= 0:
+        raise MeasureError("settling time and window must be positive")
+    return 10 ** (-3 * window / settle)
+
+
+def sndr_db(words, word_rate, signal_hz, low=1.0, high=2000.0):
+    """SNDR of a coherent sine in decimated words, Hann window, over low..high.
+
+    The record must hold a whole number of signal periods. The signal is the main lobe (three bins)
+    at the signal's bin, and everything else from low to high is noise and distortion.
+    """
+    import numpy
+
+    count = len(words)
+    if count < 64:
+        raise MeasureError(f"{count} words are too few for a spectrum")
+    samples = numpy.array([_finite(word, "word") for word in words])
+    cycles = signal_hz * count / word_rate
+    if abs(cycles - round(cycles)) > 1e-9 or round(cycles) < 2:
+        raise MeasureError(f"{cycles:.6g} signal periods in the record, not a whole number")
+    if not 0 < low < signal_hz < high <= word_rate / 2:
+        raise MeasureError("the band must hold the signal and lie below half the word rate")
+    window = numpy.hanning(count + 1)[:count]
+    power = numpy.abs(numpy.fft.rfft((samples - samples.mean()) * window)) ** 2
+    frequencies = numpy.arange(len(power)) * word_rate / count
+    signal_bin = int(round(cycles))
+    lobe = numpy.zeros(len(power), dtype=bool)
+    lobe[signal_bin - 1:signal_bin + 2] = True
+    band = (frequencies >= low) & (frequencies <= high)
+    signal = power[lobe].sum()
+    rest = power[band & ~lobe].sum()
+    if signal <= 0:
+        raise MeasureError("no signal at the signal's bin")
+    if rest <= 0:
+        raise MeasureError("no noise in the band; the record is not a modulator's")
+    return 10 * math.log10(signal / rest)

@@ -1,11 +1,18 @@
 """Whole-modulator DC transfer at one input level, from a supply ramp."""
 import os
 
+import sys
+
 import measure
 import runner
 from runner import BenchError, figure
 
+sys.path.insert(0, str(runner.ROOT / "model"))
+import characterise  # noqa: E402
+import simulate  # noqa: E402
+
 PERIODS = 160
+MODEL_SEED = 1
 SHIFTED = "xcross_low_inp"
 RAMP = 500e-9
 CLOCK_DELAY = 10e-9
@@ -161,6 +168,22 @@ def body():
     figure("int2_peak_ua", max(held["int2"]) * 1e6)
     figure("int2_min_ua", min(held["int2"]) * 1e6)
     print("bit stream: " + "".join(str(bit) for bit in bits))
+
+    # the model at the same input, with the blocks characterised at this corner
+    parameters = characterise.characterise(folder / "model")
+    try:
+        model = simulate.run(folder / "model" / "run", parameters, corner=runner.setting("CORNER", "unnamed"),
+                             dc_a=input_fs * measure.FULL_SCALE_A, sine_a=sine_fs * measure.FULL_SCALE_A,
+                             sine_hz=sine_hz, trim_code=trim_code, periods=periods, seed=MODEL_SEED)
+    except simulate.ModelError as problem:
+        raise BenchError(str(problem))
+    model_mean = measure.triangular_mean(model.bits)
+    figure("model_bit_mean", model_mean)
+    if sine_fs == 0:
+        figure("model_error_pct", 100 * abs(model_mean - mean) * measure.DAC_LEVEL_A / measure.FULL_SCALE_A)
+    figure("model_b_peak_ua", max(-model.states["b_low_ua"], model.states["b_high_ua"]))
+    figure("model_c_peak_ua", max(-model.states["c_low_ua"], model.states["c_high_ua"]))
+    print("model bit stream: " + "".join(str(bit) for bit in model.bits))
 
 
 if __name__ == "__main__":

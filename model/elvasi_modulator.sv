@@ -4,7 +4,7 @@
 // Cell a samples in p1 and cell b in p2, each taking the input, the dac and the other cell's
 // held current; cell c of the second integrator samples 1/8 of b and the 6.25 uA dac level in
 // p1, and cell d copies c back in p2. The comparator reads c at the end of p2.
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module elvasi_modulator #(
   parameter        CORNER     = "ideal",
@@ -20,6 +20,8 @@ module elvasi_modulator #(
   parameter real   LEAK2      = 0.0,        // share of the second integrator's state lost per period
   parameter real   CMP_OFFSET = 0.0,        // comparator offset referred to cell c, A
   parameter real   TRIM_STEP  = 25e-9,      // trim dac step, A
+  parameter real   RANGE1     = 110e-6,     // largest state a first integrator cell holds, A
+  parameter real   RANGE2     = 40e-6,      // the same for the second integrator
   parameter int    SEED       = 1
 ) (
   input  logic              clk,
@@ -42,6 +44,11 @@ module elvasi_modulator #(
 
   function automatic real uniform();
     return ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+  endfunction
+
+  // a cell holds no more than twice its bias a side, and is cut off beyond
+  function automatic real held(input real value, input real range);
+    return value > range ? range : (value < -range ? -range : value);
   endfunction
 
   function automatic real gaussian();
@@ -71,6 +78,8 @@ module elvasi_modulator #(
     $display("model parameter leak2 = %.6g", LEAK2);
     $display("model parameter comparator_offset_na = %.6g", CMP_OFFSET * 1e9);
     $display("model parameter trim_step_na = %.6g", TRIM_STEP * 1e9);
+    $display("model parameter range1_ua = %.6g", RANGE1 * 1e6);
+    $display("model parameter range2_ua = %.6g", RANGE2 * 1e6);
     $display("model parameter seed = %0d", SEED);
   end
 
@@ -78,16 +87,16 @@ module elvasi_modulator #(
   always @(negedge clk) begin
     sample = steered(decision);
     target = pass1 * sample - keep1 * cell_b;
-    cell_a = target + SETTLE1 * (cell_a - target);
-    cell_c = -keep2 * cell_d - GAIN2 * (COPY * cell_b + (decision ? DAC2 : -DAC2));
+    cell_a = held(target + SETTLE1 * (cell_a - target), RANGE1);
+    cell_c = held(-keep2 * cell_d - GAIN2 * (COPY * cell_b + (decision ? DAC2 : -DAC2)), RANGE2);
   end
 
   // end of p2: b = -(x - d) - a, d copies c, and the comparator decides
   always @(posedge clk) begin
     sample = steered(decision);
     target = -pass1 * sample - keep1 * cell_a;
-    cell_b = target + SETTLE1 * (cell_b - target);
-    cell_d = -keep2 * cell_c;
+    cell_b = held(target + SETTLE1 * (cell_b - target), RANGE1);
+    cell_d = held(-keep2 * cell_c, RANGE2);
     decision = (cell_c + CMP_OFFSET) > 0.0;
     dout <= decision;
   end

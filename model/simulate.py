@@ -16,7 +16,7 @@ FULL_SCALE = 10e-6
 IDEAL = {
     "GAIN1": 2.0, "LEAK1": 0.0, "SETTLE1": 0.0, "OFFSET": 0.0, "NOISE": 0.0,
     "DAC1": 12.5e-6, "DAC2": 6.25e-6, "COPY": 0.125, "GAIN2": 1.0, "LEAK2": 0.0,
-    "CMP_OFFSET": 0.0, "TRIM_STEP": 25e-9,
+    "CMP_OFFSET": 0.0, "TRIM_STEP": 25e-9, "RANGE1": 110e-6, "RANGE2": 40e-6,
 }
 
 

@@ -2,7 +2,7 @@
 //
 // Plusargs name the output files: +bits=FILE (one bit a period), +words=FILE (one decimal word a
 // line), +states=FILE (cells b and c at the end of each period, uA).
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module modulator_tb #(
   parameter        CORNER     = "ideal",
@@ -18,6 +18,8 @@ module modulator_tb #(
   parameter real   LEAK2      = 0.0,
   parameter real   CMP_OFFSET = 0.0,
   parameter real   TRIM_STEP  = 25e-9,
+  parameter real   RANGE1     = 110e-6,
+  parameter real   RANGE2     = 40e-6,
   parameter int    SEED       = 1,
   parameter real   DC_A       = 0.0,
   parameter real   SINE_A     = 0.0,
@@ -44,7 +46,8 @@ module modulator_tb #(
   elvasi_modulator #(
     .CORNER(CORNER), .GAIN1(GAIN1), .LEAK1(LEAK1), .SETTLE1(SETTLE1), .OFFSET(OFFSET),
     .NOISE(NOISE), .DAC1(DAC1), .DAC2(DAC2), .COPY(COPY), .GAIN2(GAIN2), .LEAK2(LEAK2),
-    .CMP_OFFSET(CMP_OFFSET), .TRIM_STEP(TRIM_STEP), .SEED(SEED)
+    .CMP_OFFSET(CMP_OFFSET), .TRIM_STEP(TRIM_STEP), .RANGE1(RANGE1), .RANGE2(RANGE2),
+    .SEED(SEED)
   ) modulator (
     .clk(clk), .in_a(in_a), .trim(trim), .dout(dout)
   );
