@@ -12,7 +12,7 @@ CROSSINGS := ss_hot:85 ff_cold:-40 ff_cold_low_supply:-40 ss_low_passives:-40 ff
 CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling stability
 
 .PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance \
-	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs clean
+	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs decimator clean
 
 # signoff sim also judges the model's row of this bench, which is not built yet, so the run counts
 # as working when it printed its dc error
@@ -65,6 +65,10 @@ signoff: layout extracted
 stability settling noise supply offset:
 	@echo "make $@: one bench at tt"
 	signoff sim signoff/elvasi.toml $(subst offset,offset_trim,$@) --corner tt
+
+decimator:
+	@echo "make decimator: every word of the decimator against the reference, and its reset test, in Icarus"
+	signoff sim signoff/elvasi.toml decimator --corner tt
 
 timing: | build
 	@echo "make timing: 10 periods of the whole modulator at tt, seconds per period"
