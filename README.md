@@ -4,8 +4,8 @@ ELVASI is the current-to-bit converter of a coulomb counter on a SKY130 power-ma
 is a second-order switched-current sigma-delta modulator that turns a differential sense current
 of +-10 uA full scale into a 1-bit stream at 1.024 MHz (OSR 256), from supplies of 1.71 to 1.89 V
 over -40 to 85 C. Both integrators are built from fully differential second-generation memory
-cells with a regulated-gate cascode and common-mode feedforward. A sinc3 decimator (not built
-yet) turns the stream into 25-bit words at 4 kHz.
+cells with a regulated-gate cascode and common-mode feedforward. A sinc3 decimator (rtl/, not
+yet taken through OpenROAD) turns the stream into 25-bit words at 4 kHz.
 
 ```
             +-------------+        +-------------+        +------------+
@@ -29,8 +29,8 @@ trim DAC are simulated from their extracted layouts, as Magic extracted them wit
 capacitance and with parallel fingers merged (doc/notes/simulation_time.md), inside the schematic
 of every other block. signoff's table calls that view schematic, because the other blocks are not
 drawn. The two cells' own configurations simulate Magic's netlist finger by finger. Other runs are
-named by their command, and all were made on this machine. The model and the decimator are not
-built yet.
+named by their command, and all were made on this machine. The model's rows are not built yet, and
+the decimator's come from `make decimator`, run after the CI run.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
@@ -53,6 +53,8 @@ built yet.
 | Comparator decision after p2 falls (own row) | at most 5 ns | 4.46 to 4.92 ns | CI run | schematic |
 | The same at ss_cold and 85 C, the ss_hot crossing (own row) | at most 5 ns | 8.66 ns, not met | CI run | schematic |
 | Model against transistors, SNDR | | not built | | |
+| Decimator words against the reference, model and file streams | 0 failures | 0 | `make decimator` | logic in Icarus |
+| Decimator reset test, unknown outputs | 0 | 0 | `make decimator` | logic in Icarus |
 
 After both CI runs, a fix to the junction areas of flipped fingers in the merged netlist moved
 the settling at tt by up to 3 ns (doc/notes/simulation_time.md). The table keeps the CI run's
@@ -102,7 +104,8 @@ lines are in doc/notes/integrator1.md and doc/notes/trim_dac.md.
 - The comparator's decision keeps 0.08 ns of margin at ss_cold, and with the 3 ns advance that the
   phase generator guarantees it takes 5.37 ns there (doc/notes/comparator.md).
 - The extracted first integrator settles about twice as slowly as its schematic.
-- The real-number model, the decimator, the trim procedure and the datasheet are not built.
+- The real-number model, the decimator's OpenROAD flow, the trim procedure and the datasheet are not
+  built.
 
 ## Use
 
@@ -115,8 +118,8 @@ Set-up on a fresh machine and the test command:
 `make sim INPUT_FS=-0.5` runs another DC input. `make timing` times 10 periods, and
 `make pin-resistance` repeats the 160-period run with 1 Mohm and with 1 Gohm source resistors.
 `make stability`, `make settling`, `make noise`, `make supply` and `make offset` run one bench at
-tt. `make sim` also draws both integrators' held memory currents and the running bit mean into
-build/sim/transfer.png.
+tt. `make decimator` runs the decimator bench and its reset test in Icarus. `make sim` also draws
+both integrators' held memory currents and the running bit mean into build/sim/transfer.png.
 
 Runs outside CI: `make crossings` and `make headroom` (the corners beyond the sign-off ones),
 `make run_full_scale`, `make run_minus6dbfs` (about 55 minutes on one thread) and
