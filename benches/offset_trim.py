@@ -2,10 +2,14 @@
 import os
 import re
 import subprocess
+import sys
 
 import measure
 import runner
 from runner import BenchError, figure
+
+sys.path.insert(0, str(runner.ROOT / "tester"))
+import trim  # noqa: E402
 
 STEP = 25e-9
 # 0.4 step, so that a step up to 20 % off 25 nA at the input still leaves the neighbour no better
@@ -99,6 +103,21 @@ def search(measure_at):
     return tried
 
 
+def seen_step(tried, best):
+    """Trim step at the input from the search, or the nominal step when code 0 won."""
+    if best == 0:
+        return STEP
+    return (tried[best] - tried[0]) / best
+
+
+def tester_run(folder, offset, step):
+    """Code the tester writes for the model with this offset and step, and the model's residual, in nA."""
+    words = trim.model_words(folder / "tester_untrimmed", offset * 1e9, step * 1e9)
+    _, code = trim.procedure(words)
+    words = trim.model_words(folder / "tester_trimmed", offset * 1e9, step * 1e9, code)
+    return code, trim.offset_na(trim.mean_word(words))
+
+
 def body():
     temperature = float(runner.setting("TEMP"))
     vdda = float(runner.setting("VDD"))
@@ -134,6 +153,20 @@ def body():
     figure("trimmed_signed_na", trimmed * 1e9, 4)
     figure("untrimmed_27c_na", untrimmed_27 * 1e9, 4)
     figure("trim_code", best)
+
+    # tester procedure on the model, every parameter ideal but the offset and the trim step
+    try:
+        code, residual = tester_run(folder, untrimmed_27, seen_step(tried, best))
+    except trim.OutOfRange as problem:
+        # a refusal is the tester's own verdict on this sample, so it is printed and does not void the rows
+        print(f"tester refused: {problem}", file=sys.stderr)
+        figure("tester_agrees", 0)
+        return
+    except (trim.TrimError, trim.simulate.ModelError) as problem:
+        raise BenchError(f"tester procedure on the model: {problem}")
+    figure("tester_code", code)
+    figure("tester_residual_na", residual, 4)
+    figure("tester_agrees", int(code == best))
 
 
 if __name__ == "__main__":

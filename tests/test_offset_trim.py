@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import offset_trim  # noqa: E402
 
@@ -61,3 +63,9 @@ def test_search_stops_at_the_ends_of_the_code():
     measure_at, calls = linear(500e-9, 25e-9)
     tried = offset_trim.search(measure_at)
     assert calls == [0, -16]
+
+
+def test_seen_step_is_the_change_over_the_code_in_both_signs():
+    assert offset_trim.seen_step({0: 103e-9, -4: 7e-9}, -4) == pytest.approx(24e-9)
+    assert offset_trim.seen_step({0: -103e-9, 4: -3e-9, 5: 22e-9}, 5) == pytest.approx(25e-9)
+    assert offset_trim.seen_step({0: 4e-9}, 0) == offset_trim.STEP
