@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 INPUT_FS ?= 0.5
 SINE_HZ ?= 1000
 JOBS ?= 2
+TRIM_OFFSET_NA ?= 60
 DRAWN := integrator1 trim_dac
 
 # corners beyond the signed-off ones, each with its own temperature
@@ -12,7 +13,7 @@ CROSSINGS := ss_hot:85 ff_cold:-40 ff_cold_low_supply:-40 ss_low_passives:-40 ff
 CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling stability
 
 .PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance \
-	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs clean
+	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs trim clean
 
 # signoff sim also judges the model's row of this bench, which is not built yet, so the run counts
 # as working when it printed its dc error
@@ -133,6 +134,10 @@ run_minus6dbfs:
 	@grep -h '^bit stream: ' build/runs/minus6dbfs/spec/transfer/*/command.log | cut -d' ' -f3 > build/runs/minus6dbfs/bits.txt
 	@test -s build/runs/minus6dbfs/bits.txt || { echo "make run_minus6dbfs: no bit stream" >&2; exit 1; }
 	@echo "make run_minus6dbfs: bit stream in build/runs/minus6dbfs/bits.txt, held currents in build/runs/minus6dbfs/spec/transfer/*/held.csv"
+
+trim:
+	@echo "make trim: tester procedure on the ideal model with an offset of $(TRIM_OFFSET_NA) nA at zero input"
+	$(PYTHON) tester/trim.py --model --offset-na $(TRIM_OFFSET_NA)
 
 build:
 	mkdir -p build
