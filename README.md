@@ -102,7 +102,7 @@ lines are in doc/notes/integrator1.md and doc/notes/trim_dac.md.
 - The comparator's decision keeps 0.08 ns of margin at ss_cold, and with the 3 ns advance that the
   phase generator guarantees it takes 5.37 ns there (doc/notes/comparator.md).
 - The extracted first integrator settles about twice as slowly as its schematic.
-- The real-number model, the decimator, the trim procedure and the datasheet are not built.
+- The real-number model, the decimator and the datasheet are not built.
 
 ## Use
 
@@ -115,8 +115,8 @@ Set-up on a fresh machine and the test command:
 `make sim INPUT_FS=-0.5` runs another DC input. `make timing` times 10 periods, and
 `make pin-resistance` repeats the 160-period run with 1 Mohm and with 1 Gohm source resistors.
 `make stability`, `make settling`, `make noise`, `make supply` and `make offset` run one bench at
-tt. `make sim` also draws both integrators' held memory currents and the running bit mean into
-build/sim/transfer.png.
+tt. `make trim` runs the trim procedure on the model (doc/notes/tester.md). `make sim` also draws
+both integrators' held memory currents and the running bit mean into build/sim/transfer.png.
 
 Runs outside CI: `make crossings` and `make headroom` (the corners beyond the sign-off ones),
 `make run_full_scale`, `make run_minus6dbfs` (about 55 minutes on one thread) and
@@ -143,6 +143,7 @@ shared the machine for about five minutes.
 | signoff/ | `elvasi.toml`, `integrator1.toml`, `trim_dac.toml`, the locked limits copies, `pending` |
 | layout/ | one klayout.db script a drawn cell, `devices.py`, `merge_fingers.py`, `snapshot.py` |
 | crossings/ | corners beyond the sign-off ones, for `make crossings` and `make headroom` |
+| tester/ | trim procedure of the production tester, `trim.py` |
 | tests/ | pytest of the measurement code, `cases/`, `faults/` |
 | doc/ | design review, noise method, design notes, layout pictures |
 
