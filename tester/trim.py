@@ -21,6 +21,7 @@ FILL_WORDS = 3
 # falls to 6 / sqrt(16) = 1.5 nA rms in their mean, a sixteenth of a step, so the nearest code is
 # missed only within about 4.5 nA (3 sigma) of a half step.
 MINIMUM_WORDS = 16
+# one group of periods more than the words needed, since the run's last word falls after its end
 PERIODS = (FILL_WORDS + MINIMUM_WORDS + 1) * simulate.RATIO
 SEED = 1
 
