@@ -13,7 +13,7 @@ CROSSINGS := ss_hot:85 ff_cold:-40 ff_cold_low_supply:-40 ss_low_passives:-40 ff
 CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling stability
 
 .PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance \
-	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs decimator trim clean
+	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs decimator trim datasheet-plots clean
 
 # signoff sim also judges the model's row of this bench, which is not built yet, so the run counts
 # as working when it printed its dc error
@@ -142,6 +142,17 @@ run_minus6dbfs:
 trim:
 	@echo "make trim: tester procedure on the ideal model with an offset of $(TRIM_OFFSET_NA) nA at zero input"
 	$(PYTHON) tester/trim.py --model --offset-na $(TRIM_OFFSET_NA)
+
+# the datasheet's plots from the model at tt and the extracted first integrator's settling run
+datasheet-plots: layout extracted
+	@echo "make datasheet-plots: model parameters and settling at tt, then doc/img from doc/plots.py"
+	@mkdir -p build/doc
+	signoff sim crossings/crossings.toml model_parameters --corner tt --out build/doc/parameters > build/doc/parameters.log 2>&1 \
+	  || { cat build/doc/parameters.log; exit 1; }
+	signoff sim signoff/elvasi.toml settling --corner tt --at temp=27 --out build/doc/settling > build/doc/settling.log 2>&1 \
+	  || { cat build/doc/settling.log; exit 1; }
+	$(PYTHON) doc/plots.py build/doc/parameters/spec/model_parameters/tt/command.log \
+	  build/doc/settling/spec/settling/tt_temp_27
 
 build:
 	mkdir -p build

@@ -144,20 +144,38 @@ def noise(folder):
     return float(found.group(1)) * 1e-9
 
 
+# printed figure of each parameter, and its scale
+FIGURES = {
+    "GAIN1": ("model_gain1", 1), "LEAK1": ("model_leak1", 1), "SETTLE1": ("model_settle1", 1),
+    "COPY": ("model_copy", 1), "GAIN2": ("model_gain2", 1), "LEAK2": ("model_leak2", 1),
+    "OFFSET": ("model_offset_na", 1e9), "NOISE": ("model_noise_na", 1e9), "DAC1": ("model_dac1_ua", 1e6),
+    "DAC2": ("model_dac2_ua", 1e6), "CMP_OFFSET": ("model_comparator_offset_na", 1e9),
+}
+
+
 def characterise(folder):
     """Every parameter of the model at this run's corner, each printed as a figure."""
     folder = Path(folder)
     parameters = blocks(folder / "blocks")
     parameters["SETTLE1"], settle = settling(folder / "settling")
     parameters["NOISE"] = noise(folder / "noise")
-    for name in ("GAIN1", "LEAK1", "SETTLE1", "COPY", "GAIN2", "LEAK2"):
-        runner.figure(f"model_{name.lower()}", parameters[name])
+    for name, (printed, scale) in FIGURES.items():
+        runner.figure(printed, parameters[name] * scale)
     runner.figure("model_settle_ns", settle * 1e9)
-    runner.figure("model_offset_na", parameters["OFFSET"] * 1e9)
-    runner.figure("model_noise_na", parameters["NOISE"] * 1e9)
-    runner.figure("model_dac1_ua", parameters["DAC1"] * 1e6)
-    runner.figure("model_dac2_ua", parameters["DAC2"] * 1e6)
-    runner.figure("model_comparator_offset_na", parameters["CMP_OFFSET"] * 1e9)
+    return parameters
+
+
+def parameters_from_log(text):
+    """The parameters back from a characterisation's printed figures."""
+    parameters = {}
+    for name, (printed, scale) in FIGURES.items():
+        found = re.findall(rf"^{printed} = (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the log holds {len(found)} lines of {printed}, not one")
+        try:
+            parameters[name] = float(found[0]) / scale
+        except ValueError:
+            raise BenchError(f"{printed} is {found[0]!r}, not a number")
     return parameters
 
 

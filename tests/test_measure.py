@@ -440,3 +440,115 @@ def test_overshoot_rejects_bad_windows_and_records():
     garbled[-1] = float("nan")
     with pytest.raises(measure.MeasureError):
         measure.overshoot(times, garbled, 100e-9, times[-1])
+
+
+# integrator fit
+
+def integrate(gain, leak, dac, offset, inputs, dac_states, lag=0, start=0.0):
+    states = [start]
+    for k in range(len(inputs) - lag - 1):
+        states.append(states[-1] * (1 - leak) + gain * (inputs[k + lag] + offset - dac * dac_states[k + lag]))
+    return states
+
+
+def test_fit_recovers_an_integrator():
+    inputs = [0] * 3 + [7.5e-6] * 2 + [0] * 4 + [-7.5e-6] * 4 + [0] * 5
+    dac_states = [1 if k % 2 == 0 else -1 for k in range(len(inputs))]
+    states = integrate(1.98, 6e-4, 12.5e-6, 40e-9, inputs, dac_states)
+    fit = measure.integrator_fit(states, inputs, dac_states, range(0, len(states) - 1))
+    assert fit["gain"] == pytest.approx(1.98, rel=1e-9)
+    assert fit["leak"] == pytest.approx(6e-4, rel=1e-6)
+    assert fit["dac"] == pytest.approx(12.5e-6, rel=1e-9)
+    assert fit["offset"] == pytest.approx(40e-9, rel=1e-6)
+
+
+def test_fit_keeps_the_signs_and_the_lag():
+    inputs = [0] * 3 + [-5e-6] * 2 + [0] * 4 + [5e-6] * 4 + [0] * 5
+    dac_states = [-1 if k % 2 == 0 else 1 for k in range(len(inputs))]
+    states = integrate(0.5, 2e-3, -6.25e-6, -30e-9, inputs, dac_states, lag=1)
+    fit = measure.integrator_fit(states, inputs, dac_states, range(0, len(states) - 1), lag=1)
+    assert fit["gain"] == pytest.approx(0.5, rel=1e-9)
+    assert fit["leak"] == pytest.approx(2e-3, rel=1e-6)
+    assert fit["dac"] == pytest.approx(-6.25e-6, rel=1e-9)
+    assert fit["offset"] == pytest.approx(-30e-9, rel=1e-6)
+    # read without the lag, the same record gives another integrator
+    wrong = measure.integrator_fit(states, inputs, dac_states, range(0, len(states) - 2), lag=0)
+    assert wrong["gain"] != pytest.approx(0.5, rel=0.1)
+
+
+def test_fit_refuses_bad_records():
+    inputs = [1e-6] * 12
+    dac_states = [1] * 12
+    with pytest.raises(measure.MeasureError):
+        measure.integrator_fit([0.0] * 12, inputs, dac_states, range(0, 11))
+    with pytest.raises(measure.MeasureError):
+        measure.integrator_fit([0.0] * 5, inputs, dac_states, range(0, 8))
+    with pytest.raises(measure.MeasureError):
+        measure.integrator_fit([float(k) for k in range(12)], inputs, [0] * 12, range(0, 11))
+    with pytest.raises(measure.MeasureError):
+        measure.integrator_fit([float(k) for k in range(12)], inputs, dac_states, range(0, 3))
+
+
+# comparator flip
+
+def test_flip_between_the_levels_either_way_up():
+    levels = [-30e-9, -15e-9, 0.0, 15e-9, 30e-9]
+    assert measure.flip_point(levels, [0, 0, 0, 1, 1]) == pytest.approx(7.5e-9)
+    assert measure.flip_point(levels, [1, 1, 0, 0, 0]) == pytest.approx(-7.5e-9)
+    assert measure.flip_point(levels[::-1], [1, 1, 0, 0, 0]) == pytest.approx(7.5e-9)
+
+
+def test_flip_needs_exactly_one_change():
+    levels = [-2.0, -1.0, 0.0, 1.0]
+    for decisions in ([0, 0, 0, 0], [0, 1, 0, 1], [0, 1, 2, 1]):
+        with pytest.raises(measure.MeasureError):
+            measure.flip_point(levels, decisions)
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(levels, [0, 1])
+
+
+# settling residual
+
+def test_residual_of_a_single_pole():
+    assert measure.settle_residual(100e-9, 100e-9) == pytest.approx(1e-3)
+    assert measure.settle_residual(100e-9, 200e-9) == pytest.approx(1e-6)
+    assert measure.settle_residual(200e-9, 100e-9) == pytest.approx(10 ** -1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_residual(0, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_residual("slow", 100e-9)
+
+
+# sndr
+
+def sine_words(count, cycles, amplitude, noise, seed=5):
+    generator = random.Random(seed)
+    return [amplitude * math.sin(2 * math.pi * cycles * k / count) + generator.gauss(0, noise)
+            for k in range(count)]
+
+
+def test_sndr_of_a_sine_in_white_noise():
+    # 4096 words at 4 kHz: the band up to 2 kHz is the whole spectrum, so the ratio is the power ratio
+    words = sine_words(4096, 512, 1e6, 1e3)
+    assert measure.sndr_db(words, 4000, 500) == pytest.approx(20 * math.log10(1e6 / math.sqrt(2) / 1e3), abs=0.3)
+    # twice the noise costs 6 dB
+    louder = sine_words(4096, 512, 1e6, 2e3)
+    assert measure.sndr_db(louder, 4000, 500) == pytest.approx(measure.sndr_db(words, 4000, 500) - 6.02, abs=0.3)
+
+
+def test_sndr_counts_a_harmonic():
+    count = 4096
+    words = [math.sin(2 * math.pi * 512 * k / count) + 0.01 * math.sin(2 * math.pi * 1536 * k / count)
+             for k in range(count)]
+    assert measure.sndr_db(words, 4000, 500) == pytest.approx(40.0, abs=0.1)
+
+
+def test_sndr_refuses_bad_records():
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(sine_words(4096, 512, 1.0, 0.01)[:4090], 4000, 500)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db([1.0] * 32, 4000, 500)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(sine_words(4096, 512, 1.0, 0.01)[:-1] + ["x"], 4000, 500)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(sine_words(4096, 512, 1.0, 0.0), 4000, 500, low=600)
