@@ -11,7 +11,7 @@ DRAWN := integrator1 trim_dac
 CROSSINGS := ss_hot:85 ff_cold:-40 ff_cold_low_supply:-40 ss_low_passives:-40 ff_high_passives:85
 CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling stability
 
-.PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance \
+.PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance flow \
 	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs clean
 
 # signoff sim also judges the model's row of this bench, which is not built yet, so the run counts
@@ -65,6 +65,10 @@ signoff: layout extracted
 stability settling noise supply offset:
 	@echo "make $@: one bench at tt"
 	signoff sim signoff/elvasi.toml $(subst offset,offset_trim,$@) --corner tt
+
+flow:
+	@echo "make flow: decimator through the OpenROAD flow on sky130hd, 2 cores, then slack at the slow and fast corners and route violations"
+	signoff sim signoff/elvasi.toml flow --corner tt
 
 timing: | build
 	@echo "make timing: 10 periods of the whole modulator at tt, seconds per period"
