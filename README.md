@@ -115,8 +115,9 @@ Set-up on a fresh machine and the test command:
 `make sim INPUT_FS=-0.5` runs another DC input. `make timing` times 10 periods, and
 `make pin-resistance` repeats the 160-period run with 1 Mohm and with 1 Gohm source resistors.
 `make stability`, `make settling`, `make noise`, `make supply` and `make offset` run one bench at
-tt. `make sim` also draws both integrators' held memory currents and the running bit mean into
-build/sim/transfer.png.
+tt. `make flow` takes the decimator through the OpenROAD flow on sky130hd and prints its slack at
+the slow and fast corners and its route violations (doc/notes/flow.md). `make sim` also draws both
+integrators' held memory currents and the running bit mean into build/sim/transfer.png.
 
 Runs outside CI: `make crossings` and `make headroom` (the corners beyond the sign-off ones),
 `make run_full_scale`, `make run_minus6dbfs` (about 55 minutes on one thread) and
@@ -125,7 +126,8 @@ targets are `make layout`, `make extracted` and `make plots`, which need `$PYTHO
 klayout module.
 
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45 and the
-sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+sky130A PDK under `$PDK_ROOT`, and the OpenROAD flow scripts under `$FLOW_HOME` with openroad and
+yosys. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `signoff run`
 prints. The CI run took 20 min 48 s of wall time on 8 cores. `signoff run signoff/elvasi.toml` took
 18 min 56 s for its rows and 14 s for its fault, signoff/integrator1.toml about 1.5 minutes and
@@ -142,6 +144,7 @@ shared the machine for about five minutes.
 | benches/ | ngspice decks, command benches and their post scripts, `measure.py` |
 | signoff/ | `elvasi.toml`, `integrator1.toml`, `trim_dac.toml`, the locked limits copies, `pending` |
 | layout/ | one klayout.db script a drawn cell, `devices.py`, `merge_fingers.py`, `snapshot.py` |
+| flow/ | the decimator's OpenROAD configuration, its SDC and `run.py` |
 | crossings/ | corners beyond the sign-off ones, for `make crossings` and `make headroom` |
 | tests/ | pytest of the measurement code, `cases/`, `faults/` |
 | doc/ | design review, noise method, design notes, layout pictures |
