@@ -79,7 +79,8 @@ gave the same figures.
 | Fill cells | 1,989 |
 
 The flow took 121 s of wall time from Verilog to the final GDS, and the script 124 s with its
-final checks. The whole `signoff sim` run took 2 min 5 s.
+final checks. The whole `signoff sim` run took 2 min 5 s. A later `make flow` gave the same
+figures in 2 min 9 s, 125 s of it in the flow.
 
 ## Not run
 
