@@ -13,7 +13,7 @@ CROSSINGS := ss_hot:85 ff_cold:-40 ff_cold_low_supply:-40 ss_low_passives:-40 ff
 CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling stability
 
 .PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance flow \
-	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs decimator trim datasheet-plots clean
+	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs compare_minus6dbfs decimator trim datasheet-plots clean
 
 # signoff sim also judges the model's row of this bench, which is not built yet, so the run counts
 # as working when it printed its dc error
@@ -147,6 +147,16 @@ trim:
 	@echo "make trim: tester procedure on the ideal model with an offset of $(TRIM_OFFSET_NA) nA at zero input"
 	$(PYTHON) tester/trim.py --model --offset-na $(TRIM_OFFSET_NA)
 
+# the model at the recorded run's input, with its blocks characterised on the schematic as that run was
+compare_minus6dbfs:
+	@echo "make compare_minus6dbfs: model parameters at tt (schematic), then the model against build/runs/minus6dbfs"
+	@test -s build/runs/minus6dbfs/bits.txt || { echo "make compare_minus6dbfs: run make run_minus6dbfs first" >&2; exit 1; }
+	signoff sim crossings/crossings.toml model_parameters --corner tt --schematic --out build/runs/minus6dbfs_parameters \
+	  > build/runs/minus6dbfs_parameters.log 2>&1 || { cat build/runs/minus6dbfs_parameters.log; exit 1; }
+	$(PYTHON) model/compare_recorded.py build/runs/minus6dbfs/spec/transfer/tt_input_fs_0.0_* \
+	  build/runs/minus6dbfs_parameters/spec/model_parameters/tt/command.log 0.5 $(SINE_HZ) build/runs/minus6dbfs_model \
+	  | tee build/runs/minus6dbfs_compare.txt
+
 # the datasheet's plots from the model at tt and the extracted first integrator's settling run
 datasheet-plots: layout extracted
 	@echo "make datasheet-plots: model parameters and settling at tt, then doc/img from doc/plots.py"
@@ -156,7 +166,7 @@ datasheet-plots: layout extracted
 	signoff sim signoff/elvasi.toml settling --corner tt --at temp=27 --out build/doc/settling > build/doc/settling.log 2>&1 \
 	  || { cat build/doc/settling.log; exit 1; }
 	$(PYTHON) doc/plots.py build/doc/parameters/spec/model_parameters/tt/command.log \
-	  build/doc/settling/spec/settling/tt_temp_27
+	  build/doc/settling/spec/settling/tt_temp_27.0
 
 build:
 	mkdir -p build

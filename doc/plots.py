@@ -57,12 +57,12 @@ def dc_transfer(parameters, work, image):
                            periods=(3 + DC_WORDS) * simulate.RATIO + 1, seed=1)
         words = run.words[3:3 + DC_WORDS]
         mean = sum(words) / len(words) / 2 ** 23
-        errors.append(100 * (mean * parameters["DAC1"] - level * simulate.FULL_SCALE) / simulate.FULL_SCALE)
+        errors.append(100 * (mean * measure.DAC_LEVEL_A - level * simulate.FULL_SCALE) / simulate.FULL_SCALE)
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     axis.plot(DC_POINTS, errors, marker="o", markersize=3)
     axis.set_xlabel("dc input (FS)")
-    axis.set_ylabel("error (% FS)")
-    axis.set_title(f"model at tt, mean of {DC_WORDS} words, read with the characterised dac level", fontsize=9)
+    axis.set_ylabel("signed error (% FS)")
+    axis.set_title(f"model at tt, mean of {DC_WORDS} decimated words x 12.5 uA less the input", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(image, dpi=100)

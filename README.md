@@ -118,7 +118,7 @@ Set-up on a fresh machine and the test command:
 `make pin-resistance` repeats the 160-period run with 1 Mohm and with 1 Gohm source resistors.
 `make stability`, `make settling`, `make noise`, `make supply` and `make offset` run one bench at
 tt. `make decimator` runs the decimator bench and its reset test in Icarus, and `make trim` runs
-the trim procedure on the model (doc/notes/tester.md). `make sim` also draws
+the trim procedure on the model (doc/notes/tester.md).
 `make flow` takes the decimator through the OpenROAD flow on sky130hd and prints its slack at
 the slow and fast corners and its route violations (doc/notes/flow.md). `make sim` also draws
 both integrators' held memory currents and the running bit mean into build/sim/transfer.png.
