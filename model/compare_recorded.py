@@ -40,7 +40,7 @@ def octave_power(bits):
     window = numpy.hanning(len(stream) + 1)[:len(stream)]
     power = numpy.abs(numpy.fft.rfft(stream * window)) ** 2 / (window ** 2).sum() / len(stream)
     frequencies = numpy.arange(len(power)) * simulate.CLOCK_HZ / len(stream)
-    return [10 * math.log10(power[(frequencies >= low) & (frequencies < high)].sum()) for low, high in OCTAVES]
+    return [10 * math.log10(power[(frequencies > low) & (frequencies <= high)].sum()) for low, high in OCTAVES]
 
 
 def main():
