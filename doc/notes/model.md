@@ -1,0 +1,113 @@
+# Real-number model
+
+model/elvasi_modulator.sv is a SystemVerilog model of the modulator written half period by half
+period, as the loop equations in the architecture are. Currents are differential and in amperes.
+The clock's high half is p1 and its low half p2. tb/modulator_tb.sv drives it from a dc level and a
+sine, feeds its bit stream to rtl/sinc3_decimator.sv, and writes bits, words and the integrators'
+extremes. model/simulate.py compiles and runs both in Icarus Verilog.
+
+| Phase end | Cell | Update |
+|---|---|---|
+| p1 | a | a = pass1 (x + offset + trim + noise - d DAC1) - keep1 b, settled to SETTLE1 of its change |
+| p1 | c | c = -keep2 d_cell - GAIN2 (COPY b + d DAC2) |
+| p2 | b | b = -pass1 (x + offset + trim + noise - d DAC1) - keep1 a, settled as a |
+| p2 | d_cell | d_cell = -keep2 c |
+| p2 | comparator | d = sign(c + CMP_OFFSET), held for the next period |
+
+keep = sqrt(1 - LEAK) is the share of a held current that one transfer passes, so a state loses
+LEAK a period. pass1 = GAIN1 / (1 + keep1) makes b move by GAIN1 times the input a period. Every
+cell holds at most RANGE a side of zero, twice its bias a side (110 uA in the first integrator, 40
+uA in the second), since beyond that one side's memory device carries no current. The noise is
+white, one Gaussian sample for each half period from a seeded generator, sized so that 1 Hz to
+2 kHz holds the noise estimate, which also holds flicker noise. The trim code adds code x
+TRIM_STEP to the input.
+
+## Characterisation
+
+model/characterise.py measures every parameter at the corner of the run, in the same command
+bench that uses it (`transfer` and `model_sndr`), with three ngspice runs through signoff's header
+and netlist, so the drawn first integrator and trim DAC are their extracted netlists.
+
+| Parameter | Run | Reading |
+|---|---|---|
+| GAIN1, LEAK1, OFFSET, DAC1 | benches/model_blocks.sp, 18 periods | cell b read through its 1/8 copy each period, with the input at 0, +7.5 uA in periods 3 and 4 and -7.5 uA in 9 to 12, the dac toggling every period. A least-squares fit of one period's change to the state, input, dac state and a constant (measure.integrator_fit) |
+| COPY | the same run | slope of the copy against cell b, read from replicas of one memory finger on b's gates |
+| GAIN2, LEAK2, DAC2 | the same run | the second integrator driven from switched sinks that carry the copy's common mode, its copy of c read in p2, fitted the same way |
+| CMP_OFFSET | the same run | the comparator on a staircase of 15 nA steps, the level where its decision changes, referred to c through its one-third copy |
+| SETTLE1 | benches/settling.sp | the 0.1 % settling time of the peak-state step, taken as one pole over the sampling window |
+| NOISE | benches/noise.sp and its post script | noise_na, the input-referred estimate over 1 Hz to 2 kHz |
+| TRIM_STEP, RANGE1, RANGE2 | none | 25 nA, 110 uA and 40 uA. The runs of transfer and model_sndr use trim code 0 |
+
+The characterisation takes about 2 minutes of one core. `make` has no target for it alone, but
+`signoff sim crossings/crossings.toml model_parameters --corner tt` prints the parameters.
+
+Parameters at each corner, printed by the `transfer` runs `signoff sim signoff/elvasi.toml transfer
+--corner tt -j 2` and `--corner ss_cold,ff_hot -j 4` (extracted first integrator and trim DAC in
+the schematic of the other blocks). `model_sndr` printed the same values at the same corners.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| GAIN1 | 1.9998 | 1.9996 | 2.0004 |
+| LEAK1 (a period) | 6.54e-4 | 8.20e-4 | 5.84e-4 |
+| SETTLE1 (settling time) | 1.2e-8 (178.9 ns) | 1.0e-4 (348.5 ns) | 2.7e-8 (189.1 ns) |
+| OFFSET | 2.19 nA | 0.87 nA | 4.28 nA |
+| NOISE | 3.363 nA | 3.395 nA | 3.451 nA |
+| DAC1 | 12.498 uA | 12.486 uA | 12.505 uA |
+| COPY | 0.12469 | 0.12479 | 0.12458 |
+| GAIN2 | 0.99878 | 0.98932 | 1.0035 |
+| LEAK2 (a period) | 2.31e-4 | 3.82e-4 | 2.16e-4 |
+| DAC2 | 6.2484 uA | 6.2435 uA | 6.2515 uA |
+| CMP_OFFSET (at c) | -22.5 nA | 22.5 nA | -22.5 nA |
+
+The comparator's offset is resolved to half a step of the staircase, 7.5 nA at its input and 22.5
+nA at c. The first integrator's leakage sets a gain error of about 2 LEAK1 (0.13 % at tt), since
+the second integrator holds the first's mean state at twice the bit mean. doc/img/model_dc_error.png
+shows it over the input range.
+
+## Agreement with the transistors
+
+`transfer` runs the model at the same input, for the same 160 periods and from zero state, and
+prints model_error_pct, 125 times the difference of the two triangular means.
+
+| Corner | -0.5 FS | +0.5 FS |
+|---|---|---|
+| tt | 0.060 % FS | 0.180 % FS |
+| ss_cold | 0.060 % FS | 0.180 % FS |
+| ff_hot | 0.120 % FS | 0.240 % FS |
+
+The limit is 0.5 % FS. One bit's weight at the peak of the triangle is 3.9 % FS, so the two bit
+streams agree bit for bit over the middle of the window, and the differences are those that the
+start state alone can make (up to 0.18 % FS each).
+
+## SNDR
+
+`model_sndr` runs the model for 4104 words with a 5 uA sine at 500 Hz, drops 8 words and takes
+the SNDR of the next 4096 (512 signal periods, Hann window, 1 Hz to 2 kHz, the three bins of the
+main lobe as signal). `signoff sim signoff/elvasi.toml model_sndr --corner tt,ss_cold,ff_hot -j 3`
+gave 62.53, 62.45 and 62.31 dB against 52 dB (stretch 57 dB). The model's noise sets it. With the
+noise at zero, the tt parameters of `make datasheet-plots` gave 102.8 dB (model/simulate.py run
+directly with the same record). The model takes about 23 s of one core for the
+1.05 million periods. doc/img/model_spectrum.png is the spectrum at tt.
+
+## Planted fault
+
+tests/faults/crossed_second_dac.patch steers the 6.25 uA level into the second integrator's
+opposite nodes. The characterisation then reads DAC2 as -6.25 uA, the loop integrates the dac
+against itself, both integrators sit at their range (110 and 40 uA) and `model_sndr` at tt gave
+37.8 dB (`signoff sim
+signoff/elvasi.toml model_sndr --corner tt` on a patched copy).
+
+## Design failures
+
+- The first blocks deck drove the second integrator from sinks that were on in both phases, so
+  cell d took the input back in p2 and c did not integrate (LEAK2 read 0.5). The sinks are now
+  switched in p1 and dumped to vdda in p2, as the first integrator's copy is.
+- The first fit read the dac levels as magnitudes from current probes. A crossed dac pair would
+  then leave the model a working loop while the transistors failed. The fit now takes each level
+  from the integrator's own response, with its sign.
+- The first model held any state. With the first integrator's copy doubled (four memory fingers in
+  place of two) it gave 60 dB with states of 458 and 1538 uA that no cell can hold. With each cell
+  held to twice its bias it gives 57.4 dB, still above the 52 dB row, because the loop stays
+  bounded. That slip is therefore not the planted fault, and the crossed dac is.
+- The first deck ran 23 periods and took 3 minutes 14 s with the machine shared. Its schedule now
+  takes 18 periods, about 2 minutes.
