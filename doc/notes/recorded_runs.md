@@ -45,8 +45,41 @@ folder, for the comparison with the model.
 
 Both integrators' extremes stay inside those of the DC runs at 0.9 FS above, so the loop held the
 sine without the growth that the first plan's loop showed at this level (doc/design_review.rst,
-case 1). The bit
-stream's spectrum is not measured by the project yet.
+case 1).
+
+`make compare_minus6dbfs` sets the model beside that run. It characterises the blocks at tt on the
+schematic, as the recorded run was made, runs the model at the same input for the same 2080
+periods, and prints the comparison through model/compare_recorded.py. The words are the sinc3
+decimator's, computed from each bit stream by tb/sinc3_reference.py, in % of the +-1 range.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| bit mean after bit 32 | 0.0000 | 0.0000 |
+| largest first integrator state, differential | 59.4 uA | 61.3 uA |
+| largest second integrator state, differential | 10.3 uA | 10.9 uA |
+| words 3 to 7 (after the filter fill) | -20.541, -20.732, +20.541, +20.732, -20.541 % | -20.586, -20.721, +20.570, +20.706, -20.563 % |
+
+The in-band words differ by 0.046 % of the range at most, 0.058 % FS. Two signal periods give too
+few words for an in-band spectrum, so the bit streams are compared by octave above the band
+(Hann window over bits 32 to 2079, power of the +-1 stream).
+
+| Octave | Transistors | Model | Model without noise |
+|---|---|---|---|
+| 2 to 4 kHz | -94.8 dB | -75.3 dB | -94.3 dB |
+| 4 to 8 kHz | -81.7 dB | -70.9 dB | -81.8 dB |
+| 8 to 16 kHz | -67.3 dB | -63.6 dB | -67.9 dB |
+| 16 to 32 kHz | -55.5 dB | -52.7 dB | -52.0 dB |
+| 32 to 64 kHz | -38.6 dB | -37.3 dB | -37.7 dB |
+| 64 to 128 kHz | -20.4 dB | -20.7 dB | -20.8 dB |
+| 128 to 256 kHz | -9.1 dB | -9.5 dB | -9.3 dB |
+| 256 to 512 kHz | -4.9 dB | -4.7 dB | -4.7 dB |
+
+ngspice's devices are silent in a transient, so the recorded stream holds only the shaped
+quantisation noise. The silent model agrees with it within 3.5 dB in every octave and follows its
+40 dB a decade. The model with its noise lies up to 19.5 dB higher in the lowest octaves, where its
+white 3.4 nA rms (over 2 kHz) noise sits above the shaped quantisation noise. The parameters
+came from the schematic at tt, where LEAK1 is 2.2e-4 and the settling time 85 ns against 6.5e-4
+and 179 ns on the extracted cell.
 
 When the sine source went into benches/modulator_bench.sp for this run, benches/supply.sp, which
 includes it, did not set sine_fs and sine_hz, and its runs stopped on an undefined parameter. The
