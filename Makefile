@@ -15,13 +15,13 @@ CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling s
 .PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance flow \
 	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs compare_minus6dbfs decimator trim datasheet-plots clean
 
-# signoff sim also judges the model's row of this bench, which is not built yet, so the run counts
-# as working when it printed its dc error
+# signoff sim judges the rows of this bench too, and exits non-zero at an input of no row, so the
+# run counts as working when it printed its dc error
 sim: | build
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "make sim: $(PYTHON) has no matplotlib for the plot; .ci/run installs it" >&2; exit 1; }
 	@echo "make sim: whole modulator at tt, input $(INPUT_FS) FS, 160 periods"
 	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=$(INPUT_FS) --out build/sim > build/sim.log 2>&1 || true
-	@grep -v '^row model_agreement' build/sim.log
+	@cat build/sim.log
 	@grep -q 'error_pct=' build/sim.log || { echo "make sim: the transfer run printed no error_pct" >&2; exit 1; }
 	$(PYTHON) benches/plot_sim.py build/sim/spec/transfer/tt_input_fs_$(INPUT_FS) $(INPUT_FS) build/sim/transfer.png
 	@echo "make sim: held memory currents and running bit mean in build/sim/transfer.png"
@@ -113,8 +113,8 @@ run_offset_drift:
 	$(PYTHON) benches/offset_drift.py build/runs/offset_drift/spec/offset_trim > build/runs/offset_drift/drift.txt
 	@cat build/runs/offset_drift/drift.txt
 
-# signoff sim also judges the model's row of the transfer bench, which is not built yet, so these runs
-# count as working when every case printed its figures
+# these runs lie outside the rows' inputs, which signoff sim still judges, so they count as working
+# when every case printed its figures
 COMPARATOR_SHIFT_MV ?= -6.07
 
 run_full_scale:

@@ -4,8 +4,10 @@ ELVASI is the current-to-bit converter of a coulomb counter on a SKY130 power-ma
 is a second-order switched-current sigma-delta modulator that turns a differential sense current
 of +-10 uA full scale into a 1-bit stream at 1.024 MHz (OSR 256), from supplies of 1.71 to 1.89 V
 over -40 to 85 C. Both integrators are built from fully differential second-generation memory
-cells with a regulated-gate cascode and common-mode feedforward. A sinc3 decimator (rtl/, not
-yet taken through OpenROAD) turns the stream into 25-bit words at 4 kHz.
+cells with a regulated-gate cascode and common-mode feedforward. A sinc3 decimator in SystemVerilog,
+taken through the OpenROAD flow, turns the stream into 25-bit words at 4 kHz. A real-number model
+of the loop, with its parameters characterised from the blocks at each corner, carries the long
+records. doc/datasheet.md is the part's reference manual.
 
 ```
             +-------------+        +-------------+        +------------+
@@ -104,7 +106,6 @@ lines are in doc/notes/integrator1.md and doc/notes/trim_dac.md.
 - The comparator's decision keeps 0.08 ns of margin at ss_cold, and with the 3 ns advance that the
   phase generator guarantees it takes 5.37 ns there (doc/notes/comparator.md).
 - The extracted first integrator settles about twice as slowly as its schematic.
-- The real-number model's rows, the decimator's OpenROAD flow and the datasheet are not finished.
 
 ## Use
 
@@ -151,8 +152,11 @@ shared the machine for about five minutes.
 | flow/ | the decimator's OpenROAD configuration, its SDC and `run.py` |
 | crossings/ | corners beyond the sign-off ones, for `make crossings` and `make headroom` |
 | tester/ | trim procedure of the production tester, `trim.py` |
+| model/ | real-number model, its characterisation, its runner and the comparison with a recorded run |
+| rtl/ | the sinc3 decimator |
+| tb/ | the model's and the decimator's testbenches, and the decimator's Python reference |
 | tests/ | pytest of the measurement code, `cases/`, `faults/` |
-| doc/ | design review, noise method, design notes, layout pictures |
+| doc/ | datasheet, design review, noise method, design notes, plots and their generator `plots.py` |
 
 ## Ports
 
