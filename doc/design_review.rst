@@ -26,7 +26,10 @@ covers the case in this project.
      - The ``gain`` bench and its row ``integrator1_gain``: 1 uA of input moves cell b by
        1.995 uA a period at tt (schematic). ``transfer`` prints the peak memory current of each
        integrator. ``make run_minus6dbfs`` runs the whole modulator for two periods of a -6 dBFS
-       sine and keeps its bit stream (``doc/notes/recorded_runs.md``).
+       sine and keeps its bit stream (``doc/notes/recorded_runs.md``), and ``make
+       compare_minus6dbfs`` sets the model beside it. ``model_sndr`` runs the half-period model at
+       -6 dBFS at every corner, and its planted fault ``crossed_second_dac`` turns the second
+       integrator's dac level round, which the row catches (``doc/notes/model.md``).
    * - 2
      - At 30 uA of bias the first integrator's memory device cuts off at the swing the gain of 2
        gives (30 uA a side at 0.5 FS, 42.5 uA at full scale).
