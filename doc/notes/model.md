@@ -30,7 +30,7 @@ and netlist, so the drawn first integrator and trim DAC are their extracted netl
 
 | Parameter | Run | Reading |
 |---|---|---|
-| GAIN1, LEAK1, OFFSET, DAC1 | benches/model_blocks.sp, 18 periods | cell b read through its 1/8 copy each period, with the input at 0, +7.5 uA in periods 3 and 4 and -7.5 uA in 9 to 12, the dac toggling every period. A least-squares fit of one period's change to the state, input, dac state and a constant (measure.integrator_fit) |
+| GAIN1, LEAK1, OFFSET, DAC1 | benches/model_blocks.sp, 18 periods, whose hold segments keep cell b at about -30 and +30 uA with no input for four periods each, the leakage bench | cell b read through its 1/8 copy each period, with the input at 0, +7.5 uA in periods 3 and 4 and -7.5 uA in 9 to 12, the dac toggling every period. A least-squares fit of one period's change to the state, input, dac state and a constant (measure.integrator_fit) |
 | COPY | the same run | slope of the copy against cell b, read from replicas of one memory finger on b's gates |
 | GAIN2, LEAK2, DAC2 | the same run | the second integrator driven from switched sinks that carry the copy's common mode, its copy of c read in p2, fitted the same way |
 | CMP_OFFSET | the same run | the comparator on a staircase of 15 nA steps, the level where its decision changes, referred to c through its one-third copy |
