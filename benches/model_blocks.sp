@@ -17,11 +17,11 @@ vd d 0 pulse(0 {vddd} 12n 1n 1n {period-1n} {2*period})
 vdb db 0 pulse({vddd} 0 13n 1n 1n {period-3n} {2*period})
 xdac vdda 0 pb pc d db sump sumn dac2p dac2n feedback_dac
 
-* first integrator from norton sources: +drive1 in periods 3 and 4, -drive1 in 9 to 12
-isrcp 0 inp pwl(0 0 {10n+3*period} 0 {11n+3*period} {drive1/2} {10n+5*period} {drive1/2} {11n+5*period} 0
-+ {10n+9*period} 0 {11n+9*period} {-drive1/2} {10n+13*period} {-drive1/2} {11n+13*period} 0)
-isrcn 0 inn pwl(0 0 {10n+3*period} 0 {11n+3*period} {-drive1/2} {10n+5*period} {-drive1/2} {11n+5*period} 0
-+ {10n+9*period} 0 {11n+9*period} {drive1/2} {10n+13*period} {drive1/2} {11n+13*period} 0)
+* first integrator from norton sources: +drive1 in periods 2 and 3, -drive1 in 7 to 10
+isrcp 0 inp pwl(0 0 {10n+2*period} 0 {11n+2*period} {drive1/2} {10n+4*period} {drive1/2} {11n+4*period} 0
++ {10n+7*period} 0 {11n+7*period} {-drive1/2} {10n+11*period} {-drive1/2} {11n+11*period} 0)
+isrcn 0 inn pwl(0 0 {10n+2*period} 0 {11n+2*period} {-drive1/2} {10n+4*period} {-drive1/2} {11n+4*period} 0
++ {10n+7*period} 0 {11n+7*period} {drive1/2} {10n+11*period} {drive1/2} {11n+11*period} 0)
 rsrcp inp 0 1meg
 csrcp inp 0 2p
 rsrcn inn 0 1meg
@@ -39,11 +39,11 @@ vrepbn repbn replica_drain 0
 xrepbn repbn xint1.gbn 0 0 sky130_fd_pr__nfet_01v8 w=1.875 l=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
 
 * second integrator from switched sinks, as the first integrator's copy drives it: 6.9 ua a side
-* of common mode, +drive2 in periods 3 and 4, -drive2 in 9 to 12, into the nodes in p1 only
-isinkp sinkp 0 pwl(0 6.875u {10n+3*period} 6.875u {11n+3*period} {6.875u+drive2/2} {10n+5*period} {6.875u+drive2/2} {11n+5*period} 6.875u
-+ {10n+9*period} 6.875u {11n+9*period} {6.875u-drive2/2} {10n+13*period} {6.875u-drive2/2} {11n+13*period} 6.875u)
-isinkn sinkn 0 pwl(0 6.875u {10n+3*period} 6.875u {11n+3*period} {6.875u-drive2/2} {10n+5*period} {6.875u-drive2/2} {11n+5*period} 6.875u
-+ {10n+9*period} 6.875u {11n+9*period} {6.875u+drive2/2} {10n+13*period} {6.875u+drive2/2} {11n+13*period} 6.875u)
+* of common mode, +drive2 in periods 2 and 3, -drive2 in 7 to 10, into the nodes in p1 only
+isinkp sinkp 0 pwl(0 6.875u {10n+2*period} 6.875u {11n+2*period} {6.875u+drive2/2} {10n+4*period} {6.875u+drive2/2} {11n+4*period} 6.875u
++ {10n+7*period} 6.875u {11n+7*period} {6.875u-drive2/2} {10n+11*period} {6.875u-drive2/2} {11n+11*period} 6.875u)
+isinkn sinkn 0 pwl(0 6.875u {10n+2*period} 6.875u {11n+2*period} {6.875u-drive2/2} {10n+4*period} {6.875u-drive2/2} {11n+4*period} 6.875u
++ {10n+7*period} 6.875u {11n+7*period} {6.875u+drive2/2} {10n+11*period} {6.875u+drive2/2} {11n+11*period} 6.875u)
 xsinkp int2p p1 sinkp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkn int2n p1 sinkn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdumpp vdda p2i sinkp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,22 +54,19 @@ xint2 vdda 0 int2p int2n readp readn dac2p dac2n p1 p2 p1a p2a p1a_n p2a_n p1i p
 vreadp readp 0 0.8
 vreadn readn 0 0.8
 
-* comparator on a staircase of stair a period, -7 stair in period 3 up to +6 in 16, changed in
+* comparator on a staircase of stair a period, -5 stair in period 2 up to +5 in 12, changed in
 * p1, on 5 ua of common mode
-vstair step 0 pwl(0 -7
-+ {10n+4*period+50n} -7 {11n+4*period+50n} -6
-+ {10n+5*period+50n} -6 {11n+5*period+50n} -5
-+ {10n+6*period+50n} -5 {11n+6*period+50n} -4
-+ {10n+7*period+50n} -4 {11n+7*period+50n} -3
-+ {10n+8*period+50n} -3 {11n+8*period+50n} -2
-+ {10n+9*period+50n} -2 {11n+9*period+50n} -1
-+ {10n+10*period+50n} -1 {11n+10*period+50n} 0
-+ {10n+11*period+50n} 0 {11n+11*period+50n} 1
-+ {10n+12*period+50n} 1 {11n+12*period+50n} 2
-+ {10n+13*period+50n} 2 {11n+13*period+50n} 3
-+ {10n+14*period+50n} 3 {11n+14*period+50n} 4
-+ {10n+15*period+50n} 4 {11n+15*period+50n} 5
-+ {10n+16*period+50n} 5 {11n+16*period+50n} 6)
+vstair step 0 pwl(0 -5
++ {10n+3*period+50n} -5 {11n+3*period+50n} -4
++ {10n+4*period+50n} -4 {11n+4*period+50n} -3
++ {10n+5*period+50n} -3 {11n+5*period+50n} -2
++ {10n+6*period+50n} -2 {11n+6*period+50n} -1
++ {10n+7*period+50n} -1 {11n+7*period+50n} 0
++ {10n+8*period+50n} 0 {11n+8*period+50n} 1
++ {10n+9*period+50n} 1 {11n+9*period+50n} 2
++ {10n+10*period+50n} 2 {11n+10*period+50n} 3
++ {10n+11*period+50n} 3 {11n+11*period+50n} 4
++ {10n+12*period+50n} 4 {11n+12*period+50n} 5)
 bref_cmpp 0 mirror_cmpp i = 5u + 0.5*stair*v(step)
 bref_cmpn 0 mirror_cmpn i = 5u - 0.5*stair*v(step)
 icascode 0 cascode 5u

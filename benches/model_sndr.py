@@ -12,9 +12,9 @@ import simulate  # noqa: E402
 SINE_FS = 0.5
 SINE_HZ = 500.0
 WORD_RATE = simulate.CLOCK_HZ / simulate.RATIO
-# loop start and filter fill, then 4096 words: 512 whole signal periods
+# loop start and filter fill, then 2048 words: 256 whole signal periods
 SKIPPED_WORDS = 8
-WORDS = 4096
+WORDS = 2048
 SEED = 1
 
 

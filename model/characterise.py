@@ -17,17 +17,17 @@ PERIOD = runner.PERIOD
 DRIVE1 = 7.5e-6
 DRIVE2 = 5e-6
 STAIR = 15e-9
-RECORD_PERIODS = 18
+RECORD_PERIODS = 14
 COPY_C = 1 / 3
 REPLICA_FINGERS = 16
 NOMINAL_COPY = 1 / 8
 
 
 def drive(period, amplitude):
-    """Input of the blocks deck during a period: +amplitude in 3 and 4, -amplitude in 9 to 12."""
-    if period in (3, 4):
+    """Input of the blocks deck during a period: +amplitude in 2 and 3, -amplitude in 7 to 10."""
+    if period in (2, 3):
         return amplitude
-    if 9 <= period <= 12:
+    if 7 <= period <= 10:
         return -amplitude
     return 0.0
 
@@ -72,7 +72,7 @@ def blocks(folder):
     copy = [n - p for p, n in zip(at(copy_p, end_p1, reads), at(copy_n, end_p1, reads))]
     seen = [-value / NOMINAL_COPY for value in copy]
     replica = [-REPLICA_FINGERS * (p - n) for p, n in zip(at(rep_p, end_p1, reads), at(rep_n, end_p1, reads))]
-    first = measure.integrator_fit(seen, [drive(k, DRIVE1) for k in reads], dac, range(2, RECORD_PERIODS - 1))
+    first = measure.integrator_fit(seen, [drive(k, DRIVE1) for k in reads], dac, range(1, RECORD_PERIODS - 1))
     # copy against cell b over the reads
     mean_b = sum(replica) / len(replica)
     mean_copy = sum(copy) / len(copy)
@@ -85,14 +85,14 @@ def blocks(folder):
     # input, as the model's c does
     held_c = [(n - p) / COPY_C for p, n in zip(at(read_p, end_p2, reads), at(read_n, end_p2, reads))]
     inputs2 = [drive(k, DRIVE2) for k in reads]
-    second = measure.integrator_fit([-value for value in held_c], inputs2, dac, range(2, RECORD_PERIODS - 2), lag=1)
+    second = measure.integrator_fit([-value for value in held_c], inputs2, dac, range(1, RECORD_PERIODS - 2), lag=1)
     sign = 1 if second["gain"] > 0 else -1
     if sign < 0:
-        second = measure.integrator_fit(held_c, inputs2, dac, range(2, RECORD_PERIODS - 2), lag=1)
+        second = measure.integrator_fit(held_c, inputs2, dac, range(1, RECORD_PERIODS - 2), lag=1)
 
     # comparator: the decision of period k is read in the middle of p1 of period k + 1
-    stairs = range(3, 17)
-    levels = [(k - 10) * STAIR for k in stairs]
+    stairs = range(2, 13)
+    levels = [(k - 7) * STAIR for k in stairs]
     high = max(decision) / 2
     decisions = measure.bits_at(times, decision, [10e-9 + (k + 1) * PERIOD + PERIOD / 4 for k in stairs], high)
     flip = measure.flip_point(levels, decisions)

@@ -124,6 +124,9 @@ the trim procedure on the model (doc/notes/tester.md).
 the slow and fast corners and its route violations (doc/notes/flow.md). `make sim` also draws
 both integrators' held memory currents and the running bit mean into build/sim/transfer.png.
 
+`make datasheet-plots` writes the plots of doc/datasheet.md with doc/plots.py, from the model at
+tt and the extracted first integrator's settling run.
+
 Runs outside CI: `make crossings` and `make headroom` (the corners beyond the sign-off ones),
 `make run_full_scale`, `make run_minus6dbfs` (about 55 minutes on one thread) and
 `make run_offset_drift`. `JOBS=N` sets the threads of those that take it, 2 by default. The layout

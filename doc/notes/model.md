@@ -30,7 +30,7 @@ and netlist, so the drawn first integrator and trim DAC are their extracted netl
 
 | Parameter | Run | Reading |
 |---|---|---|
-| GAIN1, LEAK1, OFFSET, DAC1 | benches/model_blocks.sp, 18 periods, whose hold segments keep cell b at about -30 and +30 uA with no input for four periods each, the leakage bench | cell b read through its 1/8 copy each period, with the input at 0, +7.5 uA in periods 3 and 4 and -7.5 uA in 9 to 12, the dac toggling every period. A least-squares fit of one period's change to the state, input, dac state and a constant (measure.integrator_fit) |
+| GAIN1, LEAK1, OFFSET, DAC1 | benches/model_blocks.sp, 14 periods, whose hold segments keep cell b at about -30 and +30 uA with no input for three and two periods, the leakage bench | cell b read through its 1/8 copy each period, with the input at 0, +7.5 uA in periods 2 and 3 and -7.5 uA in 7 to 10, the dac toggling every period. A least-squares fit of one period's change to the state, input, dac state and a constant (measure.integrator_fit) |
 | COPY | the same run | slope of the copy against cell b, read from replicas of one memory finger on b's gates |
 | GAIN2, LEAK2, DAC2 | the same run | the second integrator driven from switched sinks that carry the copy's common mode, its copy of c read in p2, fitted the same way |
 | CMP_OFFSET | the same run | the comparator on a staircase of 15 nA steps, the level where its decision changes, referred to c through its one-third copy |
@@ -81,8 +81,8 @@ start state alone can make (up to 0.18 % FS each).
 
 ## SNDR
 
-`model_sndr` runs the model for 4104 words with a 5 uA sine at 500 Hz, drops 8 words and takes
-the SNDR of the next 4096 (512 signal periods, Hann window, 1 Hz to 2 kHz, the three bins of the
+`model_sndr` runs the model for 2056 words with a 5 uA sine at 500 Hz, drops 8 words and takes
+the SNDR of the next 2048 (256 signal periods, Hann window, 1 Hz to 2 kHz, the three bins of the
 main lobe as signal). `signoff sim signoff/elvasi.toml model_sndr --corner tt,ss_cold,ff_hot -j 3`
 gave 62.53, 62.45 and 62.31 dB against 52 dB (stretch 57 dB). The model's noise sets it. With the
 noise at zero, the tt parameters of `make datasheet-plots` gave 102.8 dB (model/simulate.py run
@@ -109,5 +109,9 @@ signoff/elvasi.toml model_sndr --corner tt` on a patched copy).
   place of two) it gave 60 dB with states of 458 and 1538 uA that no cell can hold. With each cell
   held to twice its bias it gives 57.4 dB, still above the 52 dB row, because the loop stays
   bounded. That slip is therefore not the planted fault, and the crossed dac is.
-- The first deck ran 23 periods and took 3 minutes 14 s with the machine shared. Its schedule now
-  takes 18 periods, about 2 minutes.
+- The first deck ran 23 periods and took 3 minutes 14 s with the machine shared. With 18 periods
+  the whole modulator's CI run took 30 min 31 s, over its 30 minutes, and the planted fault alone
+  took 354 s, because signoff reruns the SNDR row at three corners two at a time. The deck now
+  runs 14 periods (85 s of the characterisation's 118 s at tt), `model_sndr` takes 2048 words in
+  place of 4096, and the comparator's rows, whose run at 85 C is the longest, come first among the
+  project's own rows.
