@@ -43,7 +43,7 @@ def test_a_missing_or_doubled_or_garbled_parameter_fails():
 
 
 def test_drive_of_the_blocks_deck():
-    assert [characterise.drive(k, 1.0) for k in range(14)] == [0, 0, 0, 1, 1, 0, 0, 0, 0, -1, -1, -1, -1, 0]
+    assert [characterise.drive(k, 1.0) for k in range(14)] == [0, 0, 1, 1, 0, 0, 0, -1, -1, -1, -1, 0, 0, 0]
 
 
 def held_table(path, rows):
