@@ -23,28 +23,35 @@ records. doc/datasheet.md is the part's reference manual.
 
 ## Results
 
-"CI run" is `.ci/run` on a clean clone of the commit "Simulation-time note: merged and
-finger-by-finger netlists compared at ss_cold", with an empty HOME. It ran `make test`, and so
-`signoff run` on signoff/elvasi.toml (the whole modulator's rows), signoff/integrator1.toml and
+"CI run" is `.ci/run` on a clean clone of the commit "Test of the blocks deck's new drive
+schedule", with an empty HOME. It ran `make test`, and so `signoff run` on signoff/elvasi.toml (the
+whole modulator's rows, the model's, the decimator's and the flow's), signoff/integrator1.toml and
 signoff/trim_dac.toml (the drawn cells). In the first configuration the first integrator and the
 trim DAC are simulated from their extracted layouts, as Magic extracted them with wiring
 capacitance and with parallel fingers merged (doc/notes/simulation_time.md), inside the schematic
 of every other block. signoff's table calls that view schematic, because the other blocks are not
-drawn. The two cells' own configurations simulate Magic's netlist finger by finger. Other runs are
-named by their command, and all were made on this machine. The model's rows are not built yet, and
-the decimator's come from `make decimator`, run after the CI run.
+drawn. The two cells' own configurations simulate Magic's netlist finger by finger. The model's
+parameters come from block simulations on that same netlist at each corner, in the same bench.
+Other runs are named by their command, and all were made on this machine.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
-| DC error at +-0.5 FS, tt | at most 1 % FS | 0.06 and 0 % FS | CI run | extracted integrator1 and trim DAC |
-| DC error at +-0.5 FS, every corner | at most 2 % FS | 0 to 0.06 % FS | CI run | extracted integrator1 and trim DAC |
-| First integrator settling to 0.1 %, -40, 27 and 85 C at each corner | at most 400 ns | 150 to 348.3 ns | CI run | extracted, merged fingers |
+| DC error at +-0.5 FS, tt | at most 1 % FS | 0.12 and 0.06 % FS | CI run | extracted integrator1 and trim DAC |
+| DC error at +-0.5 FS, every corner | at most 2 % FS | 0 to 0.12 % FS | CI run | extracted integrator1 and trim DAC |
+| First integrator settling to 0.1 %, -40, 27 and 85 C at each corner | at most 400 ns | 152.6 to 348.5 ns | CI run | extracted, merged fingers |
 | The same, integrator1's own configuration | at most 400 ns | 148.3 to 344.6 ns | CI run | extracted, finger by finger |
 | Worst phase margin, regulated cascodes and input stages | at least 60 deg | 71.8 to 77.6 deg | CI run | schematic cells |
 | Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 6 nA rms (stretch 4) | 3.15 to 3.67 nA rms | CI run | extracted integrator1 and trim DAC |
 | Offset before trim, 8 samples at each corner | -400 to 400 nA | -31.4 to 97.3 nA | CI run | extracted integrator1 and trim DAC |
-| Offset after trim at 27 C and 1.8 V, at the corner's own conditions, 8 samples | at most 50 nA | 0.6 to 19.7 nA | CI run | extracted integrator1 and trim DAC |
+| Offset after trim at 27 C and 1.8 V, at the corner's own conditions, 8 samples | at most 50 nA | 0.59 to 19.7 nA | CI run | extracted integrator1 and trim DAC |
 | Analog supply current, tt | at most 600 uA | 428.6 uA | CI run | extracted integrator1 and trim DAC |
+| Model against transistors, DC at +-0.5 FS, every corner | at most 0.5 % FS | 0 to 0.24 % FS | CI run | model and extracted |
+| SNDR at -6 dBFS and 500 Hz after the decimator, every corner | at least 52 dB (stretch 57) | 62.42 to 62.64 dB | CI run | model |
+| Decimator words against the reference, model and file streams | 0 failures | 0 | CI run | logic in Icarus |
+| Decimator reset test, unknown outputs | 0 | 0 | CI run | logic in Icarus |
+| Decimator after routing, worst setup slack, slow and fast corners, 5 % derate | at least 0 | 749.96 ns | CI run | routed layout |
+| The same, worst hold slack | at least 0 | 0.20 ns | CI run | routed layout |
+| The same, route and antenna violations | 0 | 0 | CI run | routed layout |
 | First integrator gain (own row) | 1.96 to 2.04 | 1.979 to 1.989 | CI run | extracted, merged fingers |
 | Trim step, each of the 31 (locked row of trim_dac) | 12.5 to 37.5 nA | 24.69 to 25.21 nA | CI run | extracted, finger by finger |
 | Trim step within 5 % (own row) | 23.75 to 26.25 nA | 24.66 to 25.21 nA | CI run | extracted, merged fingers |
@@ -54,13 +61,12 @@ the decimator's come from `make decimator`, run after the CI run.
 | Comparator offset, 8 samples at each corner (own row) | -1100 to 1100 nA | -766.7 to 670.4 nA | CI run | schematic |
 | Comparator decision after p2 falls (own row) | at most 5 ns | 4.46 to 4.92 ns | CI run | schematic |
 | The same at ss_cold and 85 C, the ss_hot crossing (own row) | at most 5 ns | 8.66 ns, not met | CI run | schematic |
-| Model against transistors, SNDR | | not built | | |
-| Decimator words against the reference, model and file streams | 0 failures | 0 | `make decimator` | logic in Icarus |
-| Decimator reset test, unknown outputs | 0 | 0 | `make decimator` | logic in Icarus |
 
-After both CI runs, a fix to the junction areas of flipped fingers in the merged netlist moved
-the settling at tt by up to 3 ns (doc/notes/simulation_time.md). The table keeps the CI run's
-figures.
+The planted faults of signoff/elvasi.toml were all caught in the CI run: the uncompensated
+regulator by the stability row, the crossed second dac level by the SNDR row (37.1 to 40.1 dB), and
+the integrators one bit too narrow by the decimator bench. The tester's procedure, run on the
+model with each of the 24 mismatch samples' offsets, wrote the same code as the transistor search
+every time, with residuals of -10.7 to 6.8 nA (doc/notes/tester.md).
 
 The first integrator's settling on the extracted netlist is about twice as long as on the
 schematic (65 to 256 ns), and the cause is not yet found (doc/notes/integrator1.md). The settling
@@ -72,16 +78,20 @@ Figures printed by `transfer` in the CI run (160 periods, +-0.5 FS, trim code 0)
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| seconds per period (one thread, six runs at once) | 1.58, 1.50 | 1.82, 1.76 | 1.50, 1.42 |
+| seconds per period (one thread, six runs at once) | 1.50, 1.45 | 1.90, 1.85 | 1.42, 1.46 |
 | mean differential pin voltage | +-0.35 mV | +-0.25 mV | +-0.53 mV |
-| first integrator memory current, peak and minimum | 86.9 and 25.4 uA | 86.2 and 26.2 uA | 86.8 and 25.7 uA |
-| second integrator memory current, peak and minimum | 27.9 and 13.1 uA | 26.6 and 12.5 uA | 28.8 and 13.9 uA |
+| first integrator memory current, peak and minimum | 87.0 and 25.4 uA | 86.4 and 26.1 uA | 86.0 and 26.5 uA |
+| second integrator memory current, peak and minimum | 28.0 and 13.1 uA | 26.7 and 12.3 uA | 28.5 and 14.4 uA |
+| model's model_error_pct, -0.5 and +0.5 FS | 0.06, 0.18 % FS | 0.06, 0 % FS | 0.12, 0.24 % FS |
 
-The recorded runs outside CI are in doc/notes/recorded_runs.md: the whole modulator at +-0.9 FS
-(`make run_full_scale`, the smallest memory currents 20.3 uA in the first integrator and 11.1 uA in
-the second), a -6 dBFS sine over two signal periods (`make run_minus6dbfs`), and the offset drift
-of 8 samples from 27 to -40 C (`make run_offset_drift`, at most 0.178 nA/K), all on the schematic.
-The crossings of the corners are tabled in doc/notes/crossings.md (`make crossings`, schematic).
+The model's parameters at each corner are tabled in doc/notes/model.md. The recorded runs outside
+CI are in doc/notes/recorded_runs.md: the whole modulator at +-0.9 FS (`make run_full_scale`, the
+smallest memory currents 20.3 uA in the first integrator and 11.1 uA in the second), a -6 dBFS
+sine over two signal periods (`make run_minus6dbfs`) with the model beside it (`make
+compare_minus6dbfs`, decimated words within 0.046 % of the range), and the offset drift of 8
+samples from 27 to -40 C (`make run_offset_drift`, at most 0.178 nA/K), all on the schematic. The
+crossings of the corners are tabled in doc/notes/crossings.md (`make crossings`, schematic).
+doc/datasheet.md is the reference manual with the plots of `make datasheet-plots`.
 
 ## Layout
 
@@ -105,7 +115,11 @@ lines are in doc/notes/integrator1.md and doc/notes/trim_dac.md.
   ss_low_passives. All three are in signoff/pending.
 - The comparator's decision keeps 0.08 ns of margin at ss_cold, and with the 3 ns advance that the
   phase generator guarantees it takes 5.37 ns there (doc/notes/comparator.md).
-- The extracted first integrator settles about twice as slowly as its schematic.
+- The extracted first integrator settles about twice as slowly as its schematic, and leaks about
+  three times as much a period (6.5e-4 against 2.2e-4 at tt, doc/notes/model.md).
+- The decimator's two timing corners share one nominal parasitic extraction, and the slow library
+  at -40 C is not timed (doc/notes/flow.md).
+- The stretch rows are met: 3.67 nA rms of noise at worst, and 62.42 dB of SNDR on the model.
 
 ## Use
 
@@ -137,12 +151,15 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 sky130A PDK under `$PDK_ROOT`, and the OpenROAD flow scripts under `$FLOW_HOME` with openroad and
 yosys. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `signoff run`
-prints. The CI run took 20 min 48 s of wall time on 8 cores. `signoff run signoff/elvasi.toml` took
-18 min 56 s for its rows and 14 s for its fault, signoff/integrator1.toml about 1.5 minutes and
-signoff/trim_dac.toml about 15 s. The three signoff runs give SIGNOFF OPEN, SIGNOFF PASS and
-SIGNOFF PASS. A later `.ci/run` on a clean clone of "Crossings note: what sets the comparator's
-decision time at ss_hot", with the same three verdicts, took 24 min 35 s while a `make sim` run
-shared the machine for about five minutes.
+prints. The CI run took 26 min 54 s of wall time on 8 cores, with nothing else running.
+`signoff run signoff/elvasi.toml` took 1280 s for its rows and 242 s for its three faults,
+signoff/integrator1.toml about 1.3 minutes and signoff/trim_dac.toml about 15 s. The three signoff
+runs give SIGNOFF OPEN, SIGNOFF PASS and SIGNOFF PASS. Of the rows, the flow took 126 s on 2
+cores, the decimator bench about 3 s, and the model's characterisation about 2.5 minutes of one
+core in each of the six `transfer` runs and the three `model_sndr` runs. The fault on the second
+dac reruns `model_sndr` at three corners two at a time, which sets most of the faults' 242 s. The
+run before it, with an 18-period characterisation deck and 4096 SNDR words, took 30 min 31 s
+(doc/notes/model.md).
 
 ## Layout of the project
 

@@ -57,23 +57,26 @@ Min and max are over the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high 
 capacitance) and ff_hot (1.89 V, 85 C, low), and over 8 fixed-seed mismatch samples at each corner
 where the row has them. Typ is tt without mismatch. "Extracted" means the first integrator and trim
 DAC as Magic extracted them from their layouts, inside the schematic of the other blocks. "CI run"
-is `.ci/run` on a clean clone, named in the README with its commit. The other runs are named by
+is `.ci/run` on a clean clone of the commit "Test of the blocks deck's new drive schedule", as in
+the README. The other runs are named by
 their command.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
-| DC transfer error | +-0.5 FS, triangular mean of bits 32 to 159 | 0 | 0.06, 0.12 | 0.12 | % FS | extracted | `signoff sim signoff/elvasi.toml transfer --corner tt` and `--corner ss_cold,ff_hot` |
-| DC transfer error | -0.9 to +0.9 FS, mean of 32 words | -0.089 | | 0.121 | % FS | model, tt | `make datasheet-plots` |
-| SNDR | -6 dBFS at 500 Hz, 1 Hz to 2 kHz, after the decimator | 62.31 | 62.53 | | dB | model | `signoff sim signoff/elvasi.toml model_sndr --corner tt,ss_cold,ff_hot` |
-| Input-referred noise | 1 Hz to 2 kHz, estimate from .noise, -40, 27 and 85 C | 3.15 | | 3.67 | nA rms | extracted | CI run |
+| DC transfer error | +-0.5 FS, triangular mean of bits 32 to 159, magnitude | 0 | 0.12, 0.06 | 0.12 | % FS | extracted | CI run |
+| DC transfer error | -0.9 to +0.9 FS, mean of 32 words, signed | -0.089 | | 0.121 | % FS | model, tt | `make datasheet-plots` |
+| SNDR | -6 dBFS at 500 Hz, 1 Hz to 2 kHz, after the decimator | 62.42 | 62.64 | | dB | model | CI run |
+| Input-referred noise | 1 Hz to 2 kHz, estimate from .noise, -40, 27 and 85 C | 3.15 | 3.36 | 3.67 | nA rms | extracted | CI run |
 | Offset before trim | 27 C at each corner's process, 8 samples | -31.4 | | 97.3 | nA | extracted | CI run |
-| Offset after trim | trim set at 27 C and 1.8 V, read at the corner, 8 samples | 0.6 | | 19.7 | nA | extracted | CI run |
+| Offset after trim | trim set at 27 C and 1.8 V, read at the corner, 8 samples | 0.59 | | 19.7 | nA | extracted | CI run |
 | Trim step | each of 31 steps | 24.66 | | 25.21 | nA | extracted | CI run |
-| First integrator settling to 0.1 % | step to the peak state, -40, 27 and 85 C | 150 | 178.9 | 348.3 | ns | extracted | CI run (typ: `make datasheet-plots`) |
+| First integrator settling to 0.1 % | step to the peak state, -40, 27 and 85 C | 152.6 | 178.9 | 348.5 | ns | extracted | CI run |
 | Analog supply current | tt, average over whole periods | | 428.6 | | uA | extracted | CI run |
-| Model against transistors | +-0.5 FS, difference of triangular means | 0.06 | 0.06, 0.18 | 0.24 | % FS | model and extracted | `transfer` runs as above |
+| Model against transistors | +-0.5 FS, difference of triangular means | 0 | 0.06, 0.18 | 0.24 | % FS | model and extracted | CI run |
 | Comparator decision after p2 falls | nominal | 4.46 | | 4.92 | ns | schematic | CI run |
 | Non-overlap of p1 and p2 | 8 samples | 6.42 | | | ns | schematic | CI run |
+
+Where typ holds two values, they are at -0.5 and +0.5 FS.
 
 The model's spectrum at tt, its dc error over the input range, and the settling of the extracted
 first integrator at tt and 27 C are below. They are written by doc/plots.py through `make
@@ -116,8 +119,8 @@ kernel, from -2^23 (all zeros) to +2^23 (all ones), so full scale (0.8 of the fe
 
 Every register is reset, and a second channel can share the clock through bit_valid. The bench
 around the model (`make decimator`) compared every word with a reference computed in Python from
-the same bit streams and found 0 failures, and the reset test in Icarus found 0 unknown outputs.
-The OpenROAD flow on sky130hd (`make flow`) routed the block in a 150 x 150 um core with 0 route
+the same bit streams and found 0 failures, and the reset test in Icarus found 0 unknown outputs, both in the CI run.
+The OpenROAD flow on sky130hd (the `flow` bench of the CI run) routed the block in a 150 x 150 um core with 0 route
 and antenna violations, 749.96 ns of setup slack and 0.20 ns of hold slack, the worst of the
 ss_100C_1v60 and ff_n40C_1v95 libraries with a 5 % derate (doc/notes/flow.md).
 

@@ -38,25 +38,25 @@ and netlist, so the drawn first integrator and trim DAC are their extracted netl
 | NOISE | benches/noise.sp and its post script | noise_na, the input-referred estimate over 1 Hz to 2 kHz |
 | TRIM_STEP, RANGE1, RANGE2 | none | 25 nA, 110 uA and 40 uA. The runs of transfer and model_sndr use trim code 0 |
 
-The characterisation takes about 2 minutes of one core. `make` has no target for it alone, but
+The characterisation took 2 to 2.5 minutes of one core in the CI run. `make` has no target for it alone, but
 `signoff sim crossings/crossings.toml model_parameters --corner tt` prints the parameters.
 
-Parameters at each corner, printed by the `transfer` runs `signoff sim signoff/elvasi.toml transfer
---corner tt -j 2` and `--corner ss_cold,ff_hot -j 4` (extracted first integrator and trim DAC in
-the schematic of the other blocks). `model_sndr` printed the same values at the same corners.
+Parameters at each corner, printed by `model_sndr` in the CI run (README), extracted first
+integrator and trim DAC in the schematic of the other blocks. The two `transfer` runs at each
+corner printed the same values.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| GAIN1 | 1.9998 | 1.9996 | 2.0004 |
-| LEAK1 (a period) | 6.54e-4 | 8.20e-4 | 5.84e-4 |
+| GAIN1 | 1.9998 | 1.9995 | 2.0004 |
+| LEAK1 (a period) | 6.53e-4 | 8.00e-4 | 5.83e-4 |
 | SETTLE1 (settling time) | 1.2e-8 (178.9 ns) | 1.0e-4 (348.5 ns) | 2.7e-8 (189.1 ns) |
-| OFFSET | 2.19 nA | 0.87 nA | 4.28 nA |
+| OFFSET | 2.20 nA | 0.63 nA | 4.29 nA |
 | NOISE | 3.363 nA | 3.395 nA | 3.451 nA |
-| DAC1 | 12.498 uA | 12.486 uA | 12.505 uA |
+| DAC1 | 12.499 uA | 12.487 uA | 12.505 uA |
 | COPY | 0.12469 | 0.12479 | 0.12458 |
-| GAIN2 | 0.99878 | 0.98932 | 1.0035 |
-| LEAK2 (a period) | 2.31e-4 | 3.82e-4 | 2.16e-4 |
-| DAC2 | 6.2484 uA | 6.2435 uA | 6.2515 uA |
+| GAIN2 | 0.99878 | 0.98940 | 1.0034 |
+| LEAK2 (a period) | 2.30e-4 | 3.92e-4 | 2.09e-4 |
+| DAC2 | 6.2485 uA | 6.2430 uA | 6.2518 uA |
 | CMP_OFFSET (at c) | -22.5 nA | 22.5 nA | -22.5 nA |
 
 The comparator's offset is resolved to half a step of the staircase, 7.5 nA at its input and 22.5
@@ -72,30 +72,30 @@ prints model_error_pct, 125 times the difference of the two triangular means.
 | Corner | -0.5 FS | +0.5 FS |
 |---|---|---|
 | tt | 0.060 % FS | 0.180 % FS |
-| ss_cold | 0.060 % FS | 0.180 % FS |
+| ss_cold | 0.060 % FS | 0 % FS |
 | ff_hot | 0.120 % FS | 0.240 % FS |
 
-The limit is 0.5 % FS. One bit's weight at the peak of the triangle is 3.9 % FS, so the two bit
-streams agree bit for bit over the middle of the window, and the differences are those that the
-start state alone can make (up to 0.18 % FS each).
+These are the CI run's, against a limit of 0.5 % FS. The two bit streams differ in 42 to 66 of the
+128 bits of the window, because the transistors start from a supply ramp and the model from zero
+state, and a 1-bit loop's pattern shifts with its state. The triangular window suppresses such
+shifts, and the means differ by no more than the 0.18 % FS that the start state alone can move
+each of them.
 
 ## SNDR
 
 `model_sndr` runs the model for 2056 words with a 5 uA sine at 500 Hz, drops 8 words and takes
 the SNDR of the next 2048 (256 signal periods, Hann window, 1 Hz to 2 kHz, the three bins of the
-main lobe as signal). `signoff sim signoff/elvasi.toml model_sndr --corner tt,ss_cold,ff_hot -j 3`
-gave 62.53, 62.45 and 62.31 dB against 52 dB (stretch 57 dB). The model's noise sets it. With the
-noise at zero, the tt parameters of `make datasheet-plots` gave 102.8 dB (model/simulate.py run
-directly with the same record). The model takes about 23 s of one core for the
-1.05 million periods. doc/img/model_spectrum.png is the spectrum at tt.
+main lobe as signal). In the CI run it gave 62.64, 62.57 and 62.42 dB at tt, ss_cold and ff_hot,
+against 52 dB (stretch 57 dB). The model's noise sets it. With the noise at zero, the tt parameters
+of `make datasheet-plots` gave 102.8 dB over 4096 words (model/simulate.py run directly). The
+model takes about 12 s of one core for the 526,337 periods. doc/img/model_spectrum.png is the spectrum at tt.
 
 ## Planted fault
 
 tests/faults/crossed_second_dac.patch steers the 6.25 uA level into the second integrator's
 opposite nodes. The characterisation then reads DAC2 as -6.25 uA, the loop integrates the dac
-against itself, both integrators sit at their range (110 and 40 uA) and `model_sndr` at tt gave
-37.8 dB (`signoff sim
-signoff/elvasi.toml model_sndr --corner tt` on a patched copy).
+against itself, both integrators sit at their range (110 and 40 uA) and `model_sndr` gave 37.1 to
+40.1 dB over the three corners in the CI run's fault check.
 
 ## Design failures
 

@@ -98,4 +98,14 @@ printed transistor figures. The model added about 0.5 s a sample to 5 min 23 s o
 The procedure chose the search's code for every sample, and the model's residuals match the
 transistors' trimmed offsets at 27 C to within 0.02 nA. The model is ideal apart from the offset
 and the step, so this checks the procedure and its sign convention against the transistor search,
-not the circuit. No other corner was run.
+not the circuit.
+
+The CI run (README) ran the same bench at all three corners. At ss_cold and ff_hot the offset before
+trim is read at 27 C and 1.8 V with that corner's process. The procedure wrote the search's code
+for all 24 samples, and the model's residuals were -10.74 to 6.76 nA.
+
+| Corner | untrimmed_27c_na | tester_code | tester_residual_na |
+|---|---|---|---|
+| tt | -24.34 to 83.73 | -3 to 1 | -10.30 to 6.35 |
+| ss_cold | -24.27 to 83.60 | -3 to 1 | -10.74 to 6.05 |
+| ff_hot | -23.44 to 84.20 | -3 to 1 | -9.73 to 6.76 |
