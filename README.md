@@ -88,7 +88,7 @@ The model's parameters at each corner are tabled in doc/notes/model.md. The reco
 CI are in doc/notes/recorded_runs.md: the whole modulator at +-0.9 FS (`make run_full_scale`, the
 smallest memory currents 20.3 uA in the first integrator and 11.1 uA in the second), a -6 dBFS
 sine over two signal periods (`make run_minus6dbfs`) with the model beside it (`make
-compare_minus6dbfs`, decimated words within 0.046 % of the range), and the offset drift of 8
+compare_minus6dbfs`, decimated words within 0.045 % of the range), and the offset drift of 8
 samples from 27 to -40 C (`make run_offset_drift`, at most 0.178 nA/K), all on the schematic. The
 crossings of the corners are tabled in doc/notes/crossings.md (`make crossings`, schematic).
 doc/datasheet.md is the reference manual with the plots of `make datasheet-plots`.
@@ -116,7 +116,7 @@ lines are in doc/notes/integrator1.md and doc/notes/trim_dac.md.
 - The comparator's decision keeps 0.08 ns of margin at ss_cold, and with the 3 ns advance that the
   phase generator guarantees it takes 5.37 ns there (doc/notes/comparator.md).
 - The extracted first integrator settles about twice as slowly as its schematic, and leaks about
-  three times as much a period (6.5e-4 against 2.2e-4 at tt, doc/notes/model.md).
+  2.7 times as much a period (6.5e-4 against 2.4e-4 at tt, doc/notes/model.md).
 - The decimator's two timing corners share one nominal parasitic extraction, and the slow library
   at -40 C is not timed (doc/notes/flow.md).
 - The stretch rows are met: 3.67 nA rms of noise at worst, and 62.42 dB of SNDR on the model.

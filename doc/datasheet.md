@@ -64,7 +64,7 @@ their command.
 | Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
 | DC transfer error | +-0.5 FS, triangular mean of bits 32 to 159, magnitude | 0 | 0.12, 0.06 | 0.12 | % FS | extracted | CI run |
-| DC transfer error | -0.9 to +0.9 FS, mean of 32 words, signed | -0.089 | | 0.121 | % FS | model, tt | `make datasheet-plots` |
+| DC transfer error | -0.9 to +0.9 FS, mean of 32 words, signed | -0.091 | | 0.123 | % FS | model, tt | `make datasheet-plots` |
 | SNDR | -6 dBFS at 500 Hz, 1 Hz to 2 kHz, after the decimator | 62.42 | 62.64 | | dB | model | CI run |
 | Input-referred noise | 1 Hz to 2 kHz, estimate from .noise, -40, 27 and 85 C | 3.15 | 3.36 | 3.67 | nA rms | extracted | CI run |
 | Offset before trim | 27 C at each corner's process, 8 samples | -31.4 | | 97.3 | nA | extracted | CI run |
@@ -131,6 +131,6 @@ ss_100C_1v60 and ff_n40C_1v95 libraries with a 5 % derate (doc/notes/flow.md).
   and its inputs fall to 0.297 V at ss_low_passives. The phase generator's gap still holds the
   late decision. All three are listed in signoff/pending (doc/notes/crossings.md).
 - The extracted first integrator settles about twice as slowly as its schematic, and leaks about
-  three times as much a period (6.5e-4 against 2.2e-4 at tt). Both still meet their rows.
+  2.7 times as much a period (6.5e-4 against 2.4e-4 at tt). Both still meet their rows.
 - The decimator's timing uses one nominal parasitic extraction at both corners, and the slow
   corner at -40 C is not timed.

@@ -87,7 +87,7 @@ each of them.
 the SNDR of the next 2048 (256 signal periods, Hann window, 1 Hz to 2 kHz, the three bins of the
 main lobe as signal). In the CI run it gave 62.64, 62.57 and 62.42 dB at tt, ss_cold and ff_hot,
 against 52 dB (stretch 57 dB). The model's noise sets it. With the noise at zero, the tt parameters
-of `make datasheet-plots` gave 102.8 dB over 4096 words (model/simulate.py run directly). The
+of `make datasheet-plots` gave 103.3 dB over 4096 words (model/simulate.py run directly). The
 model takes about 12 s of one core for the 526,337 periods. doc/img/model_spectrum.png is the spectrum at tt.
 
 ## Planted fault
@@ -102,12 +102,13 @@ against itself, both integrators sit at their range (110 and 40 uA) and `model_s
 - The first blocks deck drove the second integrator from sinks that were on in both phases, so
   cell d took the input back in p2 and c did not integrate (LEAK2 read 0.5). The sinks are now
   switched in p1 and dumped to vdda in p2, as the first integrator's copy is.
-- The first fit read the dac levels as magnitudes from current probes. A crossed dac pair would
-  then leave the model a working loop while the transistors failed. The fit now takes each level
-  from the integrator's own response, with its sign.
+- The first fit read the dac levels as magnitudes from current probes, so a crossed dac pair
+  would have left the model a working loop. The fit now takes each level from the integrator's
+  own response, with its sign.
 - The first model held any state. With the first integrator's copy doubled (four memory fingers in
-  place of two) it gave 60 dB with states of 458 and 1538 uA that no cell can hold. With each cell
-  held to twice its bias it gives 57.4 dB, still above the 52 dB row, because the loop stays
+  place of two) it gave 60 dB, with model/simulate.py run directly on the tt parameters, and
+  states of 458 and 1538 uA that no cell can hold. With each cell held to twice its bias it gave
+  57.4 dB the same way, still above the 52 dB row, because the loop stays
   bounded. That slip is therefore not the planted fault, and the crossed dac is.
 - The first deck ran 23 periods and took 3 minutes 14 s with the machine shared. With 18 periods
   the whole modulator's CI run took 30 min 31 s, over its 30 minutes, and the planted fault alone

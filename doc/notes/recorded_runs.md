@@ -55,30 +55,30 @@ decimator's, computed from each bit stream by tb/sinc3_reference.py, in % of the
 | Figure | Transistors | Model |
 |---|---|---|
 | bit mean after bit 32 | 0.0000 | 0.0000 |
-| largest first integrator state, differential | 59.4 uA | 61.3 uA |
-| largest second integrator state, differential | 10.3 uA | 10.9 uA |
-| words 3 to 7 (after the filter fill) | -20.541, -20.732, +20.541, +20.732, -20.541 % | -20.586, -20.721, +20.570, +20.706, -20.563 % |
+| largest first integrator state, differential | 59.4 uA | 59.8 uA |
+| largest second integrator state, differential | 10.3 uA | 10.4 uA |
+| words 3 to 7 (after the filter fill) | -20.541, -20.732, +20.541, +20.732, -20.541 % | -20.585, -20.720, +20.570, +20.706, -20.562 % |
 
-The in-band words differ by 0.046 % of the range at most, 0.058 % FS. Two signal periods give too
+The in-band words differ by 0.045 % of the range at most, 0.056 % FS. Two signal periods give too
 few words for an in-band spectrum, so the bit streams are compared by octave above the band
 (Hann window over bits 32 to 2079, power of the +-1 stream).
 
 | Octave | Transistors | Model | Model without noise |
 |---|---|---|---|
-| 2 to 4 kHz | -94.8 dB | -75.3 dB | -94.3 dB |
-| 4 to 8 kHz | -81.7 dB | -70.9 dB | -81.8 dB |
-| 8 to 16 kHz | -67.3 dB | -63.6 dB | -67.9 dB |
-| 16 to 32 kHz | -55.5 dB | -52.7 dB | -52.0 dB |
-| 32 to 64 kHz | -38.6 dB | -37.3 dB | -37.7 dB |
-| 64 to 128 kHz | -20.4 dB | -20.7 dB | -20.8 dB |
-| 128 to 256 kHz | -9.1 dB | -9.5 dB | -9.3 dB |
-| 256 to 512 kHz | -4.9 dB | -4.7 dB | -4.7 dB |
+| 2 to 4 kHz | -94.8 dB | -75.9 dB | -97.6 dB |
+| 4 to 8 kHz | -81.7 dB | -71.2 dB | -83.2 dB |
+| 8 to 16 kHz | -67.3 dB | -62.6 dB | -67.7 dB |
+| 16 to 32 kHz | -55.5 dB | -51.7 dB | -52.6 dB |
+| 32 to 64 kHz | -38.6 dB | -39.2 dB | -37.3 dB |
+| 64 to 128 kHz | -20.4 dB | -22.7 dB | -20.6 dB |
+| 128 to 256 kHz | -9.1 dB | -9.0 dB | -9.2 dB |
+| 256 to 512 kHz | -4.9 dB | -4.8 dB | -4.8 dB |
 
 ngspice's devices are silent in a transient, so the recorded stream holds only the shaped
-quantisation noise. The silent model agrees with it within 3.5 dB in every octave and follows its
-40 dB a decade. The model with its noise lies up to 19.5 dB higher in the lowest octaves, where its
+quantisation noise. The silent model agrees with it within 3 dB in every octave and follows its
+40 dB a decade. The model with its noise lies up to 19 dB higher in the lowest octaves, where its
 white 3.4 nA rms (over 2 kHz) noise sits above the shaped quantisation noise. The parameters
-came from the schematic at tt, where LEAK1 is 2.2e-4 and the settling time 85 ns against 6.5e-4
+came from the schematic at tt, where LEAK1 is 2.4e-4 and the settling time 85 ns against 6.5e-4
 and 179 ns on the extracted cell.
 
 When the sine source went into benches/modulator_bench.sp for this run, benches/supply.sp, which
