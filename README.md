@@ -32,7 +32,8 @@ capacitance and with parallel fingers merged (doc/notes/simulation_time.md), ins
 of every other block. signoff's table calls that view schematic, because the other blocks are not
 drawn. The two cells' own configurations simulate Magic's netlist finger by finger. The model's
 parameters come from block simulations on that same netlist at each corner, in the same bench.
-Other runs are named by their command, and all were made on this machine.
+Other runs are named by their command, and all were made on this machine. The commits after the CI
+run's change only documents and the datasheet's plots.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
