@@ -15,8 +15,8 @@ CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling s
 .PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance flow \
 	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs compare_minus6dbfs decimator trim datasheet-plots clean
 
-# signoff sim judges the rows of this bench too, and exits non-zero at an input of no row, so the
-# run counts as working when it printed its dc error
+# signoff sim judges the bench's rows too, so the run counts as working when it printed its dc
+# error, whatever the verdict
 sim: | build
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "make sim: $(PYTHON) has no matplotlib for the plot; .ci/run installs it" >&2; exit 1; }
 	@echo "make sim: whole modulator at tt, input $(INPUT_FS) FS, 160 periods"
@@ -113,8 +113,8 @@ run_offset_drift:
 	$(PYTHON) benches/offset_drift.py build/runs/offset_drift/spec/offset_trim > build/runs/offset_drift/drift.txt
 	@cat build/runs/offset_drift/drift.txt
 
-# these runs lie outside the rows' inputs, which signoff sim still judges, so they count as working
-# when every case printed its figures
+# signoff sim judges the transfer rows too, at inputs that are not theirs, so these runs count as
+# working when every case printed its figures
 COMPARATOR_SHIFT_MV ?= -6.07
 
 run_full_scale:

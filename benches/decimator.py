@@ -37,7 +37,7 @@ RESET_SECOND = 4 * RATIO + 10
 
 def compile_bench(top, work):
     image = work / f"{top}.vvp"
-    command = [simulate.tool("iverilog"), "-g2012", "-s", top, "-o", str(image),
+    command = [simulate.tool("iverilog"), "-g2012", "-I", str(ROOT / "tb"), "-s", top, "-o", str(image),
                str(RTL), str(ROOT / "tb" / f"{top}.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:

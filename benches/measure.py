@@ -49,6 +49,15 @@ def error_pct(mean, input_fs):
     return 100 * abs(mean * DAC_LEVEL_A - input_fs * FULL_SCALE_A) / FULL_SCALE_A
 
 
+def model_error_pct(model_mean, mean):
+    """Difference of the model's and the transistors' bit means in % FS, a magnitude."""
+    model_mean = _finite(model_mean, "model mean")
+    mean = _finite(mean, "mean")
+    if abs(model_mean) > 1 or abs(mean) > 1:
+        raise MeasureError(f"a bit mean of {model_mean} or {mean} is outside -1 to 1")
+    return 100 * abs(model_mean - mean) * DAC_LEVEL_A / FULL_SCALE_A
+
+
 def values_at(times, values, sample_times):
     """Value of a waveform at each sample time, from the last point at or before it."""
     if len(times) != len(values) or not times:

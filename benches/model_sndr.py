@@ -32,8 +32,8 @@ def body():
     if len(words) != WORDS:
         raise BenchError(f"the decimator gave {len(model.words)} words, {SKIPPED_WORDS + WORDS} expected")
     figure("sndr_db", measure.sndr_db(words, WORD_RATE, SINE_HZ), 5)
-    figure("model_b_peak_ua", max(-model.states["b_low_ua"], model.states["b_high_ua"]))
-    figure("model_c_peak_ua", max(-model.states["c_low_ua"], model.states["c_high_ua"]))
+    figure("model_b_peak_ua", model.peak("b"))
+    figure("model_c_peak_ua", model.peak("c"))
 
 
 if __name__ == "__main__":

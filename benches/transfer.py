@@ -1,6 +1,5 @@
 """Whole-modulator DC transfer at one input level, from a supply ramp."""
 import os
-
 import sys
 
 import measure
@@ -180,9 +179,9 @@ def body():
     model_mean = measure.triangular_mean(model.bits)
     figure("model_bit_mean", model_mean)
     if sine_fs == 0:
-        figure("model_error_pct", 100 * abs(model_mean - mean) * measure.DAC_LEVEL_A / measure.FULL_SCALE_A)
-    figure("model_b_peak_ua", max(-model.states["b_low_ua"], model.states["b_high_ua"]))
-    figure("model_c_peak_ua", max(-model.states["c_low_ua"], model.states["c_high_ua"]))
+        figure("model_error_pct", measure.model_error_pct(model_mean, mean))
+    figure("model_b_peak_ua", model.peak("b"))
+    figure("model_c_peak_ua", model.peak("c"))
     print("model bit stream: " + "".join(str(bit) for bit in model.bits))
 
 

@@ -66,9 +66,9 @@ def main():
           f"model {sum(model.bits[FIRST:]) / len(model.bits[FIRST:]) * 2 - 1:.4f}")
     b_peak, c_peak = extremes(folder / "held.csv")
     print(f"largest first integrator state (differential): transistors {b_peak:.1f} uA, "
-          f"model {max(-model.states['b_low_ua'], model.states['b_high_ua']):.1f} uA")
+          f"model {model.peak('b'):.1f} uA")
     print(f"largest second integrator state (differential): transistors {c_peak:.1f} uA, "
-          f"model {max(-model.states['c_low_ua'], model.states['c_high_ua']):.1f} uA")
+          f"model {model.peak('c'):.1f} uA")
     ours = sinc3_reference.words(recorded)
     theirs = sinc3_reference.words(model.bits)
     for index, (one, other) in enumerate(zip(ours, theirs)):

@@ -32,6 +32,10 @@ class Result:
     states: dict = field(default_factory=dict)
     log: str = ""
 
+    def peak(self, cell):
+        """Largest magnitude of a cell's state over the run, b or c, in uA."""
+        return max(-self.states[f"{cell}_low_ua"], self.states[f"{cell}_high_ua"])
+
 
 def tool(name):
     path = shutil.which(name)

@@ -552,3 +552,16 @@ def test_sndr_refuses_bad_records():
         measure.sndr_db(sine_words(4096, 512, 1.0, 0.01)[:-1] + ["x"], 4000, 500)
     with pytest.raises(measure.MeasureError):
         measure.sndr_db(sine_words(4096, 512, 1.0, 0.0), 4000, 500, low=600)
+
+
+# model against transistors
+
+def test_model_error_is_a_magnitude_in_percent_of_full_scale():
+    # 0.008 of bit mean is 0.1 uA of 12.5 uA, 1 % of 10 uA
+    assert measure.model_error_pct(0.408, 0.4) == pytest.approx(1.0)
+    assert measure.model_error_pct(0.4, 0.408) == pytest.approx(1.0)
+    assert measure.model_error_pct(-0.392, -0.4) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(1.2, 0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct("x", 0.4)

@@ -76,3 +76,10 @@ def test_octave_power_of_a_known_stream():
     power = compare_recorded.octave_power([0, 1] * 1040)
     assert power[-1] > -1
     assert max(power[:-1]) < power[-1] - 60
+
+
+def test_peak_takes_either_sign():
+    states = {"b_low_ua": -61.0, "b_high_ua": 40.0, "c_low_ua": -5.0, "c_high_ua": 9.5}
+    result = compare_recorded.simulate.Result([], [], {}, states)
+    assert result.peak("b") == 61.0
+    assert result.peak("c") == 9.5

@@ -117,10 +117,12 @@ lines are in doc/notes/integrator1.md and doc/notes/trim_dac.md.
 - The comparator's decision keeps 0.08 ns of margin at ss_cold, and with the 3 ns advance that the
   phase generator guarantees it takes 5.37 ns there (doc/notes/comparator.md).
 - The extracted first integrator settles about twice as slowly as its schematic, and leaks about
-  2.7 times as much a period (6.5e-4 against 2.4e-4 at tt, doc/notes/model.md).
+  2.7 times as much a period (6.5e-4 at tt extracted in the CI run, against 2.4e-4 on the schematic
+  from `make compare_minus6dbfs`, doc/notes/model.md).
 - The decimator's two timing corners share one nominal parasitic extraction, and the slow library
   at -40 C is not timed (doc/notes/flow.md).
-- The stretch rows are met: 3.67 nA rms of noise at worst, and 62.42 dB of SNDR on the model.
+- The stretch rows are met in the CI run: 3.67 nA rms of noise at worst (extracted), and 62.42 dB
+  of SNDR at worst (model).
 
 ## Use
 

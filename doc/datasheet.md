@@ -131,6 +131,7 @@ ss_100C_1v60 and ff_n40C_1v95 libraries with a 5 % derate (doc/notes/flow.md).
   and its inputs fall to 0.297 V at ss_low_passives. The phase generator's gap still holds the
   late decision. All three are listed in signoff/pending (doc/notes/crossings.md).
 - The extracted first integrator settles about twice as slowly as its schematic, and leaks about
-  2.7 times as much a period (6.5e-4 against 2.4e-4 at tt). Both still meet their rows.
+  2.7 times as much a period (6.5e-4 at tt extracted in the CI run, against 2.4e-4 on the schematic
+  from `make compare_minus6dbfs`). Both still meet their rows.
 - The decimator's timing uses one nominal parasitic extraction at both corners, and the slow
   corner at -40 C is not timed.

@@ -100,11 +100,19 @@ against itself, both integrators sit at their range (110 and 40 uA) and `model_s
 ## Design failures
 
 - The first blocks deck drove the second integrator from sinks that were on in both phases, so
-  cell d took the input back in p2 and c did not integrate (LEAK2 read 0.5). The sinks are now
+  cell d took the input back in p2 and c did not integrate (LEAK2 read 0.5 in `signoff sim` of the characterisation at tt). The sinks are now
   switched in p1 and dumped to vdda in p2, as the first integrator's copy is.
 - The first fit read the dac levels as magnitudes from current probes, so a crossed dac pair
   would have left the model a working loop. The fit now takes each level from the integrator's
   own response, with its sign.
+- The first conversion of the second integrator's fit took its dac term with the first
+  integrator's sign, so at tt it read DAC2 as -6.25 uA on a correct circuit (`signoff sim
+  crossings/crossings.toml model_parameters --corner tt`). The fit writes the dac against the
+  input, while the second integrator adds it to its input, so DAC2 is now the fit's level with its
+  sign turned. The planted fault reads -6.25 uA, and the clean circuit +6.25 uA at every corner.
+- The first octave sums of model/compare_recorded.py left out the bin at half the clock, the top
+  edge of the last octave, so an alternating stream read -7.8 dB there in its test. Each octave now
+  takes its upper edge.
 - The first model held any state. With the first integrator's copy doubled (four memory fingers in
   place of two) it gave 60 dB, with model/simulate.py run directly on the tt parameters, and
   states of 458 and 1538 uA that no cell can hold. With each cell held to twice its bias it gave
@@ -113,6 +121,7 @@ against itself, both integrators sit at their range (110 and 40 uA) and `model_s
 - The first deck ran 23 periods and took 3 minutes 14 s with the machine shared. With 18 periods
   the whole modulator's CI run took 30 min 31 s, over its 30 minutes, and the planted fault alone
   took 354 s, because signoff reruns the SNDR row at three corners two at a time. The deck now
-  runs 14 periods (85 s of the characterisation's 118 s at tt), `model_sndr` takes 2048 words in
+  runs 14 periods (85 s of the characterisation's 118 s at tt, `signoff sim crossings/crossings.toml
+  model_parameters --corner tt`), `model_sndr` takes 2048 words in
   place of 4096, and the comparator's rows, whose run at 85 C is the longest, come first among the
   project's own rows.

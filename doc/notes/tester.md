@@ -100,7 +100,8 @@ transistors' trimmed offsets at 27 C to within 0.02 nA. The model is ideal apart
 and the step, so this checks the procedure and its sign convention against the transistor search,
 not the circuit.
 
-The CI run (README) ran the same bench at all three corners. At ss_cold and ff_hot the offset before
+The CI run (README) ran the same bench at all three corners, on the extracted first integrator
+and trim DAC, with the tester figures from the model. At ss_cold and ff_hot the offset before
 trim is read at 27 C and 1.8 V with that corner's process. The procedure wrote the search's code
 for all 24 samples, and the model's residuals were -10.74 to 6.76 nA.
 
