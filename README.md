@@ -32,8 +32,11 @@ capacitance and with parallel fingers merged (doc/notes/simulation_time.md), ins
 of every other block. signoff's table calls that view schematic, because the other blocks are not
 drawn. The two cells' own configurations simulate Magic's netlist finger by finger. The model's
 parameters come from block simulations on that same netlist at each corner, in the same bench.
-Other runs are named by their command, and all were made on this machine. The commits after the CI
-run's change only documents and the datasheet's plots.
+Other runs are named by their command, and all were made on this machine. After the CI run, the
+documents and the datasheet's plots changed, and a last commit shared the decimator testbenches'
+bit-file task and moved two small computations of the model benches into tested functions. On that
+commit pytest, `make decimator`, the narrow_integrators fault on a copy, and `model_sndr` and
+`transfer` (+0.5 FS) at tt were run, with the CI run's figures; the whole CI was not run again.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
