@@ -18,6 +18,12 @@ xjcp np pc jp vdda sky130_fd_pr__pfet_01v8 w=115 l=0.5 nf=46 ad=33.4 as=33.4 pd=
 xjn jn pb vdda vdda sky130_fd_pr__pfet_01v8 w=115 l=2 nf=46 ad=33.4 as=33.4 pd=257 ps=257
 xjcn nn pc jn vdda sky130_fd_pr__pfet_01v8 w=115 l=0.5 nf=46 ad=33.4 as=33.4 pd=257 ps=257
 
+* bias bypass over the arrays, bottom plates on vdda
+xbpb pb vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=25
+* about 2 pF over the node sources beside the mirror's 1.6 pF, so a kick coupled onto pb is shared with a large capacitance
+xbpc pc vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=20
+* about 1.6 pF over the feedforward mirror, for the same reason on the cascode line
+
 * common-mode feedforward mirror, gain 8 from the sense pair of the holding cell
 xfd fd cm vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=6 ad=2.2 as=2.2 pd=18.5 ps=18.5
 * six fingers at the 6.9 uA sense current; l=1 keeps the gate small, so the mirror settles in about 10 ns

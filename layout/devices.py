@@ -285,18 +285,6 @@ class Row:
         self.d.rect("li", min(cx - 0.085, pad[0]), pad[1], max(cx + 0.085, pad[2]), pad[3])
         return pad
 
-    def pads(self, fingers, top=True, metal="li"):
-        """Single gate pads on several fingers, staggered in two tiers where neighbours are too close."""
-        boxes = []
-        last = None
-        tier = 0
-        for k in sorted(fingers):
-            cx = self.gate_centre(k)
-            tier = 1 - tier if last is not None and cx - last < 0.33 + 0.21 + 0.2 else 0
-            boxes.append(self.gate_pad(k, top, reach=0.1 + tier * 0.62, metal=metal))
-            last = cx
-        return boxes
-
 
 class Mos(Row):
     """A row of equal gate fingers on one diffusion strip."""
@@ -355,16 +343,6 @@ def rail(d, kind, x1, y1, x2, y2):
     return (x1, y1, x2, y2)
 
 
-def ring(d, kind, x1, y1, x2, y2, width=0.41):
-    """A guard ring of tap and met1 whose outer edge is the box given."""
-    for box in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2)):
-        rail(d, kind, *box)
-    for box in ((x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)):
-        rail(d, kind, *box)
-    if kind == "n":
-        d.rect("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
-
-
 def wire(d, layer, points, width):
     """A straight or bent wire of the given width through the points, each segment along x or y."""
     half = width / 2
@@ -377,3 +355,89 @@ def wire(d, layer, points, width):
 def via(d, x, y, low="met1", high="met2"):
     """A via stack centred on a point, with the smallest landing on each metal."""
     via_stack(d, x, y, x, y, low, high)
+
+
+class Stack:
+    """Stacked units on one strip, with a tied dummy finger at each end.
+
+    A unit is (lengths, gates, columns). With lengths (outer, inner) it runs source, outer gate,
+    inner node, cascode, drain, cascode, inner node, outer gate, source. With one length it is two
+    fingers on a shared drain. Sources, outer gates and tracked inner nodes leave below the strip,
+    cascode gates and drains above it.
+    """
+
+    def __init__(self, d, kind, x0, y0, w, units, tracked=()):
+        self.d, self.w, self.y0 = d, w, y0
+        lengths = [units[0][0][0]]
+        self.units = []
+        for unit_lengths, gates, columns in units:
+            if len(unit_lengths) == 2:
+                outer, inner = unit_lengths
+                lengths += [outer, inner, inner, outer]
+            else:
+                lengths += [unit_lengths[0]] * 2
+            self.units.append((len(lengths) - len(gates), gates, columns))
+        lengths.append(units[-1][0][0])
+        self.row = row = Row(d, kind, x0, y0, w, lengths, well=False)
+        self.x0, self.x1 = x0, row.x1
+        self.stubs = {"below": [], "above": [], "rail": []}
+        self.fingers = []
+        top, bottom = y0 + w, y0
+
+        # dummies
+        last = len(lengths) - 1
+        for gate, column in ((0, 0), (last, last + 1)):
+            row.column(column)
+            row.tie(gate, column, top=False)
+            self.stubs["rail"].append(row.centre(column))
+
+        for k, gates, columns in self.units:
+            count = len(gates)
+            centre = [row.gate_centre(k + i) for i in range(count)]
+            self.fingers.append((gates[0], columns[1], centre[0], y0 + w / 2))
+            self.fingers.append((gates[-1], columns[-2], centre[-1], y0 + w / 2))
+            if gates[0] == gates[-1]:
+                pad = row.bar([k, k + count - 1], top=False, contacts=[centre[0]])[0]
+                self.stubs["below"].append((centre[0], pad, gates[0]))
+            else:
+                for i in (0, count - 1):
+                    pad = row.gate_pad(k + i, top=False, reach=0.1, metal="met1")
+                    self.stubs["below"].append((centre[i], pad, gates[i]))
+            if count == 4:
+                if gates[1] == gates[2]:
+                    pad = row.bar([k + 1, k + 2], top=True, contacts=[centre[0]])[0]
+                    self.stubs["above"].append((centre[0], pad, gates[1]))
+                else:
+                    for i, gate in ((0, gates[1]), (3, gates[2])):
+                        pad = row.bar([k + 1 + i // 3], top=True, contacts=[centre[i]])[0]
+                        self.stubs["above"].append((centre[i], pad, gate))
+                inner = [(k + 1, columns[1]), (k + 3, columns[3])]
+                drain = (k + 2, columns[2])
+            else:
+                inner = []
+                drain = (k + 1, columns[1])
+            for column, net in inner:
+                if net in tracked:
+                    box = row.column(column)
+                    self.stubs["below"].append((row.centre(column), box, net))
+                else:
+                    row.column(column, "li")
+            if inner and inner[0][1] == inner[1][1] and inner[0][1] not in tracked:
+                # inner node of a lone unit, joined on li below the strip
+                a, b = row.centre(inner[0][0]), row.centre(inner[1][0])
+                y = bottom - 0.42
+                d.rect("li", a - 0.085, y, b + 0.085, y + 0.17)
+                for x in (a, b):
+                    d.rect("li", x - 0.085, y, x + 0.085, bottom)
+            box = row.column(drain[0])
+            self.stubs["above"].append((row.centre(drain[0]), box, drain[1]))
+            for column in (k, k + count):
+                x = row.centre(column)
+                if any(abs(x - other) < 0.01 for other in self.stubs["rail"]):
+                    continue
+                row.column(column)
+                self.stubs["rail"].append(x)
+
+        # one npc strip a side, so that no narrow npc gaps are left between pads
+        for y1, y2 in ((top + 0.15, top + 0.72), (bottom - 0.72, bottom - 0.15)):
+            d.rect("npc", row.x0 - 0.1, y1, row.x1 + 0.1, y2)
