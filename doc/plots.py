@@ -71,18 +71,20 @@ def dc_transfer(parameters, work, image):
 
 
 def settling(folder, image):
-    times, p1a, replica = runner.read_columns(folder / "settling.dat", 2)
-    current = [-settling_post.FINGERS * value * 1e6 for value in replica]
+    times, p1a, side_p, side_n = settling_post.cell_currents(folder / "settling.dat")
     start, end = settling_post.peak_window(times, p1a)
-    final = current[max(index for index, when in enumerate(times) if when <= end)]
-    shown = [(when, value) for when, value in zip(times, current) if start - 50e-9 <= when <= end + 50e-9]
+    difference = [(p - n) * 1e6 for p, n in zip(side_p, side_n)]
+    before = max(index for index, when in enumerate(times) if when <= start)
+    final = difference[max(index for index, when in enumerate(times) if when <= end)]
+    band = 1e-3 * abs(final - difference[before])
+    shown = [(when, value) for when, value in zip(times, difference) if start - 50e-9 <= when <= end + 50e-9]
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     axis.plot([(when - start) * 1e9 for when, _ in shown], [value for _, value in shown], linewidth=0.8)
-    for bound in (0.999, 1.001):
-        axis.axhline(final * bound, color="grey", linewidth=0.5, linestyle="--")
-    axis.set_ylim(final * 0.98, final * 1.02)
+    for bound in (final - band, final + band):
+        axis.axhline(bound, color="grey", linewidth=0.5, linestyle="--")
+    axis.set_ylim(final - 20 * band, final + 20 * band)
     axis.set_xlabel("time from the sampling window's start (ns)")
-    axis.set_ylabel("cell a memory current (uA)")
+    axis.set_ylabel("cell a differential memory current (uA)")
     axis.set_title("extracted first integrator at tt, 27 C, step to the peak state, 0.1 % band", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()

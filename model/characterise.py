@@ -118,16 +118,13 @@ def bench_body(name):
 
 
 def settling(folder):
-    """Residual of a sample at the end of its window, from the settling bench."""
+    """Residual of a sample at the end of its window, from the settling bench's differential figure."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "settling.sp"
     deck.write_text(runner.deck_head("model characterisation: settling") + bench_body("settling.sp"))
     runner.run_ngspice(deck, folder / "settling.ngspice.log")
-    times, p1a, replica = runner.read_columns(folder / "settling.dat", 2)
-    current = [-settling_post.FINGERS * value for value in replica]
-    start, end = settling_post.peak_window(times, p1a)
-    settle = measure.settle_time(times, current, start, end)
-    return measure.settle_residual(settle, end - start), settle
+    result = settling_post.peak_settling(*settling_post.cell_currents(folder / "settling.dat"))
+    return measure.settle_residual(result["settle"], result["window"]), result["settle"]
 
 
 def noise(folder):
