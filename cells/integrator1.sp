@@ -29,16 +29,19 @@ xfn fn cm vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=48 ad=17.4 as=17.4 pd=14
 xfcn nn pc fn vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=48 ad=17.4 as=17.4 pd=148 ps=148
 
 * memory cells
-xa vdda vss np nn gap gan cgap cgan cgap cgan p1a p1a_n p2i p1 cm vx pb si_cell cmem=63.2
-xb vdda vss np nn gbp gbn cgbp cgbn cgbp cgbn p2a p2a_n p1i p2 cm vx pb si_cell cmem=63.2
+xa vdda vss np nn gap gan cgap cgan cgap cgan p1a p1a_n p2i p1 cm vx pb si_cell cmem=63.2 wsw=4 wdum=2
+* 63.2 um square, about 8 pF, for the sampled noise; the w=4 diode switch and its w=2 dummy keep the
+* switch's resistance against the 200 fF of np and nn from ringing at ss and -40 C
+xb vdda vss np nn gbp gbn cgbp cgbn cgbp cgbn p2a p2a_n p1i p2 cm vx pb si_cell cmem=63.2 wsw=4 wdum=2
 
 * copy of b for the second integrator, read in p1
 xyp yp gbp vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
 * two of the sixteen memory fingers, one eighth
 xyn yn gbn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
-xycp ycp cgbp yp vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
-* two cascode fingers on the same gate, so the copy drain tracks the memory drain
-xycn ycn cgbn yn vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
+xycp ycp cgbp yp vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.35 nf=4 ad=2.18 as=2.18 pd=17.32 ps=17.32
+* four cascode fingers at l=0.35 on the same gate, the memory cascode's density, so the copy drain
+* tracks the memory drain
+xycn ycn cgbn yn vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.35 nf=4 ad=2.18 as=2.18 pd=17.32 ps=17.32
 xyop outp p1 ycp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xyon outn p1 ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xydp vdda p2i ycp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

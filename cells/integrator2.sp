@@ -31,21 +31,35 @@ xd vdda vss inp inn gdp gdn cgdp cgdn cgdp cgdn p2a p2a_n p1i p2 cm vx pb si_cel
 xyp yp gcp vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
 * two of the six memory fingers, about 6 uA of common mode
 xyn yn gcn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
-xycp ycp cgcp yp vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
-xycn ycn cgcn yn vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.66 ps=8.66
+xycp ycp cgcp yp vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.35 nf=4 ad=2.18 as=2.18 pd=17.32 ps=17.32
+xycn ycn cgcn yn vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.35 nf=4 ad=2.18 as=2.18 pd=17.32 ps=17.32
 xyop outp p2 ycp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xyon outn p2 ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xydp vdda p1i ycp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xydn vdda p1i ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire, with the estimates for the cells' drains and amplifier outputs, which si_cell no longer
-* carries because the first integrator is drawn
-cwnp inp vss 50f
-cwnn inn vss 50f
-cwgcp cgcp vss 5f
-cwgcn cgcn vss 5f
-cwgdp cgdp vss 5f
-cwgdn cgdn vss 5f
+* wire, from the extraction of the drawn first integrator, whose arrays are larger, so these are
+* upper estimates; the memory drains inside si_cell (54 to 60 fF there) cannot be loaded from here
+cwnp inp vss 200f
+* np and nn extract to 177 and 200 fF
+cwnn inn vss 200f
+cwcm cm vss 210f
+* cm extracts to 211 fF
+cwgcp cgcp vss 40f
+* amplifier outputs extract to 35 to 41 fF
+cwgcn cgcn vss 40f
+cwgdp cgdp vss 40f
+cwgdn cgdn vss 40f
+cwmcp gcp vss 100f
+* memory gates: about 60 fF of tracks, and 4.5 % of the 1 pF capacitor, which Magic also counts as
+* wiring over a MIM's plates (0.36 pF of the 8 pF gates' 0.42 pF)
+cwmcn gcn vss 100f
+cwmdp gdp vss 100f
+cwmdn gdn vss 100f
+cwycp ycp vss 25f
+* copy cascode drains extract to 23 fF
+cwycn ycn vss 25f
 cwdp dacp vss 20f
+* dac nodes, twice the 9.5 fF of the drawn cell's steering nodes sump and sumn
 cwdn dacn vss 20f
 .ends
