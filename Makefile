@@ -17,9 +17,10 @@ CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling s
 
 # signoff sim judges the bench's rows too, so the run counts as working when it printed its dc
 # error, whatever the verdict
-sim: | build
+# the drawn cells are simulated from their extraction, so sim builds the layouts and extracts them first
+sim: extracted | build
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "make sim: $(PYTHON) has no matplotlib for the plot; .ci/run installs it" >&2; exit 1; }
-	@echo "make sim: whole modulator at tt, input $(INPUT_FS) FS, 160 periods"
+	@echo "make sim: whole modulator at tt, input $(INPUT_FS) FS, 160 periods, with the extracted $(DRAWN)"
 	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=$(INPUT_FS) --out build/sim > build/sim.log 2>&1 || true
 	@cat build/sim.log
 	@grep -q 'error_pct=' build/sim.log || { echo "make sim: the transfer run printed no error_pct" >&2; exit 1; }
@@ -63,7 +64,7 @@ signoff: layout extracted
 	  signoff run $$config || exit 1; \
 	done
 
-stability settling noise supply offset:
+stability settling noise supply offset: extracted
 	@echo "make $@: one bench at tt"
 	signoff sim signoff/elvasi.toml $(subst offset,offset_trim,$@) --corner tt
 
@@ -75,12 +76,12 @@ flow:
 	@echo "make flow: decimator through the OpenROAD flow on sky130hd, 2 cores, then slack at the slow and fast corners and route violations"
 	signoff sim signoff/elvasi.toml flow --corner tt
 
-timing: | build
+timing: extracted | build
 	@echo "make timing: 10 periods of the whole modulator at tt, seconds per period"
 	@signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 --at periods=10 > build/timing.log 2>&1; \
 	  grep -o 'seconds_per_period=[0-9.e+-]*' build/timing.log || { cat build/timing.log; exit 1; }
 
-pin-resistance:
+pin-resistance: extracted
 	@echo "make pin-resistance: 160 periods at +0.5 FS, tt, with 1 Mohm and with 1 Gohm source resistors"
 	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 --at source_ohm=1e6
 	signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 --at source_ohm=1e9

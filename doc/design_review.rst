@@ -50,8 +50,12 @@ covers the case in this project.
      - serious
      - The regulating amplifier has a PMOS input and holds the memory drain at vx (0.30 to
        0.34 V), the cascode is wide and short.
-     - ``settling`` prints the smallest Vds - Vdsat of the memory devices, their cascodes, the
-       node sources and the input stage at the peak state, at every corner and temperature.
+     - ``make headroom`` runs ``benches/headroom.sp`` on the schematic (device figures, which an
+       extracted netlist no longer names) at the three corners at -40, 27 and 85 C and at the five
+       crossings. It prints the smallest Vds - Vdsat of every biased device group of the first
+       integrator at the peak state: memory devices and cascodes, sense and copy devices, node
+       sources and their cascodes, the feedforward mirror, the regulating amplifiers' tails, pairs
+       and loads, and the input stages' common gates, pin-bias units and pin amplifiers.
    * - 5
      - Offsets set by an NMOS transconductance grow by 29 % from 27 to -40 C, so a trim at 27 C
        does not hold 50 nA when the untrimmed spread is wide.
