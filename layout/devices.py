@@ -358,85 +358,69 @@ def via(d, x, y, low="met1", high="met2"):
 
 
 class Stack:
-    """Stacked units on one strip, with a tied dummy finger at each end.
+    """Units of fingers on one strip, with a tied dummy finger at each end.
 
-    A unit is (lengths, gates, columns). With lengths (outer, inner) it runs source, outer gate,
-    inner node, cascode, drain, cascode, inner node, outer gate, source. With one length it is two
-    fingers on a shared drain. Sources, outer gates and tracked inner nodes leave below the strip,
-    cascode gates and drains above it.
+    A unit is (fingers, columns, bars): fingers are (gate, length), columns the nets between and
+    around them, bars (side, fingers joined, contact) with side "below" or "above" and the contact
+    at ("gate", k) or ("column", k) of the unit. Columns on the rail net leave below to the rail,
+    tracked nets below to their tracks, local nets stay on li (joined below where a unit has
+    several), and every other net leaves above.
     """
 
-    def __init__(self, d, kind, x0, y0, w, units, tracked=()):
+    def __init__(self, d, kind, x0, y0, w, units, rail_net, tracked=(), local=(), dummies=True):
         self.d, self.w, self.y0 = d, w, y0
-        lengths = [units[0][0][0]]
-        self.units = []
-        for unit_lengths, gates, columns in units:
-            if len(unit_lengths) == 2:
-                outer, inner = unit_lengths
-                lengths += [outer, inner, inner, outer]
-            else:
-                lengths += [unit_lengths[0]] * 2
-            self.units.append((len(lengths) - len(gates), gates, columns))
-        lengths.append(units[-1][0][0])
+        lengths = [units[0][0][0][1]] if dummies else []
+        starts = []
+        for fingers, _, _ in units:
+            starts.append(len(lengths))
+            lengths += [length for _, length in fingers]
+        if dummies:
+            lengths.append(units[-1][0][-1][1])
         self.row = row = Row(d, kind, x0, y0, w, lengths, well=False)
         self.x0, self.x1 = x0, row.x1
         self.stubs = {"below": [], "above": [], "rail": []}
         self.fingers = []
         top, bottom = y0 + w, y0
 
-        # dummies
-        last = len(lengths) - 1
-        for gate, column in ((0, 0), (last, last + 1)):
-            row.column(column)
-            row.tie(gate, column, top=False)
-            self.stubs["rail"].append(row.centre(column))
-
-        for k, gates, columns in self.units:
-            count = len(gates)
-            centre = [row.gate_centre(k + i) for i in range(count)]
-            self.fingers.append((gates[0], columns[1], centre[0], y0 + w / 2))
-            self.fingers.append((gates[-1], columns[-2], centre[-1], y0 + w / 2))
-            if gates[0] == gates[-1]:
-                pad = row.bar([k, k + count - 1], top=False, contacts=[centre[0]])[0]
-                self.stubs["below"].append((centre[0], pad, gates[0]))
-            else:
-                for i in (0, count - 1):
-                    pad = row.gate_pad(k + i, top=False, reach=0.1, metal="met1")
-                    self.stubs["below"].append((centre[i], pad, gates[i]))
-            if count == 4:
-                if gates[1] == gates[2]:
-                    pad = row.bar([k + 1, k + 2], top=True, contacts=[centre[0]])[0]
-                    self.stubs["above"].append((centre[0], pad, gates[1]))
-                else:
-                    for i, gate in ((0, gates[1]), (3, gates[2])):
-                        pad = row.bar([k + 1 + i // 3], top=True, contacts=[centre[i]])[0]
-                        self.stubs["above"].append((centre[i], pad, gate))
-                inner = [(k + 1, columns[1]), (k + 3, columns[3])]
-                drain = (k + 2, columns[2])
-            else:
-                inner = []
-                drain = (k + 1, columns[1])
-            for column, net in inner:
-                if net in tracked:
-                    box = row.column(column)
-                    self.stubs["below"].append((row.centre(column), box, net))
-                else:
-                    row.column(column, "li")
-            if inner and inner[0][1] == inner[1][1] and inner[0][1] not in tracked:
-                # inner node of a lone unit, joined on li below the strip
-                a, b = row.centre(inner[0][0]), row.centre(inner[1][0])
-                y = bottom - 0.42
-                d.rect("li", a - 0.085, y, b + 0.085, y + 0.17)
-                for x in (a, b):
-                    d.rect("li", x - 0.085, y, x + 0.085, bottom)
-            box = row.column(drain[0])
-            self.stubs["above"].append((row.centre(drain[0]), box, drain[1]))
-            for column in (k, k + count):
-                x = row.centre(column)
-                if any(abs(x - other) < 0.01 for other in self.stubs["rail"]):
-                    continue
+        if dummies:
+            last = len(lengths) - 1
+            for gate, column in ((0, 0), (last, last + 1)):
                 row.column(column)
-                self.stubs["rail"].append(x)
+                row.tie(gate, column, top=False)
+                self.stubs["rail"].append(row.centre(column))
+
+        for start, (fingers, columns, bars) in zip(starts, units):
+            for k, (gate, _) in enumerate(fingers):
+                self.fingers.append((gate, columns[k] if columns[k] != rail_net else columns[k + 1],
+                                     row.gate_centre(start + k), y0 + w / 2))
+            for side, joined, (what, k) in bars:
+                x = row.gate_centre(start + k) if what == "gate" else row.centre(start + k)
+                gate = fingers[joined[0]][0]
+                pad = row.bar([start + j for j in joined], top=(side == "above"), contacts=[x])[0]
+                self.stubs[side].append((x, pad, gate))
+            spots = {}
+            for k, net in enumerate(columns):
+                column = start + k
+                x = row.centre(column)
+                if net == rail_net:
+                    if any(abs(x - other) < 0.01 for other in self.stubs["rail"]):
+                        continue
+                    row.column(column)
+                    self.stubs["rail"].append(x)
+                elif net in local:
+                    row.column(column, "li")
+                    spots.setdefault(net, []).append(x)
+                else:
+                    box = row.column(column)
+                    self.stubs["below" if net in tracked else "above"].append((x, box, net))
+
+            # a local node of several columns, joined on li below the strip
+            for xs in spots.values():
+                if len(xs) > 1:
+                    y = bottom - 0.42
+                    d.rect("li", min(xs) - 0.085, y, max(xs) + 0.085, y + 0.17)
+                    for x in xs:
+                        d.rect("li", x - 0.085, y, x + 0.085, bottom)
 
         # one npc strip a side, so that no narrow npc gaps are left between pads
         for y1, y2 in ((top + 0.15, top + 0.72), (bottom - 0.72, bottom - 0.15)):

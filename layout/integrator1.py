@@ -16,27 +16,30 @@ SD = Row.SD
 
 # finger sizes, as the schematic has them
 MEMORY_W, MEMORY_L, CASCODE_L = 1.875, 1.0, 0.35
-SENSE_CASCODE_L, COPY_CASCODE_L = 0.5, 0.5
-DIODE_SWITCH_W, DUMMY_SWITCH_W = 1.0, 0.5
+SENSE_CASCODE_L, COPY_CASCODE_L = 0.35, 0.35
+DIODE_SWITCH_W, DUMMY_SWITCH_W = 4.0, 2.0
 FEEDFORWARD_W, NODE_W, PIN_W, PIN_L = 1.25, 2.5, 4.0, 8.0
 
-# integration nodes keep wider spaces to their shields
-QUIET = ("np", "nn")
+# the integration nodes and the cascode bias keep wider spaces to their shields
+QUIET = ("np", "nn", "pc")
 
 SIDES = {
     "p": {"sign": -1, "g_a": "gap", "g_b": "gbp", "x_a": "xa_xp", "x_b": "xb_xp", "c_a": "cgap", "c_b": "cgbp",
-          "node": "np", "f": "fp", "j": "jp", "pin": "inp", "sum": "sump", "gate": "gcp", "out": "outp", "copy": "ycp"},
+          "node": "np", "f": "fp", "j": "jp", "pin": "inp", "sum": "sump", "gate": "gcp", "out": "outp", "copy": "ycp",
+          "cs": "xa_cs"},
     "n": {"sign": 1, "g_a": "gan", "g_b": "gbn", "x_a": "xa_xn", "x_b": "xb_xn", "c_a": "cgan", "c_b": "cgbn",
-          "node": "nn", "f": "fn", "j": "jn", "pin": "inn", "sum": "sumn", "gate": "gcn", "out": "outn", "copy": "ycn"},
+          "node": "nn", "f": "fn", "j": "jn", "pin": "inn", "sum": "sumn", "gate": "gcn", "out": "outn", "copy": "ycn",
+          "cs": "xb_cs"},
 }
 
-# lanes of the side channels, counted outward from the arrays; the memory lanes end below the
-# clock lines and the upper lanes start above them
-EDGE = 45.0
-MEMORY_LANES = ["vss", "g_a", "vss", "g_b", "vss", "x_a", "x_b", "vss", "c_a", "c_b"]
+# met3 lanes beside the arrays, counted outward from x = EDGE: the first ten serve the memory array
+# below the clock lines and the pfet and pin-bias arrays above them, the rest run the whole height
+EDGE = 51.0
+MEMORY_LANES = ["vss", "g_a", "vss", "g_b", "vss", "x_a", "x_b", "cs", "c_a", "c_b"]
 UPPER_LANES = ["vdda", "f", "vdda", "j", "vdda", "pc", "vdda", "pin", "vss", "nb"]
-LONG_LANES = {10: "vdda", 11: "node", 12: "vdda", 13: "cm", 14: "vdda", 15: "pb", 16: "vdda", 17: "vx", 18: "vss",
-              19: "sum"}
+VDDA_LANES, NODE_LANE, CM_LANE, PB_LANE, VX_LANE, VSS_LANE, SUM_LANE = (10, 12, 14, 16), 11, 13, 15, 17, 18, 19
+MEMORY_GATES = ("gap", "gan", "gbp", "gbn")
+CLOCKS = ("p1a", "p1a_n", "p2a", "p2a_n", "p1", "p2", "p1i", "p2i")
 
 
 def lane_x(side, index):
@@ -45,7 +48,6 @@ def lane_x(side, index):
 
 def side_net(side, key):
     return SIDES[side].get(key, key)
-
 
 
 class Cell:
@@ -76,9 +78,6 @@ class Cell:
                 self.gate_metal.append((x - LANE / 2, min(ys) - 0.2, x + LANE / 2, max(ys) + 0.2))
 
 
-MEMORY_GATES = ("gap", "gan", "gbp", "gbn")
-
-
 def track_via(d, x, y, high="met3", low="met2"):
     """A met2 track (or met1 bar) up to met3 (or met4) at a point, its landings no taller than a track."""
     if low == "met1":
@@ -90,7 +89,6 @@ def track_via(d, x, y, high="met3", low="met2"):
     if high == "met4":
         d.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         d.rect("met4", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
-CLOCKS = ("p1a", "p1a_n", "p2a", "p2a_n", "p1", "p2", "p1i", "p2i")
 
 
 def levels(start, names):
@@ -105,11 +103,11 @@ def levels(start, names):
     return out
 
 
-def stack_width(units):
-    width = SD
-    for lengths, gates, _ in units:
-        width += (2 * sum(lengths) if len(lengths) == 2 else 2 * lengths[0]) + len(gates) * SD
-    return width + 2 * (units[0][0][0] + SD)
+def stack_width(units, dummies=True):
+    fingers = [finger for unit in units for finger in unit[0]]
+    if dummies:
+        fingers = [fingers[0]] + fingers + [fingers[-1]]
+    return sum(length for _, length in fingers) + (len(fingers) + 1) * SD
 
 
 def tracks(cell, stubs, rows, span, reach):
@@ -155,23 +153,43 @@ def supply_rail(cell, kind, y, x1, x2, lanes):
         via_stack(cell.d, x, y + RAIL / 2, x, y + RAIL / 2, "met1", "met3")
 
 
-def row_block(cell, kind, y, w, units, outer, inner, reach, rail_lanes, tracked=()):
-    """A stack row centred on x = 0: its rail at y, the outer tracks, the strip, the inner tracks.
+PIECE_GAP = 0.6
 
-    Returns the stack, the y of every track and the y where the next rail may start.
+
+def row_block(cell, kind, y, w, pieces, outer, inner, reach, rail_lanes, tracked=(), local=()):
+    """A row of stacks centred on x = 0: its rail at y, the outer tracks, the strips, the inner tracks.
+
+    pieces are (units, dummies) laid left to right. Returns the y of every track and the y where
+    the next rail may start.
     """
+    rail_net = "vss" if kind == "n" else "vdda"
     outer_rows = levels(y + RAIL + 0.46, outer)
-    width = stack_width(units)
-    stack = Stack(cell.d, kind, snap(-width / 2), snap(outer_rows[-1][1] + 0.95), w, units, tracked)
-    inner_rows = levels(stack.y0 + w + 0.95, inner)
-    span = (stack.x0 - 0.3, stack.x1 + 0.3)
-    ys = tracks(cell, stack.stubs["below"], outer_rows, span, reach)
-    ys.update(tracks(cell, stack.stubs["above"], inner_rows, span, reach))
+    y0 = snap(outer_rows[-1][1] + 0.95)
+    widths = [stack_width(units, dummies) for units, dummies in pieces]
+    x = snap(-(sum(widths) + PIECE_GAP * (len(pieces) - 1)) / 2)
+    stacks = []
+    for (units, dummies), width in zip(pieces, widths):
+        stacks.append(Stack(cell.d, kind, x, y0, w, units, rail_net, tracked, local, dummies))
+        x = snap(x + width + PIECE_GAP)
+    x1, x2 = stacks[0].x0, stacks[-1].x1
+    implant = "nsdm" if kind == "n" else "psdm"
+    cell.d.rect(implant, x1 - 0.125, y0 - 0.125, x2 + 0.125, y0 + w + 0.125)
+    inner_rows = levels(y0 + w + 0.95, inner)
+    span = (x1 - 0.3, x2 + 0.3)
+    below = [stub for stack in stacks for stub in stack.stubs["below"]]
+    above = [stub for stack in stacks for stub in stack.stubs["above"]]
+    ys = tracks(cell, below, outer_rows, span, reach)
+    ys.update(tracks(cell, above, inner_rows, span, reach))
     supply_rail(cell, "p" if kind == "n" else "n", y, *span, rail_lanes)
-    for x in stack.stubs["rail"]:
-        cell.d.rect("met1", x - STUB / 2, y + RAIL - 0.1, x + STUB / 2, stack.y0 + 0.1)
-    cell.fingers += stack.fingers
-    return stack, ys, inner_rows[-1][1] + 0.46
+    for stack in stacks:
+        for x in stack.stubs["rail"]:
+            cell.d.rect("met1", x - STUB / 2, y + RAIL - 0.1, x + STUB / 2, y0 + 0.1)
+        cell.fingers += stack.fingers
+    return ys, inner_rows[-1][1] + 0.46
+
+
+def both(index):
+    return [("p", index), ("n", index)]
 
 
 def each_side(pairs):
@@ -183,32 +201,56 @@ def each_side(pairs):
     return reach
 
 
-def memory_array(cell, y):
-    unit = (MEMORY_L, CASCODE_L)
-    units = {
-        "A": (unit, ("gap", "cgap", "cgap", "gap"), ("vss", "xa_xp", "np", "xa_xp", "vss")),
-        "B": (unit, ("gan", "cgan", "cgan", "gan"), ("vss", "xa_xn", "nn", "xa_xn", "vss")),
-        "C": (unit, ("gbp", "cgbp", "cgbp", "gbp"), ("vss", "xb_xp", "np", "xb_xp", "vss")),
-        "D": (unit, ("gbn", "cgbn", "cgbn", "gbn"), ("vss", "xb_xn", "nn", "xb_xn", "vss")),
-        "s": ((MEMORY_L, SENSE_CASCODE_L), ("gap", "cgap", "cgan", "gan"), ("vss", "xa_ep", "xa_cs", "xa_en", "vss")),
-        "t": ((MEMORY_L, SENSE_CASCODE_L), ("gbp", "cgbp", "cgbn", "gbn"), ("vss", "xb_ep", "xb_cs", "xb_en", "vss")),
-        "y": ((MEMORY_L, COPY_CASCODE_L), ("gbp", "cgbp", "cgbp", "gbp"), ("vss", "yp", "ycp", "yp", "vss")),
-        "z": ((MEMORY_L, COPY_CASCODE_L), ("gbn", "cgbn", "cgbn", "gbn"), ("vss", "yn", "ycn", "yn", "vss")),
-    }
+def stacked(gates, nodes, outer_l, inner_l, cascodes, rail):
+    """A unit of two outer fingers and their cascodes between: rail, outer gate, inner node, then
+    the cascodes alternating drain and inner node, outer gate, rail."""
+    outer, inner = gates
+    node, drain = nodes
+    fingers = [(outer, outer_l)] + [(inner, inner_l)] * cascodes + [(outer, outer_l)]
+    columns = [rail, node] + [drain if k % 2 == 0 else node for k in range(cascodes - 1)] + [node, rail]
+    bars = [("below", [0, cascodes + 1], ("gate", 0)), ("above", list(range(1, cascodes + 1)), ("gate", 0))]
+    return fingers, columns, bars
 
-    # each row ends on both halves of one cell, and every device has four units a row about the middle
-    lower = [units[letter] for letter in "ABCDDCBABADCCDAB"]
-    upper_row = [units[letter] for letter in "CDABBADCystzDCBAABCD"]
-    reach = each_side([("g_a", 1), ("g_b", 3), ("x_a", 5), ("x_b", 6), ("c_a", 8), ("c_b", 9), ("node", 11)])
-    reach["vss"] = [("p", 0), ("n", 0)]
+
+def sense_strip(p, n, cascode_p, cascode_n, ep, en, cs):
+    """Both sense fingers of one cell on one strip, ends on their inner nodes: ep Cp cs Cp ep Mp vss
+    Mn en Cn cs Cn en."""
+    fingers = [(cascode_p, SENSE_CASCODE_L)] * 2 + [(p, MEMORY_L), (n, MEMORY_L)] + [(cascode_n, SENSE_CASCODE_L)] * 2
+    columns = [ep, cs, ep, "vss", en, cs, en]
+    bars = [("above", [0, 1], ("column", 0)), ("below", [2], ("gate", 2)), ("below", [3], ("gate", 3)),
+            ("above", [4, 5], ("column", 6))]
+    return fingers, columns, bars
+
+
+def memory_array(cell, y):
+    def memory(gate, cascode, node, drain):
+        return stacked((gate, cascode), (node, drain), MEMORY_L, CASCODE_L, 4, "vss")
+
+    units = {"A": memory("gap", "cgap", "xa_xp", "np"), "B": memory("gan", "cgan", "xa_xn", "nn"),
+             "C": memory("gbp", "cgbp", "xb_xp", "np"), "D": memory("gbn", "cgbn", "xb_xn", "nn"),
+             "y": stacked(("gbp", "cgbp"), ("yp", "ycp"), MEMORY_L, COPY_CASCODE_L, 4, "vss"),
+             "z": stacked(("gbn", "cgbn"), ("yn", "ycn"), MEMORY_L, COPY_CASCODE_L, 4, "vss")}
+    sense_a = sense_strip("gap", "gan", "cgap", "cgan", "xa_ep", "xa_en", "xa_cs")
+    sense_b = sense_strip("gbp", "gbn", "cgbp", "cgbn", "xb_ep", "xb_en", "xb_cs")
+
+    # each row ends on both halves of one cell, and every device has four units a row about the middle;
+    # the sense strips end on their inner nodes, so they stand apart in the middle of the lower row
+    lower = [([units[c] for c in "ABCDDCBA"], True), ([sense_a], False), ([sense_b], False),
+             ([units[c] for c in "BADCCDAB"], True)]
+    upper_row = [([units[c] for c in "CDABBADCyzDCBAABCD"], True)]
+    reach = each_side([(key, MEMORY_LANES.index(key)) for key in ("g_a", "g_b", "x_a", "x_b", "cs", "c_a", "c_b")]
+                      + [("node", NODE_LANE)])
+    reach["vss"] = both(0)
     outer = ["vss", "gap", "vss", "gan", "vss", "gbp", "vss", "gbn", "vss", "xa_xp", "xb_xp", "vss", "xb_xn", "xa_xn",
              "vss"]
     inner = ["cgap", "cgbp", "vss", "cgbn", "cgan", "vss", "np", "vss", "nn", "vss"]
-    rails = [("p", 0), ("p", 18), ("n", 0), ("n", 18)]
+    rails = both(0) + both(VSS_LANE)
     tracked = {"xa_xp", "xa_xn", "xb_xp", "xb_xn"}
-    low, low_ys, y = row_block(cell, "n", y, MEMORY_W, lower, outer, inner, reach, rails, tracked)
-    high, high_ys, y = row_block(cell, "n", y, MEMORY_W, upper_row, outer, inner + ["ycp", "xa_cs", "xb_cs", "ycn"],
-                                 reach, rails, tracked)
+    local = {"xa_ep", "xa_en", "xb_ep", "xb_en", "yp", "yn"}
+    low_ys, y = row_block(cell, "n", y, MEMORY_W, lower, outer, inner + ["xa_cs", "xb_cs"], reach, rails, tracked,
+                          local)
+    high_ys, y = row_block(cell, "n", y, MEMORY_W, upper_row, outer, inner + ["ycp", "ycn"], reach, rails, tracked,
+                           local)
     return low_ys, high_ys, y
 
 
@@ -257,14 +299,15 @@ def switches(cell, y, memory_ys):
     never run along the clock lines. Returns the y above the row's substrate tap.
     """
     d = cell.d
-    rows = levels(y + 0.3, [None, "vss", "np", "vss", "nn", "vss", "sum", "cm", "vdda", "out"])
+    rows = levels(y + 0.3, [None, "vss", "np", "vss", "nn", "vss", "sum", "cs", "cm", "vdda", "out"])
     landing = rows[0][1]
     at = dict(rows[1:])
     top = at["out"] + 0.5 + max(4.0, DIODE_SWITCH_W)
     clock_ys = {net: top + 2.4 + k * (TRACK + SPACE) for k, net in enumerate(CLOCKS)}
     level = {net: at[net] for net in ("np", "nn", "cm", "vdda")}
-    level.update({"sump": at["sum"], "sumn": at["sum"], "outp": at["out"], "outn": at["out"]})
-    level.update({net: memory_ys[net] for net in ("ycp", "xa_cs", "xb_cs", "ycn")})
+    level.update({"sump": at["sum"], "sumn": at["sum"], "outp": at["out"], "outn": at["out"], "xa_cs": at["cs"],
+                  "xb_cs": at["cs"]})
+    level.update({net: memory_ys[net] for net in ("ycp", "ycn")})
     stubs = {}
 
     for side in ("p", "n"):
@@ -310,14 +353,16 @@ def switches(cell, y, memory_ys):
 
     # switch-level tracks, each with the lanes it ends on
     span = [lane_x("p", 0), lane_x("n", 0)]
-    runs = [("np", at["np"], stubs["np"], [("p", 11)]), ("nn", at["nn"], stubs["nn"], [("n", 11)]),
-            ("vdda", at["vdda"], stubs["vdda"] + span, [(side, i) for side in "pn" for i in (10, 12)]),
-            ("sump", at["sum"], stubs["sump"], [("p", 19)]), ("sumn", at["sum"], stubs["sumn"], [("n", 19)]),
-            ("cm", at["cm"], [x for x in stubs["cm"] if x < 0], [("p", 13)]),
-            ("cm", at["cm"], [x for x in stubs["cm"] if x > 0], [("n", 13)]),
+    cs = MEMORY_LANES.index("cs")
+    runs = [("np", at["np"], stubs["np"], [("p", NODE_LANE)]), ("nn", at["nn"], stubs["nn"], [("n", NODE_LANE)]),
+            ("vdda", at["vdda"], stubs["vdda"] + span, [(side, i) for side in "pn" for i in VDDA_LANES[:2]]),
+            ("sump", at["sum"], stubs["sump"], [("p", SUM_LANE)]), ("sumn", at["sum"], stubs["sumn"], [("n", SUM_LANE)]),
+            ("cm", at["cm"], [x for x in stubs["cm"] if x < 0], [("p", CM_LANE)]),
+            ("cm", at["cm"], [x for x in stubs["cm"] if x > 0], [("n", CM_LANE)]),
+            ("xa_cs", at["cs"], stubs["xa_cs"], [("p", cs)]), ("xb_cs", at["cs"], stubs["xb_cs"], [("n", cs)]),
             ("outp", at["out"], stubs["outp"], []), ("outn", at["out"], stubs["outn"], [])]
-    runs += [("vss", yy, span, [("p", 18), ("n", 18)]) for net, yy in rows[1:] if net == "vss"]
-    runs += [(net, memory_ys[net], stubs[net] + [0.0], []) for net in ("ycp", "xa_cs", "xb_cs", "ycn")]
+    runs += [("vss", yy, span, [("p", VSS_LANE), ("n", VSS_LANE)]) for net, yy in rows[1:] if net == "vss"]
+    runs += [(net, memory_ys[net], stubs[net] + [0.0], []) for net in ("ycp", "ycn")]
     for net, yy, xs, lanes in runs:
         points = list(xs) + [cell.land(side, index, net, yy) for side, index in lanes]
         wire(d, "met2", [(min(points), yy), (max(points), yy)], TRACK)
@@ -331,54 +376,50 @@ def switches(cell, y, memory_ys):
         cell.clock_metal.append((x1, yy - TRACK / 2, x2, yy + TRACK / 2))
         d.label("met2_text", net, x1 + 0.5, yy)
     tap_y = clock_ys[CLOCKS[-1]] + 0.6
-    supply_rail(cell, "p", tap_y, x1, x2, [("p", 18), ("n", 18)])
+    supply_rail(cell, "p", tap_y, x1, x2, [("p", VSS_LANE), ("n", VSS_LANE)])
     d.label("met1_text", "vss", 0.0, tap_y + RAIL / 2)
     return tap_y + RAIL
 
 
 def feedforward(cell, y):
     """Feedforward outputs of both sides and the mirror's diode, three rows of pfet stacks."""
-    unit = (1.0, 0.5)
-    units = {"P": (unit, ("cm", "pc", "pc", "cm"), ("vdda", "fp", "np", "fp", "vdda")),
-             "N": (unit, ("cm", "pc", "pc", "cm"), ("vdda", "fn", "nn", "fn", "vdda")),
-             "D": (unit, ("cm", "pc", "pc", "cm"), ("vdda", "fd", "cm", "fd", "vdda"))}
+    units = {"P": stacked(("cm", "pc"), ("fp", "np"), 1.0, 0.5, 2, "vdda"),
+             "N": stacked(("cm", "pc"), ("fn", "nn"), 1.0, 0.5, 2, "vdda"),
+             "D": stacked(("cm", "pc"), ("fd", "cm"), 1.0, 0.5, 2, "vdda")}
 
     # every row holds eight units of each side about its middle, the diode sits in the middle row
     patterns = ["PNNPPNNPPNNPPNNP", "NPPNNPPNDDDNPPNNPPN", "PNNPPNNPPNNPPNNP"]
-    reach = each_side([("cm", 13), ("f", UPPER_LANES.index("f")), ("node", 11)])
-    reach["pc"] = [("p", 5), ("n", 5)]
-    reach["vdda"] = [("p", 0), ("n", 0)]
+    reach = each_side([("cm", CM_LANE), ("f", UPPER_LANES.index("f")), ("node", NODE_LANE)])
+    reach["pc"] = both(UPPER_LANES.index("pc"))
+    reach["vdda"] = both(0)
     for k, pattern in enumerate(patterns):
         middle = k == 1
         outer = ["cm", "vdda", "fp", "fd" if middle else "vdda", "fn"]
         inner = ["vdda", "np", "vdda", "nn", "vdda", "pc", "cm" if middle else "vdda"]
-        rails = [("p", 0), ("n", 0)] + ([(side, i) for side in "pn" for i in (10, 12, 14, 16)] if k == 0 else [])
-        _, _, y = row_block(cell, "p", y, FEEDFORWARD_W, [units[c] for c in pattern], outer, inner, reach, rails,
-                            {"fp", "fn", "fd"})
+        rails = both(0) + ([(side, i) for side in "pn" for i in VDDA_LANES] if k == 0 else [])
+        _, y = row_block(cell, "p", y, FEEDFORWARD_W, [([units[c] for c in pattern], True)], outer, inner, reach,
+                         rails, {"fp", "fn", "fd"})
     return y
 
 
 def node_sources(cell, y):
     """Node sources of both sides with their cascodes, four rows of pfet stacks."""
-    unit = (2.0, 0.5)
-    units = {"P": (unit, ("pb", "pc", "pc", "pb"), ("vdda", "jp", "np", "jp", "vdda")),
-             "N": (unit, ("pb", "pc", "pc", "pb"), ("vdda", "jn", "nn", "jn", "vdda"))}
+    units = {"P": stacked(("pb", "pc"), ("jp", "np"), 2.0, 0.5, 2, "vdda"),
+             "N": stacked(("pb", "pc"), ("jn", "nn"), 2.0, 0.5, 2, "vdda")}
 
     # 23 units a side: the outer rows hold one more p unit and the inner rows one more n unit, so
     # both sides share the middle row height as well as the middle
     patterns = ["PNNPPNPPNNP", "NPPNNPNNPPN", "NPPNNPNPNNPPN", "PNNPPNPPNNP"]
-    reach = each_side([("j", UPPER_LANES.index("j")), ("node", 11)])
-    reach["pb"] = [("p", 15), ("n", 15)]
-    reach["pc"] = [("p", 5), ("n", 5)]
-    reach["vdda"] = [("p", 0), ("n", 0)]
-    rows = []
+    reach = each_side([("j", UPPER_LANES.index("j")), ("node", NODE_LANE)])
+    reach["pb"] = both(PB_LANE)
+    reach["pc"] = both(UPPER_LANES.index("pc"))
+    reach["vdda"] = both(0)
     for pattern in patterns:
         outer = ["pb", "vdda", "jp", "jn"]
         inner = ["vdda", "np", "vdda", "nn", "vdda", "pc"]
-        stack, _, y = row_block(cell, "p", y, NODE_W, [units[c] for c in pattern], outer, inner, reach,
-                                [("p", 0), ("n", 0)], {"jp", "jn"})
-        rows.append(stack)
-    return y, rows
+        _, y = row_block(cell, "p", y, NODE_W, [([units[c] for c in pattern], True)], outer, inner, reach, both(0),
+                         {"jp", "jn"})
+    return y
 
 
 def pin_row(cell, y, drains):
@@ -396,12 +437,10 @@ def pin_row(cell, y, drains):
     for x, pad in zip(contacts, pads):
         d.rect("met1", x - STUB / 2, ys["nb"], x + STUB / 2, pad[1])
         via(d, x, ys["nb"])
-    sources = []
     for k in range(7):
         box = row.column(k)
         x = row.centre(k)
         if k % 2:
-            sources.append(x)
             d.rect("met1", x - STUB / 2, y + RAIL - 0.1, x + STUB / 2, y0 + 0.1)
         else:
             net = drains[k // 2 % 2]
@@ -423,13 +462,14 @@ def pin_row(cell, y, drains):
     d.rect("npc", min(ends) - 0.1, y0 - 0.72, max(ends) + 0.1, y0 - 0.15)
     d.rect("nsdm", min(ends) - 0.125, y0 - 0.125, max(ends) + 0.125, y0 + PIN_W + 0.125)
     span = (min(ends) - 0.3, max(ends) + 0.3)
-    reach = {"nb": [("p", 9), ("n", 9)], "inp": [("p", 7)], "inn": [("n", 7)], "vss": [("p", 8), ("n", 8)]}
+    pin, vss, nb = (UPPER_LANES.index(key) for key in ("pin", "vss", "nb"))
+    reach = {"nb": both(nb), "inp": [("p", pin)], "inn": [("n", pin)], "vss": both(vss)}
     for net, yy in outer + inner:
         xs = [x for x in contacts if net == "nb"] + [row.centre(k) for k in range(0, 7, 2) if drains[k // 2 % 2] == net]
         xs += list(span) if net == "vss" else []
         xs += [cell.land(side, index, net, yy) for side, index in reach[net]]
         wire(d, "met2", [(min(xs), yy), (max(xs), yy)], TRACK)
-    supply_rail(cell, "p", y, *span, [("p", 8), ("n", 8), ("p", 18), ("n", 18)])
+    supply_rail(cell, "p", y, *span, both(vss) + both(VSS_LANE))
     return inner[-1][1] + 0.46
 
 
@@ -440,49 +480,73 @@ def pin_bias(cell, y):
 
 
 # regulating amplifiers (si_cell) and pin amplifiers (input_stage)
-PAIR_W, PAIR_L, LOAD_W, LOAD_L = 4.0, 1.0, 1.0, 2.0
-TAIL_W, TAIL_L = 2.5, 2.0
+LOAD_W, LOAD_L, TAIL_W, TAIL_L = 1.0, 2.0, 2.5, 2.0
+REGULATING_PAIR_W, PIN_PAIR_W, PAIR_L = 3.0, 4.0, 1.0
 
 
-def amplifier(d, name, tail_fingers):
-    """A pmos-pair amplifier with its tail in a well of its own, as a cell whose exits end on its right edge.
+def amplifier(d, name, tail_fingers, pair_fingers):
+    """A pmos-pair amplifier, its tail in a well of its own, as a cell whose exits end on its right edge.
 
-    Returns the cell, its width and the y of each exit.
+    With two fingers a side the pair runs F R R F on one strip. Returns the cell, its width and the
+    y of each exit.
     """
     cell = d.child(name)
-    width = 6.1
+    width = 6.8
+    double = pair_fingers == 2
+    pair_w = REGULATING_PAIR_W if double else PIN_PAIR_W
 
-    # mirror and output nfets on a shared source
-    rail(cell, "p", 0.2, 0.0, 5.9, RAIL)
+    # mirror and output nfets on a shared source, the diode on the left for one finger a side and
+    # on the right for two
+    rail(cell, "p", 0.2, 0.0, width - 0.2, RAIL)
     low = Mos(cell, "n", 0.6, 1.0, LOAD_W, LOAD_L, 2)
     for k in range(3):
         low.column(k)
+    diode, output = (2, 0) if double else (0, 2)
     bar = low.gate_bar(0, 1, top=True)
-    cell.rect("li", low.centre(0) - 0.085, low.y0 + LOAD_W - 0.1, bar[0] + 0.1, bar[3])
+    x = low.centre(diode)
+    cell.rect("li", min(x - 0.085, bar[2] - 0.1), low.y0 + LOAD_W - 0.1, max(x + 0.085, bar[0] + 0.1), bar[3])
     cell.rect("met1", low.centre(1) - STUB / 2, 0.3, low.centre(1) + STUB / 2, low.y0)
 
-    # input pair in the tail's well
-    pair_y = low.y0 + LOAD_W + 1.2
-    pair = Mos(cell, "p", 0.6, pair_y, PAIR_W, PAIR_L, 2, well=False)
-    for k in range(3):
+    pair_y = 3.9 if double else 3.2
+    pair = Mos(cell, "p", 0.6, pair_y, pair_w, PAIR_L, 2 * pair_fingers, well=False)
+    for k in range(2 * pair_fingers + 1):
         pair.column(k)
-    cell.rect("met1", low.centre(0) - STUB / 2, low.y0 + LOAD_W, low.centre(0) + STUB / 2, pair_y)
-    out = pair.centre(2), low.centre(2)
-    turn = pair_y - 0.45
-    wire(cell, "met1", [(out[0], pair_y + 0.1), (out[0], turn), (out[1], turn), (out[1], low.y0 + LOAD_W - 0.1)], STUB)
-    vx_pad = pair.gate_pad(0, True, 0.0, metal="met1")
-    in_pad = pair.gate_pad(1, True, 0.62, metal="met1")
-    cell.rect("npc", pair.gates[0][0] - 0.1, vx_pad[1] - 0.05, pair.gates[1][1] + 0.1, in_pad[3] + 0.07)
-    exits = {"vss": RAIL / 2, "out": turn}
-    exits["vx"] = (vx_pad[1] + vx_pad[3]) / 2
-    exits["in"] = (in_pad[1] + in_pad[3]) / 2
-    via(cell, pair.gate_centre(0), exits["vx"])
-    via(cell, pair.gate_centre(1), exits["in"])
-    via(cell, out[1], exits["out"])
-    tail_rail_y = pair_y + PAIR_W + 1.55
-    tail_rail = rail(cell, "n", 0.4, tail_rail_y, 5.6, tail_rail_y + RAIL)
-    cell.rect("met1", pair.centre(1) - STUB / 2, pair_y + PAIR_W, pair.centre(1) + STUB / 2, tail_rail_y + 0.1)
-    cell.rect("nwell", 0.22, pair_y - 0.18, 5.78, tail_rail[3] + 0.18)
+    top = pair_y + pair_w
+    if double:
+        out_y = 2.6
+        for x in (pair.centre(0), pair.centre(4), low.centre(output)):
+            cell.rect("met1", x - STUB / 2, min(out_y, low.y0 + LOAD_W), x + STUB / 2, max(out_y, pair_y) + 0.1)
+            via(cell, x, out_y)
+        wire(cell, "met1", [(pair.centre(2), pair_y + 0.1), (pair.centre(2), 3.2), (low.centre(diode), 3.2),
+                            (low.centre(diode), low.y0 + LOAD_W - 0.1)], STUB)
+        vx_pad = pair.bar([1, 2], top=False, contacts=[pair.gate_centre(1)])[0]
+        in_pad = pair.bar([0, 3], top=True, contacts=[pair.gate_centre(0)])[0]
+        tails = [pair.centre(1), pair.centre(3)]
+        xs = {"out": pair.centre(0), "vx": pair.gate_centre(1), "in": pair.gate_centre(0)}
+        cell.rect("npc", pair.x0 - 0.1, pair_y - 0.72, pair.x1 + 0.1, pair_y - 0.15)
+        cell.rect("npc", pair.x0 - 0.1, top + 0.15, pair.x1 + 0.1, top + 0.72)
+    else:
+        out_y = 2.75
+        cell.rect("met1", low.centre(0) - STUB / 2, low.y0 + LOAD_W, low.centre(0) + STUB / 2, pair_y)
+        out = pair.centre(2), low.centre(2)
+        wire(cell, "met1", [(out[0], pair_y + 0.1), (out[0], out_y), (out[1], out_y), (out[1], low.y0 + LOAD_W - 0.1)],
+             STUB)
+        via(cell, out[1], out_y)
+        vx_pad = pair.gate_pad(0, True, 0.0, metal="met1")
+        in_pad = pair.gate_pad(1, True, 0.62, metal="met1")
+        cell.rect("npc", pair.gates[0][0] - 0.1, vx_pad[1] - 0.05, pair.gates[1][1] + 0.1, in_pad[3] + 0.07)
+        tails = [pair.centre(1)]
+        xs = {"out": out[1], "vx": pair.gate_centre(0), "in": pair.gate_centre(1)}
+    exits = {"vss": RAIL / 2, "out": out_y, "vx": (vx_pad[1] + vx_pad[3]) / 2, "in": (in_pad[1] + in_pad[3]) / 2}
+    via(cell, xs["vx"], exits["vx"])
+    via(cell, xs["in"], exits["in"])
+
+    # the pair's well on its own tap, which is the tail node
+    tail_rail_y = top + 1.55
+    tail_rail = rail(cell, "n", 0.4, tail_rail_y, width - 0.5, tail_rail_y + RAIL)
+    for x in tails:
+        cell.rect("met1", x - STUB / 2, top, x + STUB / 2, tail_rail_y + 0.1)
+    cell.rect("nwell", 0.22, pair_y - 0.18, max(pair.x1 + 0.18, width - 0.32), tail_rail[3] + 0.18)
 
     # tail source in the vdda well
     tail = Mos(cell, "p", 0.6, tail_rail_y + 2.05, TAIL_W, TAIL_L, tail_fingers, well=False)
@@ -496,15 +560,16 @@ def amplifier(d, name, tail_fingers):
     cell.rect("mcon", x - 0.085, bottom, x + 0.085, bottom + 0.17)
     cell.rect("met1", x - 0.115, bottom - 0.1, x + 0.115, bottom + 0.27)
     exits["pb"] = bottom + 0.085
+    xs["pb"] = x
     via(cell, x, exits["pb"])
     top_y = tail.y0 + tail.w + 0.95
-    top = rail(cell, "n", 0.4, top_y, 5.9, top_y + RAIL)
+    top_rail = rail(cell, "n", 0.4, top_y, width - 0.2, top_y + RAIL)
     cell.rect("met1", tail.centre(1) - STUB / 2, tail.y0 + tail.w, tail.centre(1) + STUB / 2, top_y + 0.1)
-    cell.rect("nwell", 0.22, tail.y0 - 0.18, 6.08, top[3] + 0.18)
-    exits["vdda"] = (top[1] + top[3]) / 2
-    via(cell, 5.6, exits["vdda"])
-    via(cell, 5.6, exits["vss"])
-    xs = {"vss": 5.6, "out": out[1], "vx": pair.gate_centre(0), "in": pair.gate_centre(1), "pb": x, "vdda": 5.6}
+    cell.rect("nwell", 0.22, tail.y0 - 0.18, width - 0.02, top_rail[3] + 0.18)
+    exits["vdda"] = (top_rail[1] + top_rail[3]) / 2
+    xs["vss"] = xs["vdda"] = width - 0.5
+    via(cell, width - 0.5, exits["vdda"])
+    via(cell, width - 0.5, exits["vss"])
     for net, y in exits.items():
         wire(cell, "met2", [(xs[net], y), (width, y)], TRACK)
     return cell, width, exits
@@ -540,7 +605,7 @@ def common_gate(d, name):
     return cell, width, exits
 
 
-AMPLIFIER_EDGE = EDGE + 19 * LANE_PITCH + 3.5
+AMPLIFIER_EDGE = EDGE + SUM_LANE * LANE_PITCH + 3.5
 
 
 def place(cell, side, block, y, nets):
@@ -641,10 +706,25 @@ def memory_capacitors(cell, y, gate_ys):
                 d.rect("via3", x_shield - 0.1, yy - 0.1, x_shield + 0.1, yy + 0.1)
                 k += 1
 
+    # vss between the upper and lower plates of each column
+    for sign in (-1, 1):
+        x1, x2 = sorted((sign * (half + 0.3), sign * (half + side_length - 0.3)))
+        middle = lower + side_length + gap / 2
+        d.rect("met4", x1, middle - 0.2, x2, middle + 0.2)
+        k = 0
+        while x1 + 0.5 + k * 2.0 < x2 - 0.5:
+            x = snap(x1 + 0.5 + k * 2.0)
+            d.rect("via3", x - 0.1, middle - 0.1, x + 0.1, middle + 0.1)
+            k += 1
+
     # bottom plate on the vss lanes
     for side in ("p", "n"):
         cell.lanes.setdefault((lane_x(side, 0), "vss"), []).append(top - 0.5)
     return top
+
+
+SUPPLIES = {"vss": ("lane", VSS_LANE, "vss"), "vdda": ("lane", VDDA_LANES[-1], "vdda"), "pb": ("lane", PB_LANE, "pb"),
+            "vx": ("lane", VX_LANE, "vx")}
 
 
 def regulating_amplifiers(cell, y, block):
@@ -655,9 +735,9 @@ def regulating_amplifiers(cell, y, block):
         sign = s["sign"]
         edge = sign * AMPLIFIER_EDGE
         for k, (inner, cascode) in enumerate((("x_a", "c_a"), ("x_b", "c_b"))):
-            base = y + k * 17.0
-            nets = {"vss": ("lane", 18, "vss"), "vdda": ("lane", 16, "vdda"), "pb": ("lane", 15, "pb"),
-                    "vx": ("lane", 17, "vx"), "in": ("link", 5 + k, s[inner]), "out": ("link", 8 + k, s[cascode])}
+            base = y + k * 18.0
+            nets = dict(SUPPLIES, **{"in": ("link", MEMORY_LANES.index(inner), s[inner]),
+                                     "out": ("link", MEMORY_LANES.index(cascode), s[cascode])})
             place(cell, side, block, base, nets)
             out = base + block[2]["out"]
 
@@ -680,10 +760,10 @@ def input_stages(cell, y, blocks):
         s = SIDES[side]
         sign = s["sign"]
         edge = sign * AMPLIFIER_EDGE
-        nets = {"vss": ("lane", 18, "vss"), "vdda": ("lane", 16, "vdda"), "pb": ("lane", 15, "pb"),
-                "vx": ("lane", 17, "vx"), "in": ("link", 7, s["pin"]), "out": ("join",)}
+        pin = UPPER_LANES.index("pin")
+        nets = dict(SUPPLIES, **{"in": ("link", pin, s["pin"]), "out": ("join",)})
         out = place(cell, side, blocks["input"], y, nets)["out"]
-        nets = {"vss": ("lane", 18, "vss"), "out": ("lane", 19, s["sum"]), "pin": ("link", 7, s["pin"]),
+        nets = {"vss": SUPPLIES["vss"], "out": ("lane", SUM_LANE, s["sum"]), "pin": ("link", pin, s["pin"]),
                 "gate": ("join",)}
         gate = place(cell, side, blocks["gate"], y + 17.0, nets)["gate"]
 
@@ -700,7 +780,7 @@ def input_stages(cell, y, blocks):
 def build(path):
     cell = Cell()
     d = cell.d
-    blocks = {"amplifier": amplifier(d, "amplifier", 2), "input": amplifier(d, "input_amplifier", 1),
+    blocks = {"amplifier": amplifier(d, "amplifier", 2, 2), "input": amplifier(d, "input_amplifier", 1, 1),
               "gate": common_gate(d, "common_gate")}
 
     # memory capacitors, memory array and its switches, bottom to top
@@ -713,10 +793,11 @@ def build(path):
     # pfet arrays in one well, each under its bias line's bypass capacitor
     feedforward_y = snap(y + 1.5)
     node_y = feedforward(cell, feedforward_y)
-    y, _ = node_sources(cell, node_y)
-    d.rect("nwell", -44.0, feedforward_y - 0.2, 44.0, y)
-    mim_on_rail(cell, -20.0, feedforward_y, 40.0, 20.0, [("p", 5, "pc"), ("n", 5, "pc")])
-    mim_on_rail(cell, -20.0, node_y, 40.0, 25.0, [("p", 15, "pb"), ("n", 15, "pb")])
+    y = node_sources(cell, node_y)
+    d.rect("nwell", -EDGE + 1.0, feedforward_y - 0.2, EDGE - 1.0, y)
+    pc = UPPER_LANES.index("pc")
+    mim_on_rail(cell, -20.0, feedforward_y, 40.0, 20.0, [(side, pc, "pc") for side in "pn"])
+    mim_on_rail(cell, -20.0, node_y, 40.0, 25.0, [(side, PB_LANE, "pb") for side in "pn"])
 
     pin_y = snap(y + 1.5)
     y = pin_bias(cell, pin_y)
@@ -724,19 +805,19 @@ def build(path):
 
     # vx across the top, between the two halves' amplifiers
     y = snap(max(y, pin_y + 17.0 + blocks["gate"][2]["out"]) + 1.5)
-    wire(d, "met4", [(lane_x("p", 17), y), (lane_x("n", 17), y)], 0.6)
+    wire(d, "met4", [(lane_x("p", VX_LANE), y), (lane_x("n", VX_LANE), y)], 0.6)
     for side in ("p", "n"):
-        cell.land(side, 17, "vx", y, low="met4")
+        cell.land(side, VX_LANE, "vx", y, low="met4")
     cell.draw_lanes()
 
     # ports and probed nets on their lanes
-    for name, side, index in (("vdda", "p", 10), ("np", "p", 11), ("nn", "n", 11), ("cm", "p", 13), ("pb", "p", 15),
-                              ("vx", "p", 17), ("sump", "p", 19), ("sumn", "n", 19), ("gap", "p", 1),
-                              ("gan", "n", 1), ("gbp", "p", 3), ("gbn", "n", 3)):
+    labels = [("vdda", "p", VDDA_LANES[0]), ("np", "p", NODE_LANE), ("nn", "n", NODE_LANE), ("cm", "p", CM_LANE),
+              ("pb", "p", PB_LANE), ("vx", "p", VX_LANE), ("sump", "p", SUM_LANE), ("sumn", "n", SUM_LANE)]
+    labels += [(side_net(side, key), side, MEMORY_LANES.index(key)) for side in "pn" for key in ("g_a", "g_b")]
+    labels += [(side_net(side, key), side, UPPER_LANES.index(key)) for side, key in
+               (("p", "pc"), ("p", "pin"), ("n", "pin"), ("p", "nb"))]
+    for name, side, index in labels:
         ys = cell.lanes[(lane_x(side, index), name)]
-        d.label("met3_text", name, lane_x(side, index), snap((min(ys) + max(ys)) / 2))
-    for name, side, index in (("pc", "p", 5), ("inp", "p", 7), ("inn", "n", 7), ("nb", "p", 9)):
-        ys = [y for y in cell.lanes[(lane_x(side, index), name)]]
         d.label("met3_text", name, lane_x(side, index), snap((min(ys) + max(ys)) / 2))
     d.write(path)
     return cell
@@ -764,14 +845,16 @@ def chosen(fingers, pairs):
 def centroids(cell):
     for name, first, second in GROUPS:
         a, b = chosen(cell.fingers, first), chosen(cell.fingers, second)
-        dx, dy = offset(a, b)
+        dx, dy = (round(value, 3) + 0.0 for value in offset(a, b))
         print(f"{name}: {len(a)} and {len(b)} fingers, centroids {dx:+.3f} um apart in x, {dy:+.3f} um in y")
 
 
 def clearance(cell):
     for label, boxes in (("memory-gate metal", cell.gate_metal), ("memory capacitors", cell.capacitors)):
-        gap, near, _ = nearest(boxes, cell.clock_metal)
-        print(f"{label} to clock metal: {gap:.2f} um, near ({near[0]:.2f}, {near[1]:.2f})")
+        gap, near, clock = nearest(boxes, cell.clock_metal)
+        x = min(max((clock[0] + clock[2]) / 2, near[0]), near[2])
+        y = min(max((clock[1] + clock[3]) / 2, near[1]), near[3])
+        print(f"{label} to clock metal: {gap:.2f} um, near ({x:.2f}, {y:.2f})")
 
 
 if __name__ == "__main__":
