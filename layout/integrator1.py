@@ -20,8 +20,10 @@ SENSE_CASCODE_L, COPY_CASCODE_L = 0.35, 0.35
 DIODE_SWITCH_W, DUMMY_SWITCH_W = 4.0, 2.0
 FEEDFORWARD_W, NODE_W, PIN_W, PIN_L = 1.25, 2.5, 4.0, 8.0
 
-# the integration nodes and the cascode bias keep wider spaces to their shields
+# the integration nodes and the cascode bias keep wider spaces to their shields, and the two nodes
+# take turns nearest the strip from row to row, so their stubs and neighbours come out even
 QUIET = ("np", "nn", "pc")
+NODES = (("np", "vdda", "nn"), ("nn", "vdda", "np"))
 
 SIDES = {
     "p": {"sign": -1, "g_a": "gap", "g_b": "gbp", "x_a": "xa_xp", "x_b": "xb_xp", "c_a": "cgap", "c_b": "cgbp",
@@ -243,14 +245,14 @@ def memory_array(cell, y):
     reach["vss"] = both(0)
     outer = ["vss", "gap", "vss", "gan", "vss", "gbp", "vss", "gbn", "vss", "xa_xp", "xb_xp", "vss", "xb_xn", "xa_xn",
              "vss"]
-    inner = ["cgap", "cgbp", "vss", "cgbn", "cgan", "vss", "np", "vss", "nn", "vss"]
+    inner = ["cgap", "cgbp", "vss", "cgbn", "cgan", "vss"]
     rails = both(0) + both(VSS_LANE)
     tracked = {"xa_xp", "xa_xn", "xb_xp", "xb_xn"}
     local = {"xa_ep", "xa_en", "xb_ep", "xb_en", "yp", "yn"}
-    low_ys, y = row_block(cell, "n", y, MEMORY_W, lower, outer, inner + ["xa_cs", "xb_cs"], reach, rails, tracked,
-                          local)
-    high_ys, y = row_block(cell, "n", y, MEMORY_W, upper_row, outer, inner + ["ycp", "ycn"], reach, rails, tracked,
-                           local)
+    low_ys, y = row_block(cell, "n", y, MEMORY_W, lower, outer, inner + ["np", "vss", "nn", "vss", "xa_cs", "xb_cs"],
+                          reach, rails, tracked, local)
+    high_ys, y = row_block(cell, "n", y, MEMORY_W, upper_row, outer, inner + ["nn", "vss", "np", "vss", "ycp", "ycn"],
+                           reach, rails, tracked, local)
     return low_ys, high_ys, y
 
 
@@ -299,7 +301,7 @@ def switches(cell, y, memory_ys):
     never run along the clock lines. Returns the y above the row's substrate tap.
     """
     d = cell.d
-    rows = levels(y + 0.3, [None, "vss", "np", "vss", "nn", "vss", "sum", "cs", "cm", "vdda", "out"])
+    rows = levels(y + 0.3, [None, "vss", "nn", "vss", "np", "vss", "sum", "cs", "cm", "vdda", "out"])
     landing = rows[0][1]
     at = dict(rows[1:])
     top = at["out"] + 0.5 + max(4.0, DIODE_SWITCH_W)
@@ -395,7 +397,7 @@ def feedforward(cell, y):
     for k, pattern in enumerate(patterns):
         middle = k == 1
         outer = ["cm", "vdda", "fp", "fd" if middle else "vdda", "fn"]
-        inner = ["vdda", "np", "vdda", "nn", "vdda", "pc", "cm" if middle else "vdda"]
+        inner = ["vdda", *NODES[k % 2], "vdda", "pc", "cm" if middle else "vdda"]
         rails = both(0) + ([(side, i) for side in "pn" for i in VDDA_LANES] if k == 0 else [])
         _, y = row_block(cell, "p", y, FEEDFORWARD_W, [([units[c] for c in pattern], True)], outer, inner, reach,
                          rails, {"fp", "fn", "fd"})
@@ -414,9 +416,9 @@ def node_sources(cell, y):
     reach["pb"] = both(PB_LANE)
     reach["pc"] = both(UPPER_LANES.index("pc"))
     reach["vdda"] = both(0)
-    for pattern in patterns:
+    for k, pattern in enumerate(patterns):
         outer = ["pb", "vdda", "jp", "jn"]
-        inner = ["vdda", "np", "vdda", "nn", "vdda", "pc"]
+        inner = ["vdda", *NODES[k % 2], "vdda", "pc"]
         _, y = row_block(cell, "p", y, NODE_W, [([units[c] for c in pattern], True)], outer, inner, reach, both(0),
                          {"jp", "jn"})
     return y
