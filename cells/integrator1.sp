@@ -20,9 +20,9 @@ xjcn nn pc jn vdda sky130_fd_pr__pfet_01v8 w=115 l=0.5 nf=46 ad=33.4 as=33.4 pd=
 
 * bias bypass over the arrays, bottom plates on vdda
 xbpb pb vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=25
-* about 2 pF over the node sources beside the mirror's 1.6 pF, so a kick coupled onto pb is shared with a large capacitance
+* about 2 pF over the node sources, beside the bias mirror's 1.6 pF, to steady pb against charge coupled in the array
 xbpc pc vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=20
-* about 1.6 pF over the feedforward mirror, for the same reason on the cascode line
+* about 1.6 pF over the feedforward mirror, likewise for the cascode line
 
 * common-mode feedforward mirror, gain 8 from the sense pair of the holding cell
 xfd fd cm vdda vdda sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=6 ad=2.2 as=2.2 pd=18.5 ps=18.5

@@ -224,6 +224,13 @@ def sense_strip(p, n, cascode_p, cascode_n, ep, en, cs):
     return fingers, columns, bars
 
 
+def swapped(names):
+    """The same nets with the p and n halves exchanged."""
+    pairs = {SIDES["p"][key]: SIDES["n"][key] for key in SIDES["p"] if key != "sign"}
+    pairs.update({n: p for p, n in pairs.items()})
+    return [pairs.get(name, name) for name in names]
+
+
 def memory_array(cell, y):
     def memory(gate, cascode, node, drain):
         return stacked((gate, cascode), (node, drain), MEMORY_L, CASCODE_L, 4, "vss")
@@ -245,14 +252,16 @@ def memory_array(cell, y):
     reach["vss"] = both(0)
     outer = ["vss", "gap", "vss", "gan", "vss", "gbp", "vss", "gbn", "vss", "xa_xp", "xb_xp", "vss", "xb_xn", "xa_xn",
              "vss"]
-    inner = ["cgap", "cgbp", "vss", "cgbn", "cgan", "vss"]
+    inner = ["cgap", "cgbp", "vss", "cgbn", "cgan", "vss", "np", "vss", "nn", "vss"]
     rails = both(0) + both(VSS_LANE)
     tracked = {"xa_xp", "xa_xn", "xb_xp", "xb_xn"}
     local = {"xa_ep", "xa_en", "xb_ep", "xb_en", "yp", "yn"}
-    low_ys, y = row_block(cell, "n", y, MEMORY_W, lower, outer, inner + ["np", "vss", "nn", "vss", "xa_cs", "xb_cs"],
-                          reach, rails, tracked, local)
-    high_ys, y = row_block(cell, "n", y, MEMORY_W, upper_row, outer, inner + ["nn", "vss", "np", "vss", "ycp", "ycn"],
-                           reach, rails, tracked, local)
+    low_ys, y = row_block(cell, "n", y, MEMORY_W, lower, outer, inner + ["xa_cs", "xb_cs"], reach, rails, tracked,
+                          local)
+
+    # the upper row's tracks swap the halves, so each net is as often near its strip as far from it
+    high_ys, y = row_block(cell, "n", y, MEMORY_W, upper_row, swapped(outer), swapped(inner) + ["ycp", "ycn"], reach,
+                           rails, tracked, local)
     return low_ys, high_ys, y
 
 
