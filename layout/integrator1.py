@@ -406,7 +406,7 @@ def feedforward(cell, y):
     for k, pattern in enumerate(patterns):
         middle = k == 1
         outer = ["cm", "vdda", "fp", "fd" if middle else "vdda", "fn"]
-        inner = ["vdda", *NODES[k % 2], "vdda", "pc", "cm" if middle else "vdda"]
+        inner = ["vdda", *NODES[k % 2], "vdda", "pc", "vdda", "cm" if middle else None]
         rails = both(0) + ([(side, i) for side in "pn" for i in VDDA_LANES] if k == 0 else [])
         _, y = row_block(cell, "p", y, FEEDFORWARD_W, [([units[c] for c in pattern], True)], outer, inner, reach,
                          rails, {"fp", "fn", "fd"})
