@@ -27,11 +27,9 @@ NODES = (("np", "vdda", "nn"), ("nn", "vdda", "np"))
 
 SIDES = {
     "p": {"sign": -1, "g_a": "gap", "g_b": "gbp", "x_a": "xa_xp", "x_b": "xb_xp", "c_a": "cgap", "c_b": "cgbp",
-          "node": "np", "f": "fp", "j": "jp", "pin": "inp", "sum": "sump", "gate": "gcp", "out": "outp", "copy": "ycp",
-          "cs": "xa_cs"},
+          "node": "np", "f": "fp", "j": "jp", "pin": "inp", "sum": "sump", "cs": "xa_cs"},
     "n": {"sign": 1, "g_a": "gan", "g_b": "gbn", "x_a": "xa_xn", "x_b": "xb_xn", "c_a": "cgan", "c_b": "cgbn",
-          "node": "nn", "f": "fn", "j": "jn", "pin": "inn", "sum": "sumn", "gate": "gcn", "out": "outn", "copy": "ycn",
-          "cs": "xb_cs"},
+          "node": "nn", "f": "fn", "j": "jn", "pin": "inn", "sum": "sumn", "cs": "xb_cs"},
 }
 
 # met3 lanes beside the arrays, counted outward from x = EDGE: the first ten serve the memory array

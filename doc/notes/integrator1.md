@@ -89,67 +89,233 @@ the pin-bias devices 136 mV or more. With both changes every group keeps at leas
 three corners at -40, 27 and 85 C and at the five crossings (doc/notes/crossings.md).
 
 ## Layout
+ layout/integrator1.py draws the cell (`$PYTHON_EXE layout/integrator1.py
+build/gds/integrator1.gds`). It is 153.9 by 282.4 um, 43,454 um2, against 168.3 by 236.9 um for the
+previous drawing. The p half of every differential pair lies on the left and the n half on the
+right, mirrored about the middle. From the bottom up the cell holds the four memory capacitors, the
+memory array in two rows, the switch row with the eight clock lines over it, the feedforward mirror
+in three rows, the node sources in four rows and the pin-bias units in two rows. The regulating
+amplifiers stand beside the memory array, each under its 7 by 7 um compensation capacitor, and the
+pin amplifiers and common-gate devices beside the pin-bias rows, with the pin amplifiers' 16 by 16
+um capacitors over those rows. The bypass capacitors of pb (40 by 25 um) and pc (40 by 20 um) lie
+over the node sources and over the feedforward mirror, their bottom plates on the rows' vdda rails.
 
-layout/integrator1.py draws the cell (`$PYTHON_EXE layout/integrator1.py build/gds/integrator1.gds`). It is 168.3 by 236.9 um, 39,871 um2, of which the four memory capacitors take the lower 130 um. The matched arrays are stacked in the middle, from the bottom up: the memory devices, the feedforward mirror, the node sources and the pin-bias units. Their met2 tracks end on two vertical met1 channels, cell a's nets on the left and cell b's on the right. The regulating amplifiers of each cell, the input stage of that side and their own capacitors stand on the outer edges, with a channel of their own that is joined to the inner one on met3. The compensation capacitors (7 by 7 um) lie over their amplifiers and the input stage's 16 by 16 um capacitor beside its amplifier. The four memory capacitors form a square under the memory array on one vss bottom plate. The diode, sense, copy and steering switches sit in one row at the top with the eight clock lines above it, so the clock lines are at the far end of the cell from the memory capacitors.
+Every row carries its own met2 tracks: below the strip the rail, the outer gates and the tracked
+inner nodes, above it the cascode gates and drains. The tracks end on met3 lanes beside the arrays,
+twenty a side, p nets on the left and n nets on the right. The first ten lanes serve the memory
+array below the clock lines and the upper arrays above them, and the other ten (vdda, np or nn, cm,
+pb, vx, vss, sump or sumn) run the whole height. The amplifiers reach the memory lanes on met4 links
+over the others.
+
+### Shields
+
+| Net | Neighbours |
+|---|---|
+| gap, gan, gbp, gbn tracks | a vss track on each side; the gate lanes have a vss lane on each side |
+| np, nn tracks | a supply track on each side, 0.30 um away; the two nodes take turns nearest the strip from row to row |
+| pb track | the vdda rail on one side and a vdda track on the other |
+| pc track | a vdda track 0.30 um away on each side, or the next row's vdda rail above it |
+| np, nn, cm, pb lanes | vdda lanes on both sides |
+
+The upper memory row's tracks repeat the lower row's with the halves exchanged, so each net lies as
+often near its strip as far from it. Cell a's capacitors lie above cell b's, p on the left. Cell a's
+plates rise on met4 from their inner top corners, cell b's from their top edges up the channel
+between the columns, with a vss met4 line on each side of each riser. A vss met4 line also runs
+between the upper and the lower plate of each column.
 
 ### Matching
 
-Every array is built from stacked pairs, each a device finger, its cascode finger, a shared drain, a second cascode finger and a second device finger. Every row ends in a dummy finger tied to the row's rail on gate, drain and source, which lvs drops as shorted. In the order below, A and B are cell a's memory devices (gap, gan), C and D cell b's (gbp, gbn), P and N the two sides of a mirror, and F the feedforward diode.
+Each unit holds two device fingers with their cascodes between them, so its centroid is its middle.
+A memory unit runs memory finger, four cascode fingers (twice the memory width, as the schematic has
+it) and memory finger; the copy units are drawn the same way. Every strip of units ends in a dummy
+finger tied to its rail on gate, drain and source, which lvs drops as shorted. The sense fingers of
+a cell share one strip with their cascodes (ep Cp cs Cp ep Mp vss Mn en Cn cs Cn en), which can only
+end on its inner nodes, so the two sense strips stand apart in the middle of the lower memory row.
+The pin-bias units are single fingers whose strips end on their drains, with a dummy on a strip of
+its own at each end.
 
-| Array | Rows | Order of pairs |
+In the orders below A and B are cell a's memory devices (gap, gan), C and D cell b's (gbp, gbn), y
+and z the copy units on gbp and gbn, P and N the two sides of a mirror, and F the feedforward diode.
+
+| Array | Row | Order of units |
 |---|---|---|
-| memory, W=1.875 | lower | sense pair of a, ABCDDCBA ABCDDCBA, sense pair of b |
-| | upper | copy pair on gbp, CDABBADC CDABBADC, copy pair on gbn |
-| feedforward, W=1.25 | first and second | PNNPPN F NPPNNP |
-| | third | NPPNNP F PNNPPN |
-| | fourth | NPPNNPNPNNPP |
-| node sources, W=2.5 | first and second | PNNPPNNPPNNP |
-| | third | NPPNNPPNNPP |
-| | fourth | NPPNNNPNNPP |
-| pin bias, W=4 L=8, two fingers a pair | lower | PNP |
-| | upper | NPN |
+| memory, W=1.875 | lower | ABCDDCBA, sense strip of a, sense strip of b, BADCCDAB |
+| | upper | CDABBADC yz DCBAABCD |
+| feedforward, W=1.25 | first and third | PNNPPNNPPNNPPNNP |
+| | second | NPPNNPPN FFF NPPNNPPN |
+| node sources, W=2.5 | first and fourth | PNNPPNPPNNP |
+| | second | NPPNNPNNPPN |
+| | third | NPPNNPNPNNPPN |
+| pin bias, W=4 L=8, one finger each | lower | PNNPPN |
+| | upper | NPPNNP |
 
-Each memory device has four pairs in each row, symmetric about the array's middle, so all four share one centroid. The sense fingers (xep, xen) and the copy fingers of cell b (xyp, xyn) close the two rows inside the dummies.
+Each row is symmetric about the cell's middle, the lower memory row with the halves exchanged, so
+every device's centroid lies on the middle in x. The rows of an array are drawn alike, one above the
+other at one pitch. Each memory device has four units in each row, each feedforward row holds eight
+units of each side, and the node-source rows hold one more p unit in the outer rows and one more n
+unit in the inner rows, so both sides share the middle height too. Each memory row ends on the two
+halves of one cell.
+
+`$PYTHON_EXE layout/integrator1.py build/gds/integrator1.gds --centroids` prints the distance
+between the two sides' centroids from the script's own finger positions. The previous figures come
+from a scratch copy of the previous script (commit 497de85) that records its fingers the same way.
+
+| Group | Previous drawing, x and y (um) | This drawing, x and y (um) |
+|---|---|---|
+| memory, gap to gan | 0, 0 | 0, 0 |
+| memory, gbp to gbn | 0, 0 | 0, 0 |
+| memory, cell a to cell b | 0, 0 | 0, 0 |
+| feedforward outputs, fp to fn | 1.04, 0 | 0, 0 |
+| feedforward diode to outputs | not printed | 0, 0 |
+| node sources, jp to jn | 3.21, -0.23 | 0, 0 |
+| pin bias, inp to inn | 0, -2.41 | 0, 0 |
+| copy of cell b, yp to yn | -65.92, 0 | -5.14, 0 |
+| sense fingers of each cell, p to n | not printed | -1.29, 0 |
+
+The copy and sense devices are one unit or one finger a side, so their two sides cannot share a
+centroid. The copy units now stand side by side in the middle of the upper row.
 
 ### Memory gates and clock lines
 
-The memory gates leave the switch row on its lowest met2 levels, under the diffusions, and the clock lines run above the gate pads. `$PYTHON_EXE layout/integrator1.py build/gds/integrator1.gds --clearance` traces the nets of the GDS and gives 1.00 um from any memory-gate metal to any clock metal, between a diode switch's gate pad and its memory-gate column, and 101.35 um from the memory capacitors to the nearest clock metal. Within each diode switch the clock's poly lies beside the memory gate's diffusion contact, as in any switch, so li and poly are not counted.
+The diode switches and their dummies sit at the two ends of the switch row, each over the lane of
+its memory gate, so the memory gates reach them from below and never run along a clock line. Their
+gate pads lie 1.6 um above the strips, under the clock lines. `$PYTHON_EXE layout/integrator1.py
+build/gds/integrator1.gds --clearance` takes the boxes that the script drew on the memory-gate nets
+and on the clock nets, from met1 up, and gives 1.50 um from memory-gate metal to clock metal (a
+diode switch's gate column to its own gate pad, against 1.00 um before) and 47.38 um from the memory
+capacitors to the nearest clock line. Within each diode switch the clock's poly lies beside the
+memory gate's diffusion contact, as in any switch, so li and poly are not counted.
 
-### Results
+### Extracted couplings
 
-`signoff run signoff/integrator1.toml -j 2 --out build/signoff/layout1-full` gives SIGNOFF PASS in 4 min 2 s.
+The figures are from Magic's netlist of this drawing (build/extracted/integrator1.spice, `make
+extracted`) and of the previous one (commit 497de85), read with `python3 layout/couplings.py
+build/extracted/integrator1.spice integrator1 NET:NET ... NET ...`.
 
-| Check | Result |
-|---|---|
-| drc | no violation in the KLayout and Magic decks |
-| lvs | 104 devices and 20 ports match |
-| pex | 3,614 fF of wiring capacitance (capacitance only) |
-| spec, settling | met, 342.7 ns at ss_cold and -40 C against 400 ns |
+| Pair | Previous, p side | Previous, n side | This drawing, p side | This drawing, n side |
+|---|---|---|---|---|
+| pb to np, nn | 1.11 | 11.19 | 3.30 | 3.33 |
+| pc to np, nn | 47.14 | 19.13 | 18.82 | 19.06 |
+| nb to np, nn | 0.09 | 0.11 | 0.04 | 0.03 |
+| cm to np, nn | 24.55 | 26.36 | 2.33 | 2.30 |
+| np to nn | 51.09 | | 4.60 | |
+| gap to gan | 16.77 | | 0.87 | |
+| gbp to gbn | 16.51 | | 2.15 | |
+| cell a's gate to cell b's (gap to gbp, gan to gbn) | 2.99 | 2.42 | 2.46 | 2.45 |
+| cell a's drain of the other half onto cell a's gate (xa_xn to gap, xa_xp to gan) | 0.96 | 16.46 | 0.28 | 0.30 |
+| cell a's drain of the other half onto cell b's gate (xa_xn to gbp, xa_xp to gbn) | 11.90 | 0.26 | 0.39 | 0.40 |
+| cell b's drain of the other half onto cell b's gate (xb_xn to gbp, xb_xp to gbn) | 0.80 | 17.45 | 0.33 | 0.34 |
+| own memory drain onto cell a's gate (xa_xp to gap, xa_xn to gan) | 19.02 | 18.73 | 3.98 | 3.89 |
+| own memory drain onto cell b's gate (xb_xp to gbp, xb_xn to gbn) | 20.48 | 20.30 | 4.11 | 4.12 |
+| np, nn onto cell a's gate | 1.04 | 1.10 | 1.81 | 2.00 |
+| np, nn onto cell b's gate | 1.26 | 1.40 | 1.84 | 2.02 |
 
-signoff/integrator1.toml simulates Magic's netlist finger by finger. The models configuration simulates the same netlist with its parallel fingers merged by layout/merge_fingers.py, which runs four times faster and gave the same settling times (doc/notes/simulation_time.md).
+All figures are fF. The wiring capacitance of each net, all of it:
 
-The extracted netlist carries the labelled nets gap, gan, gbp, gbn, np, nn and cm, which the benches probe. The settling bench on the extracted netlist (the run above) and on the schematic (`signoff sim signoff/integrator1.toml settling --schematic -j 2 --out build/signoff/layout1-schematic`) gave:
+| Net | Previous, p side | Previous, n side | This drawing, p side | This drawing, n side |
+|---|---|---|---|---|
+| cell a's memory gate (gap, gan) | 417.0 | 432.2 | 433.8 | 435.5 |
+| cell b's memory gate (gbp, gbn) | 432.7 | 438.8 | 449.0 | 450.8 |
+| np, nn | 200.5 | 177.2 | 276.4 | 277.9 |
 
-| Corner | Temperature | settle_ns extracted | settle_ns schematic | overshoot_pct extracted | ring_pct extracted | peak_ua extracted |
-|---|---|---|---|---|---|---|
-| tt | -40 | 156.2 | 72.4 | 123 | 0.022 | 93.91 |
-| tt | 27 | 179.0 | 85.1 | 106.5 | 0.025 | 93.86 |
-| tt | 85 | 198.7 | 88.5 | 102.4 | 0.032 | 93.85 |
-| ss_cold | -40 | 342.7 | 255.9 | 59.6 | 6.33 | 93.83 |
-| ss_cold | 27 | 252.5 | 235.3 | 129.9 | 1.38 | 93.76 |
-| ss_cold | 85 | 235.3 | 219.1 | 163.7 | 0.0005 | 93.74 |
-| ff_hot | -40 | 149.3 | 71.9 | 61.1 | 0.004 | 93.99 |
-| ff_hot | 27 | 180.3 | 80.8 | 61.7 | 0.046 | 93.95 |
-| ff_hot | 85 | 187.2 | 83.5 | 63.7 | 0.018 | 93.93 |
+The shields turn the couplings into capacitance to the supplies, so np and nn carry more in all, but
+almost none of it to a moving net. Each memory gate's wiring capacitance to vss (0.42 pF of it)
+follows the capacitor's area, as does that of the other MIM plates, because Magic's extraction rules
+also count metal4 over metal3 inside a MIM capacitor as wiring. The capm plate lies between the two
+metals, so most of it, about 4 % of the 8 pF, is very likely counted twice.
 
-The extracted cell settles about twice as slowly as the schematic at tt and ff_hot. Its waveform at tt and 27 C (settling.dat of the two runs) shows a slower main exponential and then a tail near 5e-4 of the final current that lasts about 100 ns. The largest wiring loads are about 0.42 pF on each memory gate, 0.2 pF on np, nn and cm, and 47 fF from pc to np on neighbouring tracks. Doubling the pitch of the memory array's tracks cut the memory drains' load from 55 to 43 fF and left settle_ns at tt and 27 C at 182.5 ns (`signoff sim signoff/integrator1.toml settling --corner tt --at temp=27 -j 2 --out build/signoff/layout1-tt`, extracted), so that change was not kept. The cause of the slower settling is not yet found.
+### Settling
 
-Each memory gate's wiring capacitance to vss (0.36 pF) follows the capacitor's area, as does that of the input stage's capacitors, because Magic's extraction rules also count metal4 over metal3 inside a MIM capacitor as wiring. The capm plate lies between the two metals, so this part, about 4 % of the 8 pF, is very likely counted twice.
+`signoff run signoff/integrator1.toml -j 2` gives SIGNOFF PASS in about
+four minutes, with no drc violation in the KLayout and Magic decks, 106 devices and 20 ports matched
+by lvs, 5,364 fF of wiring capacitance, and the settling row met at every corner and temperature.
+signoff/integrator1.toml simulates Magic's netlist finger by finger. The schematic column is
+`signoff sim signoff/integrator1.toml settling --corner tt,ss_cold,ff_hot -j 2 --schematic`. Both
+are differential (benches/settling.sp).
+
+| Corner | Temperature | settle_ns extracted | settle_p_ns | settle_n_ns | settle_ns schematic |
+|---|---|---|---|---|---|
+| tt | -40 | 166.2 | 107.8 | 187.1 | 153.2 |
+| tt | 27 | 191.1 | 120.3 | 214.5 | 175.5 |
+| tt | 85 | 211.1 | 129.6 | 235.9 | 193.4 |
+| ss_cold | -40 | 191.1 | 232.7 | 184.2 | 183.8 |
+| ss_cold | 27 | 213.9 | 156.0 | 243.2 | 204.6 |
+| ss_cold | 85 | 235.8 | 140.4 | 263.4 | 224.4 |
+| ff_hot | -40 | 147.2 | 98.0 | 165.8 | 130.6 |
+| ff_hot | 27 | 169.3 | 109.6 | 189.8 | 149.1 |
+| ff_hot | 85 | 187.2 | 119.9 | 209.2 | 164.9 |
+
+At the five crossings of doc/notes/crossings.md, on the merged netlist of the models configuration
+(`signoff sim crossings/crossings.toml settling --corner CORNER --at temp=T -j 1`, extracted):
+
+| Crossing | Temperature | settle_ns | settle_p_ns | settle_n_ns |
+|---|---|---|---|---|
+| ss_hot | 85 | 236.2 | 135.3 | 263.6 |
+| ff_cold | -40 | 147.8 | 95.7 | 166.2 |
+| ff_cold_low_supply | -40 | 148.9 | 97.2 | 167.6 |
+| ss_low_passives | -40 | 162.2 | 258.0 | 145.0 |
+| ff_high_passives | 85 | 225.9 | 120.0 | 252.9 |
+
+Every figure lies within the 250 ns aimed at, the worst 236.2 ns at the ss_hot crossing, and the
+drawn cell settles 4 to 14 % more slowly than its schematic. At ss_cold and 85 C, the worst
+case, and at attempt 3 below, copies of the merged netlist
+(build/extracted/fingers/integrator1.spice) with some wiring capacitors deleted gave, with `signoff
+sim signoff/elvasi.toml settling --corner ss_cold --at temp=85`: 236.3 ns as drawn, 228.3 ns without
+those on the four memory gates, 231.7 ns without those on np and nn, and 235.4 ns without those on
+the regulating amplifiers' inputs and outputs. Most of the memory gates' part is very likely the
+capacitance counted twice inside the MIM plates.
+
+The bypass capacitors hardly move the differential figure. A scratch copy of the project without
+them, in the schematic and in the drawing of attempt 4, gave 191.1, 211.1, 214.5 and 236.0 ns at tt
+and ss_cold, 27 and 85 C (`signoff sim signoff/integrator1.toml settling --corner tt,ss_cold --at
+temp=27,85 -j 2`), against 191.1, 211.0, 213.9 and 235.8 ns with them, and side p alone settled 4 to
+8 ns sooner with them. They were kept, since they cost no area.
+
+### Attempts
+
+Each row is one state of the drawing, extracted, at 27 C unless named.
+
+| Attempt | Drawing and schematic | settle_ns | Run |
+|---|---|---|---|
+| 0 | previous drawing, schematic of commit 497de85 | 185.9 at tt (p 179.0, n 215.9); 333.3 at ss_cold -40 C | `signoff sim COPY settling --corner tt --at temp=27 -j 1` and the same at ss_cold, where COPY is a scratch copy of signoff/integrator1.toml whose bench has replicas on both gates, as benches/settling.sp now has |
+| 1 | this drawing's first cut: shields, lanes, common-centroid arrays, bypass; same schematic | 183.0 at tt (p 113.9, n 205.0); 315.0 at ss_cold -40 C, where the schematic gives 210.5 | the same, and `--schematic` |
+| 2 | the resized schematic (twice-wide memory cascodes, W=4 diode switches, L=0.35 sense and copy cascodes, w=3 regulating pairs), sense strips apart | 147.2 to 235.9 over the nine | `signoff sim signoff/integrator1.toml settling --corner tt,ss_cold,ff_hot -j 2` |
+| 3 | a vss line between the upper and lower plates, wider spaces around pc | 235.9 at ss_cold 85 C | `signoff sim signoff/integrator1.toml settling --corner ss_cold --at temp=85 -j 1` |
+| 4 | np and nn taking turns nearest the strip | 147.2 to 235.8 over the nine | `signoff run signoff/integrator1.toml -j 2` |
+| 5 | upper memory row with the halves exchanged | 147.2 to 235.9 over the nine | `signoff run signoff/integrator1.toml -j 2` |
+| 6 | a vdda track between pc and the feedforward diode's cm drains | 147.2 to 235.8 over the nine | the run of the table above |
+
+Attempt 1 read only side p at first (the bench then had one replica): 113.9 ns against 176.5 ns for
+the previous drawing at tt and 27 C.
 
 ### Layout faults met
 
-The amplifier cell's n-tap rail put its well 0.2 um outside the well of the input pair and of the tail source, which left n-well strips 0.2 um wide (nwell.1, both decks). Each well now starts at the tap's well edge.
+The track list of the switch row began with an empty slot, and the level function advanced only
+after a named track, so the first vss track took the empty slot. The vss track then touched the
+landings of the memory-gate lanes, and lvs found the four memory gates on vss. The function now
+advances after every slot.
 
-The common-gate nfets had no p-tap within 15 um (LU.2, Magic). The common-gate cell now carries its own substrate tap rail on vss.
+The pin-bias dummies on strips of their own left nsdm gaps of 0.02 um, and the diode switches and
+their dummies gaps of 0.22 um (nsdm.1, 0.38 um, KLayout). One nsdm now covers each pin-bias row, and
+the switches stand 0.7 um apart.
 
-Via stacks drawn on a point had met3 landings of 0.38 um square, under the 0.24 um2 minimum area (m3.6, both decks). via_stack in layout/devices.py now grows each landing to the minimum area of its metals.
+Via stacks drawn on a point have square met2 landings of 0.49 um, which came 0.055 um from the next
+track (m2.2 and met2.2, both decks). Vias onto the lanes now have landings no taller than a track.
+
+The pin-bias rows' vss reached the rest of vss only through the substrate (lvs). Their rails now run
+on to the vss lanes that run the whole height.
+
+vx had no path between the two halves' amplifiers, so lvs found three pfet gates on a net of their
+own. A met4 line now joins the two vx lanes above the pin-bias rows.
+
+A regulating amplifier's vss exit and a memory rail landed on the same lane 0.1 um apart (via2.2,
+KLayout). The second amplifier of each half now stands 18 um above the first.
+
+The amplifier cell's n-tap rail put its well 0.2 um outside the well of the input pair and of the
+tail source, which left n-well strips 0.2 um wide (nwell.1, both decks). Each well now starts at the
+tap's well edge. The common-gate nfets had no p-tap within 15 um (LU.2, Magic); the common-gate cell
+carries its own substrate tap rail on vss. Via stacks drawn on a point had met3 landings of 0.38 um
+square, under the 0.24 um2 minimum area (m3.6, both decks); via_stack in layout/devices.py grows
+each landing to the minimum area of its metals.
+
+These three were met on the previous drawing and hold for this one.
