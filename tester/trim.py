@@ -12,6 +12,9 @@ sys.path.insert(0, str(ROOT / "model"))
 import simulate  # noqa: E402
 
 FULL_WORD = 2 ** 23
+WORD_BITS = 25
+LOWEST_WORD = -2 ** (WORD_BITS - 1)
+HIGHEST_WORD = 2 ** (WORD_BITS - 1) - 1
 DAC_LEVEL_NA = 12500.0
 STEP_NA = 25.0
 LOWEST_CODE = -16
@@ -42,7 +45,10 @@ def parse_words(text, source="record"):
             continue
         if not re.fullmatch(r"[+-]?[0-9]+", field):
             raise TrimError(f"{source} line {number} is not a decimal word: {line!r}")
-        words.append(int(field))
+        word = int(field)
+        if not LOWEST_WORD <= word <= HIGHEST_WORD:
+            raise TrimError(f"{source} line {number} is not a {WORD_BITS}-bit word: {word}")
+        words.append(word)
     return words
 
 
@@ -56,6 +62,9 @@ def read_words(path):
 
 def mean_word(words):
     """Mean of the words after the filter fill, refusing a short or saturated record."""
+    for number, word in enumerate(words, 1):
+        if not LOWEST_WORD <= word <= HIGHEST_WORD:
+            raise TrimError(f"word {number} is not a {WORD_BITS}-bit word: {word}")
     kept = words[FILL_WORDS:]
     if len(kept) < MINIMUM_WORDS:
         raise TrimError(f"{len(words)} words leave {len(kept)} after the {FILL_WORDS} fill words, "
@@ -114,8 +123,8 @@ def arguments(argv):
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--words", metavar="FILE", help="one decimal word a line, from reset on")
     source.add_argument("--model", action="store_true", help="words from a run of the model at zero input")
-    parser.add_argument("--offset-na", type=float, help="model input-referred offset (default 0)")
-    parser.add_argument("--step-na", type=float, help=f"model trim step (default {STEP_NA:g})")
+    parser.add_argument("--offset-na", type=number, help="model input-referred offset (default 0)")
+    parser.add_argument("--step-na", type=number, help=f"model trim step (default {STEP_NA:g})")
     parser.add_argument("--periods", type=int, help=f"model clock periods (default {PERIODS})")
     parser.add_argument("--seed", type=int, help=f"model seed (default {SEED})")
     parser.add_argument("--out", metavar="FILE", help="write the code here rather than to stdout")
@@ -124,6 +133,13 @@ def arguments(argv):
     if not options.model and any(value is not None for value in model_only):
         parser.error("--offset-na, --step-na, --periods and --seed apply to --model only")
     return options
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+    return value
 
 
 def given(value, default):

@@ -96,6 +96,23 @@ def test_a_saturated_word_is_refused_in_both_signs():
     trim.mean_word(words)
 
 
+def test_out_of_range_fill_words_are_refused():
+    for fill in (33554431, -33554432, 99999999999):
+        words = [fill] + FILL[1:] + [word_for(0)] * trim.MINIMUM_WORDS
+        text = "".join(f"{word}\n" for word in words)
+        with pytest.raises(trim.TrimError, match="line 1 is not a 25-bit word"):
+            trim.parse_words(text)
+        with pytest.raises(trim.TrimError, match="word 1 is not a 25-bit word"):
+            trim.mean_word(words)
+
+
+def test_both_ends_of_a_25_bit_word_parse():
+    assert trim.parse_words("16777215\n-16777216\n") == [2 ** 24 - 1, -2 ** 24]
+    for text in ("16777216\n", "-16777217\n"):
+        with pytest.raises(trim.TrimError, match="25-bit"):
+            trim.parse_words(text)
+
+
 def test_a_missing_file_is_refused(tmp_path):
     with pytest.raises(trim.TrimError, match="cannot read"):
         trim.read_words(tmp_path / "absent.txt")
@@ -120,6 +137,24 @@ def test_command_fails_with_a_message(tmp_path, capsys):
         assert capsys.readouterr().err.startswith("trim: ")
     assert trim.main(["--words", str(tmp_path / "absent.txt")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_command_refuses_out_of_range_fill_and_writes_no_code(tmp_path, capsys):
+    out = tmp_path / "code.txt"
+    for fill in (33554431, -33554432, 99999999999):
+        path = write(tmp_path, [fill] + FILL[1:] + [word_for(0)] * trim.MINIMUM_WORDS)
+        assert trim.main(["--words", str(path), "--out", str(out)]) == 1
+        assert "not a 25-bit word" in capsys.readouterr().err
+        assert not out.exists()
+
+
+def test_offset_that_is_not_a_number_is_refused(capsys):
+    for text in ("nan", "inf", "-inf", "sixty"):
+        with pytest.raises(SystemExit) as stop:
+            trim.main(["--model", "--offset-na", text])
+        assert stop.value.code != 0
+        assert "--offset-na" in capsys.readouterr().err
+    assert trim.number("-60.5") == -60.5
 
 
 # whole chain on the model

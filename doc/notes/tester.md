@@ -38,9 +38,13 @@ The command refuses a record in the cases below. It then prints a message that b
 |---|---|
 | Record too short | fewer than 16 words after the fill |
 | Garbled word | a line that is not a decimal integer |
+| Not a 25-bit word | a line outside -2^24 to 2^24 - 1, checked on every line before the fill is dropped |
 | Saturated word | a word after the fill with a magnitude of 2^23 or more, the modulator or filter at its rail |
 | Out of range | a code outside -16 to 15, an offset beyond the trim range |
 | Missing file | the word file cannot be read |
+
+With `--model`, an `--offset-na` or `--step-na` that is not a finite number (nan, inf) is refused
+by the argument parser, which exits with status 2.
 
 ## Minimum record
 
