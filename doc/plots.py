@@ -1,6 +1,9 @@
-"""Datasheet plots: the model's spectrum at -6 dBFS, its dc transfer error over the input range, and
-the settling of the extracted first integrator. Writes doc/img/*.png (generated, committed with this
-script) from the model parameters and the settling run that make datasheet-plots leaves in build/doc."""
+"""Datasheet plots: the model's spectrum at -6 dBFS, its dc transfer error over the input range, the
+settling of the extracted first integrator, and the decimator's response. Writes doc/img/*.png
+(generated, committed with this script) from the model parameters and the settling run that make
+datasheet-plots leaves in build/doc. `plots.py response` writes the response alone, and `plots.py
+sndr LOG...` prints the model's SNDR after the decimator and in a flat band for each parameter log."""
+import math
 import sys
 from pathlib import Path
 
@@ -13,11 +16,13 @@ import numpy  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tb"))
 import characterise  # noqa: E402
 import measure  # noqa: E402
 import runner  # noqa: E402
 import settling_post  # noqa: E402
 import simulate  # noqa: E402
+import sinc3_reference  # noqa: E402
 
 WORD_RATE = simulate.CLOCK_HZ / simulate.RATIO
 SKIPPED_WORDS = 8
@@ -25,6 +30,94 @@ WORDS = 4096
 DC_WORDS = 32
 DC_POINTS = [step / 10 for step in range(-9, 10)]
 FIGURE_SIZE = (6.0, 3.4)
+BAND_HZ = 2000.0
+RESPONSE_POINTS = [10, 100, 250, 500, 1000, 1500, 2000, 2500, 3000, 3500, 3900, 4000, 4100, 6000, 8000]
+# the model_sndr bench's record: 2048 words after 8, seed 1
+SNDR_SKIPPED_WORDS = 8
+SNDR_WORDS = 2048
+
+
+# decimator response
+
+def sinc3_gain(frequency, ratio=simulate.RATIO, clock=simulate.CLOCK_HZ):
+    """Magnitude of the sinc3 decimator's response at a frequency of its input, 1 at dc."""
+    phase = math.pi * frequency / clock
+    if abs(math.sin(phase)) < 1e-15:
+        return 1.0
+    # rounding leaves about 1e-16 at the nulls, multiples of the word rate
+    if abs(math.sin(ratio * phase)) < 1e-12:
+        return 0.0
+    return abs(math.sin(ratio * phase) / (ratio * math.sin(phase))) ** 3
+
+
+def gain_db(frequency):
+    gain = sinc3_gain(frequency)
+    return 20 * math.log10(gain) if gain > 0 else -math.inf
+
+
+def folded(frequency, word_rate=WORD_RATE):
+    """Frequency in the words at which an input at this frequency appears."""
+    remainder = math.fmod(frequency, word_rate)
+    return min(remainder, word_rate - remainder)
+
+
+def group_delay_periods(ratio=simulate.RATIO):
+    """Delay of the kernel's centre behind the last bit of a word, in clock periods."""
+    return (len(sinc3_reference.kernel(ratio)) - 1) / 2
+
+
+def response_rows(points=RESPONSE_POINTS):
+    return [(frequency, gain_db(frequency), folded(frequency)) for frequency in points]
+
+
+def response_table(rows):
+    lines = ["| Input (Hz) | Gain (dB) | Word frequency (Hz) |", "|---|---|---|"]
+    for frequency, gain, word_frequency in rows:
+        shown = "null" if gain == -math.inf else f"{gain:.2f}"
+        lines.append(f"| {frequency:g} | {shown} | {word_frequency:g} |")
+    return "\n".join(lines)
+
+
+def response(image):
+    figure, (band, wide) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
+    for axis, top, bottom in ((band, BAND_HZ, -14), (wide, 4 * WORD_RATE, -120)):
+        frequencies = numpy.linspace(0, top, 2001)
+        axis.plot(frequencies / 1e3, [max(gain_db(frequency), -160) for frequency in frequencies], linewidth=0.8)
+        axis.set_xlim(0, top / 1e3)
+        axis.set_ylim(bottom, 1)
+        axis.set_xlabel("input frequency (kHz)")
+        axis.grid(True, linewidth=0.3)
+    band.set_ylabel("gain (dB)")
+    band.set_title("1 Hz to 2 kHz", fontsize=9)
+    wide.axvspan(0, BAND_HZ / 1e3, color="grey", alpha=0.15, linewidth=0)
+    wide.set_title("to 16 kHz, band shaded", fontsize=9)
+    figure.suptitle("sinc3 decimator, M = 256 at 1.024 MHz", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(image, dpi=100)
+    plt.close(figure)
+
+
+def flat_band_sndr_db(samples, signal_hz, clock=simulate.CLOCK_HZ, low=1.0, high=BAND_HZ):
+    """SNDR of a coherent sine in a stream at the clock rate, every bin from low to high weighted
+    alike, as a brick-wall filter over the band would see it."""
+    return measure.sndr_db(samples, clock, signal_hz, low, high)
+
+
+def levels(bits):
+    """A bit of 1 as +1 and of 0 as -1."""
+    sinc3_reference.check_bits(bits)
+    return [2 * bit - 1 for bit in bits]
+
+
+def both_sndr(parameters, work, corner, words=SNDR_WORDS, skipped=SNDR_SKIPPED_WORDS):
+    """The model at -6 dBFS and 500 Hz: SNDR of the decimated words and of the bits over a flat band."""
+    run = simulate.run(work, parameters, corner=corner, sine_a=0.5 * simulate.FULL_SCALE, sine_hz=500.0,
+                       periods=(skipped + words) * simulate.RATIO + 1, seed=1)
+    kept = run.words[skipped:skipped + words]
+    if len(kept) != words:
+        raise measure.MeasureError(f"the decimator gave {len(run.words)} words, {skipped + words} expected")
+    bits = run.bits[skipped * simulate.RATIO:(skipped + words) * simulate.RATIO]
+    return measure.sndr_db(kept, WORD_RATE, 500.0), flat_band_sndr_db(levels(bits), 500.0)
 
 
 def spectrum(parameters, work, image):
@@ -32,6 +125,8 @@ def spectrum(parameters, work, image):
                        sine_hz=500.0, periods=(SKIPPED_WORDS + WORDS) * simulate.RATIO + 1, seed=1)
     words = numpy.array(run.words[SKIPPED_WORDS:SKIPPED_WORDS + WORDS], dtype=float)
     sndr = measure.sndr_db(list(words), WORD_RATE, 500.0)
+    flat = flat_band_sndr_db(levels(run.bits[SKIPPED_WORDS * simulate.RATIO:(SKIPPED_WORDS + WORDS) * simulate.RATIO]),
+                             500.0)
     window = numpy.hanning(WORDS + 1)[:WORDS]
     # a full-scale sine of 2^23 reads 0 dBFS after the window's coherent gain
     amplitude = numpy.abs(numpy.fft.rfft((words - words.mean()) * window)) / (window.sum() / 2) / 2 ** 23
@@ -42,12 +137,13 @@ def spectrum(parameters, work, image):
     axis.set_ylim(-160, 0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS")
-    axis.set_title(f"model at tt, -6 dBFS at 500 Hz, {WORDS} words, Hann: SNDR {sndr:.1f} dB", fontsize=9)
+    axis.set_title(f"model at tt, -6 dBFS at 500 Hz, {WORDS} words, Hann: SNDR {sndr:.1f} dB "
+                   f"(flat band {flat:.1f} dB)", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(image, dpi=100)
     plt.close(figure)
-    return sndr
+    return sndr, flat
 
 
 def dc_transfer(parameters, work, image):
@@ -90,23 +186,47 @@ def settling(folder, image):
     plt.close(figure)
 
 
-def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plots.py PARAMETERS_LOG SETTLING_RUN_FOLDER")
-    log, settling_folder = Path(sys.argv[1]), Path(sys.argv[2])
-    for path in (log, settling_folder / "settling.dat"):
-        if not path.is_file():
-            raise SystemExit(f"plots: {path} is missing; run make datasheet-plots")
+def main(argv):
+    image_folder = ROOT / "doc" / "img"
+    if argv[1:2] == ["response"] and len(argv) == 2:
+        response(image_folder / "decimator_response.png")
+        print(response_table(response_rows()))
+        print(f"group delay {group_delay_periods():g} periods, "
+              f"{group_delay_periods() / simulate.CLOCK_HZ * 1e6:.1f} us")
+        return
+    if argv[1:2] == ["sndr"] and len(argv) > 2:
+        try:
+            for log in argv[2:]:
+                parameters = characterise.parameters_from_log(read_log(Path(log)))
+                corner = Path(log).parent.name
+                weighted, flat = both_sndr(parameters, ROOT / "build" / "doc" / "sndr" / corner, corner)
+                print(f"{log}: sndr {weighted:.2f} dB after the decimator, {flat:.2f} dB in a flat band")
+        except (runner.BenchError, measure.MeasureError, simulate.ModelError) as problem:
+            raise SystemExit(f"plots: {problem}")
+        return
+    if len(argv) != 3:
+        raise SystemExit("usage: plots.py PARAMETERS_LOG SETTLING_RUN_FOLDER | response | sndr PARAMETERS_LOG...")
+    log, settling_folder = Path(argv[1]), Path(argv[2])
+    if not (settling_folder / "settling.dat").is_file():
+        raise SystemExit(f"plots: {settling_folder / 'settling.dat'} is missing; run make datasheet-plots")
     try:
-        parameters = characterise.parameters_from_log(log.read_text())
+        parameters = characterise.parameters_from_log(read_log(log))
         work = ROOT / "build" / "doc" / "model"
-        sndr = spectrum(parameters, work, ROOT / "doc" / "img" / "model_spectrum.png")
-        errors = dc_transfer(parameters, work, ROOT / "doc" / "img" / "model_dc_error.png")
-        settling(settling_folder, ROOT / "doc" / "img" / "settling.png")
+        sndr, flat = spectrum(parameters, work, image_folder / "model_spectrum.png")
+        errors = dc_transfer(parameters, work, image_folder / "model_dc_error.png")
+        settling(settling_folder, image_folder / "settling.png")
+        response(image_folder / "decimator_response.png")
     except (runner.BenchError, measure.MeasureError, simulate.ModelError) as problem:
         raise SystemExit(f"plots: {problem}")
-    print(f"plots: model sndr {sndr:.2f} dB, dc error {min(errors):.3f} to {max(errors):.3f} % FS")
+    print(f"plots: model sndr {sndr:.2f} dB after the decimator, {flat:.2f} dB in a flat band, "
+          f"dc error {min(errors):.3f} to {max(errors):.3f} % FS")
+
+
+def read_log(path):
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing; run make datasheet-plots")
+    return path.read_text()
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
