@@ -13,12 +13,19 @@ CONFIG = FLOW / "config.mk"
 SDC = FLOW / "constraint.sdc"
 RESULTS = "results/sky130hd/sinc3_decimator/base"
 REPORTS = "reports/sky130hd/sinc3_decimator/base"
-CORNERS = ("slow", "fast")
+RC_RULES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/openlane"
+# each timing corner with the kit's RC rules for its wires: max with the slow libraries, min with the fast
+CORNERS = {
+    "slow": "rules.openrcx.sky130A.max.calibre",
+    "slow_cold": "rules.openrcx.sky130A.max.calibre",
+    "fast": "rules.openrcx.sky130A.min.calibre",
+}
 CORES = 2
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
-# one session a corner, with only that corner's Liberty loaded
+# one session a corner, with only that corner's Liberty and RC rules; the SDC measures the clock's
+# mean arrival when it is read, so the parasitics come first and are read again after its set_load
 CHECK_TCL = """\
 set results $::env(RESULTS_DIR)
 set check $::env(FINAL_CHECK)
@@ -30,14 +37,20 @@ if {$check eq "antennas"} {
     read_liberty $lib
   }
   read_db $results/6_final.odb
+  define_process_corner -ext_model_index 0 X
+  extract_parasitics -ext_model_file $::env(FINAL_RC_RULES)
+  set spef $results/final_$check.spef
+  write_spef $spef
+  read_spef $spef
+  set ::clock_tree_built 1
   read_sdc $::env(FINAL_SDC)
   set_propagated_clock [all_clocks]
-  set_timing_derate -early 0.95
-  set_timing_derate -late 1.05
-  read_spef $results/6_final.spef
+  read_spef $spef
   report_units
   report_worst_slack -max -digits 4
   report_worst_slack -min -digits 4
+  report_checks -path_delay min -digits 4 -fields {input_pin}
+  report_checks -path_delay max -digits 4
 }
 """
 
@@ -84,6 +97,7 @@ def count_antenna_violations(text):
 
 
 def worst(slacks):
+    """Worst setup and hold slack over every corner."""
     missing = [corner for corner in CORNERS if corner not in slacks]
     if missing:
         raise FlowError(f"no slack for corner {', '.join(missing)}")
@@ -128,12 +142,16 @@ def run(folder):
     script = work / "final_checks.tcl"
     script.write_text(CHECK_TCL)
     slacks = {}
-    for corner in CORNERS:
+    for corner, rules in CORNERS.items():
+        if not (RC_RULES / rules).is_file():
+            raise FlowError(f"the RC rules {RC_RULES / rules} are missing")
         env["FINAL_CHECK"] = corner
+        env["FINAL_RC_RULES"] = str(RC_RULES / rules)
         text = make(work, work / f"timing_{corner}.log", "run", f"RUN_SCRIPT={script}",
                     f"RUN_LOG_NAME_STEM=timing_{corner}", env=env)
         slacks[corner] = parse_slacks(text)
-        print(f"{corner}: setup slack {slacks[corner][0]:.4f} ns, hold slack {slacks[corner][1]:.4f} ns")
+        print(f"{corner} ({rules}): setup slack {slacks[corner][0]:.4f} ns, "
+              f"hold slack {slacks[corner][1]:.4f} ns")
     env["FINAL_CHECK"] = "antennas"
     text = make(work, work / "antennas.log", "run", f"RUN_SCRIPT={script}",
                 "RUN_LOG_NAME_STEM=antennas", env=env)

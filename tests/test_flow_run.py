@@ -72,15 +72,26 @@ def test_antenna_log_without_net_count_fails():
         flow_run.count_antenna_violations(case("flow_antennas_garbled.log"))
 
 
-def test_worst_of_both_corners_in_either_order():
-    assert flow_run.worst({"slow": (749.96, 0.81), "fast": (772.99, 0.20)}) == (749.96, 0.20)
-    assert flow_run.worst({"slow": (772.99, 0.20), "fast": (749.96, 0.81)}) == (749.96, 0.20)
-    assert flow_run.worst({"slow": (5.0, -0.3), "fast": (-1.0, 0.4)}) == (-1.0, -0.3)
+def test_worst_of_every_corner_in_any_order():
+    slow, slow_cold, fast = (749.96, 0.81), (748.10, 0.62), (772.99, 0.20)
+    assert flow_run.worst({"slow": slow, "slow_cold": slow_cold, "fast": fast}) == (748.10, 0.20)
+    assert flow_run.worst({"slow": fast, "slow_cold": slow, "fast": slow_cold}) == (748.10, 0.20)
+    assert flow_run.worst({"slow": slow_cold, "slow_cold": fast, "fast": slow}) == (748.10, 0.20)
+    assert flow_run.worst({"slow": (5.0, -0.3), "slow_cold": (6.0, 0.1), "fast": (-1.0, 0.4)}) == (-1.0, -0.3)
 
 
-def test_worst_needs_both_corners():
+def test_worst_needs_every_corner():
     with pytest.raises(flow_run.FlowError, match="fast"):
-        flow_run.worst({"slow": (749.96, 0.81)})
+        flow_run.worst({"slow": (749.96, 0.81), "slow_cold": (748.10, 0.62)})
+    with pytest.raises(flow_run.FlowError, match="slow_cold"):
+        flow_run.worst({"slow": (749.96, 0.81), "fast": (772.99, 0.20)})
+
+
+def test_slow_corners_take_max_rc_and_the_fast_one_min():
+    assert set(flow_run.CORNERS) == {"slow", "slow_cold", "fast"}
+    assert flow_run.CORNERS["slow"].endswith(".max.calibre")
+    assert flow_run.CORNERS["slow_cold"].endswith(".max.calibre")
+    assert flow_run.CORNERS["fast"].endswith(".min.calibre")
 
 
 def test_no_work_folder_is_a_usage_error(monkeypatch):
