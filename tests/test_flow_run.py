@@ -97,3 +97,7 @@ def test_slow_corners_take_max_rc_and_the_fast_one_min():
 def test_no_work_folder_is_a_usage_error(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert flow_run.main(["run.py"]) == 2
+
+
+def test_report_with_extraction_and_paths_reads_its_own_slacks():
+    assert flow_run.parse_slacks(case("flow_timing_fast_paths.log")) == (773.4288, 0.2151)

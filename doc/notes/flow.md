@@ -3,7 +3,7 @@
 The sinc3 decimator (rtl/sinc3_decimator.sv) is taken through the stock OpenROAD flow (ORFS) for
 sky130hd, from SystemVerilog to a routed and filled layout with its GDS. flow/config.mk holds the
 flow's settings and flow/constraint.sdc the constraints. flow/run.py runs the flow in a work folder
-outside the repository, times the final layout at the slow and fast corners, counts its
+outside the repository, times the final layout at two slow corners and a fast one, counts its
 violations and prints the three figures of the rows flow_setup, flow_hold and flow_route. It
 exits non-zero, with no figure, when a step fails or a report is missing or can't be read.
 
@@ -17,7 +17,6 @@ flow/config.mk explains.
 |---|---|
 | Die | 160 x 160 um |
 | Core | 150 x 150 um, 5 um inside the die |
-| Standard-cell area after routing | 11,026 um2, 50 % of the core |
 | Place density | 0.6 |
 | Power grid | the platform's own (met1 rails, met4 and met5 straps) |
 | Detailed-route seed | OR_SEED = 1 |
@@ -28,59 +27,90 @@ flow/config.mk explains.
 |---|---|
 | Clock clk | 976.5625 ns (1.024 MHz) |
 | Clock uncertainty | 0.2 ns setup, 0.05 ns hold |
-| Input delay (rst, bit_valid, bit_in) | 195.3125 ns max (20 % of the period), 0 min |
-| Output delay (word, word_valid) | 195.3125 ns max, 0 min |
+| bit_in | 1.0 ns min (dout_earliest), 195.3125 ns max, from the clock edge at the clk port |
+| rst, bit_valid | 0 min, 195.3125 ns max, from the clock's mean arrival at the registers |
+| word, word_valid | 0 min, 195.3125 ns max, from the clock's mean arrival at the registers |
 | Input driver | sky130_fd_sc_hd__buf_2 |
 | Output load | 10 fF |
 | Derate | 0.95 early, 1.05 late, on cells and nets |
 
-Port delays count from the ideal clock edge, so with the propagated tree the inputs' hold checks
-are set against the registers' full clock latency. The flow's hold repair covers them.
+bit_in is the modulator's dout. It changes once a period, after p2 falls, and p2 falls after clk
+rises at the modulator's clk pin, which is on the same net as the decimator's clk port. The SDC
+holds the earliest change as one value, dout_earliest = 1.0 ns after that edge. This counts the
+phase generator's lag from clk to p2 as zero and takes 1.0 ns as the least delay from p2 falling
+to dout crossing half of vddd that a comparator could give at any corner. It lies below every
+p2-to-dout figure measured so far, the smallest being 1.97 ns (comparator_decision at the ff_cold
+crossing, doc/notes/crossings.md), and below the clk-to-dout figures of the dout_timing bench
+(doc/datasheet.md). The largest input delay, 20 % of the period, lies far above the slowest
+clk-to-dout figure, so it leaves setup slack that no corner of the modulator can take away.
+
+rst and bit_valid come from registers of the chip on the same clock tree, so their delays, and
+those of the outputs, count from the mean arrival of the clock at the decimator's registers. The
+SDC sources /opt/signoff/sdc.tcl and takes at_mean_arrival as `signoff help timing` describes.
+Before the tree is built this is the clock edge itself. The flow therefore skips its own repair
+after clock tree synthesis (SKIP_CTS_REPAIR_TIMING = 1) and runs flow/post_cts.tcl in its place,
+which reads the SDC again with the tree built (its path passed as ELVASI_SDC, since the flow
+clears SDC_FILE by then), repairs timing and legalises the placement. The SDC written after that
+step carries the reference pin into the routing steps.
 
 ## Corners
 
-The flow repairs timing at two corners (CORNERS = slow fast) with a hold margin of 0.1 ns
-(HOLD_SLACK_MARGIN).
+The flow repairs timing at three corners (CORNERS = slow slow_cold fast) with a hold margin of
+0.1 ns (HOLD_SLACK_MARGIN).
 
-| Corner | Liberty |
-|---|---|
-| slow | sky130_fd_sc_hd__ss_100C_1v60 |
-| fast | sky130_fd_sc_hd__ff_n40C_1v95 |
+| Corner | Liberty | RC rules (sky130A/libs.tech/openlane) |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | rules.openrcx.sky130A.max.calibre |
+| slow_cold | sky130_fd_sc_hd__ss_n40C_1v60 | rules.openrcx.sky130A.max.calibre |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | rules.openrcx.sky130A.min.calibre |
 
-flow/run.py times each corner in its own OpenROAD session with only that corner's Liberty loaded,
-on 6_final.odb with the committed SDC, the propagated clock, the 5 % derate and the flow's
-6_final.spef. Note that this SPEF is one OpenRCX extraction with the platform's nominal rules, so
-both corners see the same wire parasitics. The slacks printed are the worst of the two corners.
-violations is the number of entries in the last detailed route's DRC report (5_route_drc.rpt)
-plus the nets that check_antennas reports on 6_final.odb.
+The flow itself extracts 6_final.spef with the platform's nominal rules, and flow/run.py does not
+use it. It times each corner in its own OpenROAD session on 6_final.odb with only that corner's
+Liberty loaded. The session extracts the routed layout again with the corner's rules from the
+PDK (OpenRCX, the max rules for both slow libraries and the min rules for the fast one), reads
+that SPEF, reads the committed SDC with the tree built, propagates the clock and reads the SPEF
+again, because a set_load read after the SPEF is timed wrongly until then. The slacks printed
+are the worst of the three corners. violations is the number of entries in the last detailed
+route's DRC report (5_route_drc.rpt) plus the nets that check_antennas reports on 6_final.odb.
 
 ## Results
 
-Run by `signoff sim signoff/elvasi.toml flow --corner tt` (`make flow`) on 2 cores, while other jobs
-shared the machine.
+Run by `signoff sim signoff/elvasi.toml flow --corner tt` (`make flow`) on 2 cores, on
+the commit "Decimator flow: rst, bit_valid and outputs from the clock's mean arrival, bit_in from a
+floor on dout's change, ss_n40C_1v60 timed, max and min RC rules; clk-to-dout bench". The path
+figures by input come from the same routed layout, timed in the same way with
+`report_checks -from` on each port.
 
-| Figure | slow | fast | Row |
-|---|---|---|---|
-| Setup slack | 749.96 ns | 772.99 ns | flow_setup, at least 0 |
-| Hold slack | 0.81 ns | 0.20 ns | flow_hold, at least 0 |
-| Route DRC and antenna violations | 0 | | flow_route, at most 0 |
+| Figure | slow | slow_cold | fast | Row |
+|---|---|---|---|---|
+| Setup slack | 751.14 ns | 746.91 ns | 773.43 ns | flow_setup, at least 0 |
+| Hold slack | 0.726 ns | 0.730 ns | 0.215 ns | flow_hold, at least 0 |
+| Hold slack from rst | 0.726 ns | 0.730 ns | 0.215 ns | |
+| Hold slack from bit_valid | 0.749 ns | 0.760 ns | 0.237 ns | |
+| Hold slack from bit_in | 0.931 ns | 0.797 ns | 0.875 ns | |
+| Hold slack to the outputs | 0.906 ns | 0.952 ns | 0.271 ns | |
+| Mean clock arrival at the registers | 1.010 ns | 1.203 ns | 0.393 ns | |
+| Route DRC and antenna violations | 0 | | | flow_route, at most 0 |
 
-The worst hold slack is at the D pins of the count and integ1 registers. Two runs of the script
-gave the same figures.
+The worst setup path starts at bit_in, whose 195.3 ns input delay sets it, and ends at word[24].
+The worst hold path runs from rst through its input buffer (a clkbuf_8) and one a21oi_1 to the
+D pin of word[2] at the fast corner. The flow's repair found no hold violation to mend, so no
+hold buffer was inserted. Without the dout_earliest floor, with bit_in at 0 from the clock edge,
+its hold slack at the fast corner would be about 0.13 ns negative on this layout before any repair.
 
 | Cells after routing | Count |
 |---|---|
 | Flip-flops (dfxtp_1) | 184 |
 | Combinational cells and inverters | 739 |
-| Timing-repair buffers | 40 |
-| Clock buffers and inverters | 31 |
-| Logic cells in all | 994 |
+| Timing-repair buffers | 38 |
+| Clock buffers and inverters | 32 |
+| Logic cells in all | 993 |
 | Tap cells | 280 |
-| Fill cells | 1,989 |
+| Fill cells | 1,976 |
 
-The flow took 121 s of wall time from Verilog to the final GDS, and the script 124 s with its
-final checks. The whole `signoff sim` run took 2 min 5 s. A later `make flow` gave the same
-figures in 2 min 9 s, 125 s of it in the flow.
+The standard-cell area after routing is 11,022 um2, 50 % of the core. The flow took 127 s of wall
+time from Verilog to the final GDS, and the script 132 s with its final checks. The whole
+`signoff sim` run took 2 min 12 s while other jobs shared the machine.
 
 ## Not run
 
