@@ -28,7 +28,7 @@ WORD_RATE = simulate.CLOCK_HZ / simulate.RATIO
 SKIPPED_WORDS = 8
 WORDS = 4096
 DC_WORDS = 32
-DC_POINTS = [step / 10 for step in range(-9, 10)]
+DC_POINTS = [step / 10 for step in range(-11, 12)]
 FIGURE_SIZE = (6.0, 3.4)
 BAND_HZ = 2000.0
 RESPONSE_POINTS = [10, 100, 250, 500, 1000, 1500, 2000, 2500, 3000, 3500, 3900, 4000, 4100, 6000, 8000]
@@ -147,23 +147,26 @@ def spectrum(parameters, work, image):
 
 
 def dc_transfer(parameters, work, image):
-    errors = []
+    """Signed dc error of the model over DC_POINTS, and the second integrator's largest state at each."""
+    errors, peaks = [], []
     for level in DC_POINTS:
         run = simulate.run(work / "dc", parameters, corner="tt", dc_a=level * simulate.FULL_SCALE,
                            periods=(3 + DC_WORDS) * simulate.RATIO + 1, seed=1)
         words = run.words[3:3 + DC_WORDS]
         mean = sum(words) / len(words) / 2 ** 23
         errors.append(100 * (mean * measure.DAC_LEVEL_A - level * simulate.FULL_SCALE) / simulate.FULL_SCALE)
+        peaks.append(run.peak("c"))
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     axis.plot(DC_POINTS, errors, marker="o", markersize=3)
-    axis.set_xlabel("dc input (FS)")
+    axis.axvspan(-1, 1, color="grey", alpha=0.12, linewidth=0)
+    axis.set_xlabel("dc input (FS), input range shaded")
     axis.set_ylabel("signed error (% FS)")
     axis.set_title(f"model at tt, mean of {DC_WORDS} decimated words x 12.5 uA less the input", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(image, dpi=100)
     plt.close(figure)
-    return errors
+    return errors, peaks
 
 
 def settling(folder, image):
@@ -213,13 +216,16 @@ def main(argv):
         parameters = characterise.parameters_from_log(read_log(log))
         work = ROOT / "build" / "doc" / "model"
         sndr, flat = spectrum(parameters, work, image_folder / "model_spectrum.png")
-        errors = dc_transfer(parameters, work, image_folder / "model_dc_error.png")
+        errors, peaks = dc_transfer(parameters, work, image_folder / "model_dc_error.png")
         settling(settling_folder, image_folder / "settling.png")
         response(image_folder / "decimator_response.png")
     except (runner.BenchError, measure.MeasureError, simulate.ModelError) as problem:
         raise SystemExit(f"plots: {problem}")
+    for level, error, peak in zip(DC_POINTS, errors, peaks):
+        print(f"plots: model at {level:+.1f} FS, dc error {error:+.3f} % FS, second integrator peak {peak:.1f} uA")
+    inside = [error for level, error in zip(DC_POINTS, errors) if abs(level) <= 1]
     print(f"plots: model sndr {sndr:.2f} dB after the decimator, {flat:.2f} dB in a flat band, "
-          f"dc error {min(errors):.3f} to {max(errors):.3f} % FS")
+          f"dc error {min(inside):.3f} to {max(inside):.3f} % FS within +-1 FS")
 
 
 def read_log(path):

@@ -12,10 +12,10 @@ set_load 0.01 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# bit_in is the modulator's dout, which changes once a period after p2 falls, and p2 falls after
-# clk rises at the modulator's pin, which shares the net of this block's clk port. The floor takes
-# the comparator's decision alone, below any p2-fall-to-dout delay it gives at any corner, and
-# counts the phase generator's lag from clk to p2 as zero.
+# bit_in is the modulator's dout, which changes once a period after p2 falls, and p2 falls at
+# least 4.01 ns after clk rises at the modulator's pin, which shares the net of this block's clk
+# port (ff_hot at -40 C). The floor lies below that lag alone, so it holds whatever the comparator's
+# own delay after p2.
 set dout_earliest 1.0
 set_input_delay -min $dout_earliest -clock clk [get_ports bit_in]
 set_input_delay -max [expr {0.2 * $period}] -clock clk [get_ports bit_in]

@@ -34,15 +34,16 @@ flow/config.mk explains.
 | Output load | 10 fF |
 | Derate | 0.95 early, 1.05 late, on cells and nets |
 
-bit_in is the modulator's dout. It changes once a period, after p2 falls, and p2 falls after clk
-rises at the modulator's clk pin, which is on the same net as the decimator's clk port. The SDC
-holds the earliest change as one value, dout_earliest = 1.0 ns after that edge. This counts the
-phase generator's lag from clk to p2 as zero and takes 1.0 ns as the least delay from p2 falling
-to dout crossing half of vddd that a comparator could give at any corner. It lies below every
-p2-to-dout figure measured so far, the smallest being 1.97 ns (comparator_decision at the ff_cold
-crossing, doc/notes/crossings.md), and below the clk-to-dout figures of the dout_timing bench
-(doc/datasheet.md). The largest input delay, 20 % of the period, lies far above the slowest
-clk-to-dout figure, so it leaves setup slack that no corner of the modulator can take away.
+bit_in is the modulator's dout. It changes once a period, after p2 falls, and p2 falls after
+clk rises at the modulator's clk pin, which is on the same net as the decimator's clk port. The SDC
+holds the earliest change as one value, dout_earliest = 1.0 ns after that edge. The phase
+generator's lag from clk rising to p2 falling is at least 4.01 ns, at ff_hot and -40 C, and dout
+then follows p2 by at least 0.45 ns, so dout changes 4.47 ns after clk at the earliest (dout_timing
+bench, doc/datasheet.md). The floor lies below the phase generator's lag alone, so it holds for any
+delay of the comparator after p2, including a faster comparator than today's (the smallest
+comparator_decision figure so far is 1.97 ns, at the ff_cold crossing). The largest input delay,
+20 % of the period, lies far above the slowest clk-to-dout figure (13.63 ns), so it leaves setup
+slack that no corner of the modulator can take away.
 
 rst and bit_valid come from registers of the chip on the same clock tree, so their delays, and
 those of the outputs, count from the mean arrival of the clock at the decimator's registers. The
