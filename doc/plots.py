@@ -137,8 +137,8 @@ def spectrum(parameters, work, image):
     axis.set_ylim(-160, 0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS")
-    axis.set_title(f"model at tt, -6 dBFS at 500 Hz, {WORDS} words, Hann: SNDR {sndr:.1f} dB "
-                   f"(flat band {flat:.1f} dB)", fontsize=9)
+    axis.set_title(f"model at tt, -6 dBFS at 500 Hz, {WORDS} words, Hann\n"
+                   f"SNDR {sndr:.1f} dB after the decimator, {flat:.1f} dB in a flat band", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(image, dpi=100)
