@@ -113,6 +113,18 @@ The standard-cell area after routing is 11,022 um2, 50 % of the core. The flow t
 time from Verilog to the final GDS, and the script 132 s with its final checks. The whole
 `signoff sim` run took 2 min 12 s while other jobs shared the machine.
 
+## Design failures
+
+- The first constraints set a minimum input delay of 0 from the ideal clock edge on every input.
+  With the propagated tree, each input's hold check then ran against the registers' whole clock
+  latency, and the worst hold slack was 0.20 ns, at bit_valid at the fast corner. The constraints
+  now follow the sources: bit_in from the modulator's measured timing with a floor, rst and
+  bit_valid from the clock's mean arrival.
+- Both timing corners read the flow's one SPEF, extracted with the platform's nominal rules, and the
+  slow library at -40 C was not timed. Each corner is now extracted with the PDK's max or min rules
+  in its own session, and ss_n40C_1v60 is timed and repaired beside ss_100C_1v60. It gives the
+  worst setup slack (746.91 ns against 751.14 ns).
+
 ## Not run
 
 The layout is not checked by KLayout's or Magic's DRC decks, and no LVS is run, because the

@@ -114,3 +114,12 @@ for all 24 samples, and the model's residuals were -10.74 to 6.76 nA.
 | tt | -24.34 to 83.73 | -3 to 1 | -10.30 to 6.35 |
 | ss_cold | -24.27 to 83.60 | -3 to 1 | -10.74 to 6.05 |
 | ff_hot | -23.44 to 84.20 | -3 to 1 | -9.73 to 6.76 |
+
+## Design failures
+
+- The first procedure dropped the three fill words before any check, so a record whose fill words
+  were out of range (33554431, -33554432, 99999999999) gave a code and exit status 0. A fill word
+  is not a word of the filter, and such a record comes from a broken capture. Every line is now
+  checked against -2^24 to 2^24 - 1 before the fill is dropped, and pytest holds the three cases.
+- `--offset-na nan` ran the model with a NaN offset. The model options now take finite numbers
+  only.
