@@ -42,14 +42,40 @@ The decimator's pins are listed under its interface below.
 
 ## Operating conditions
 
-| Parameter | Min | Typ | Max | Unit |
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| vdda, vddd | | 1.71 | 1.8 | 1.89 | V |
+| Temperature | | -40 | 27 | 85 | C |
+| Input current, differential | full scale equals the reference current | -10 | | 10 | uA |
+| Source resistance at each pin | with 2 pF or more to vss | 1 | | | MOhm |
+| Reference current into iref | see the operating range below | 9 | 10 | 11 | uA |
+| Clock | 50 % duty, see the operating range below | 0.9216 | 1.024 | 1.1264 | MHz |
+
+The feedback levels are mirrored from iref, so full scale (0.8 of the 12.5 uA level at 10 uA) and
+the word's scale follow the reference current. The band and the word rate follow the clock
+(clock / 512 and clock / 256).
+
+### Operating range
+
+Every figure under Electrical characteristics was run at 10 uA and 1.024 MHz. At the ends of the
+iref and clock ranges above, only the DC transfer was run, at tt with +-0.5 FS (+-5 uA) and 160
+clock periods, on the extracted first integrator and trim DAC, with the bits read and averaged as
+in the DC transfer row. Its error is given against the nominal full scale of 10 uA and against a
+full scale equal to iref.
+
+| iref (uA) | Clock (MHz) | Bit mean at +0.5 and -0.5 FS | Error against 10 uA full scale (% FS) | Error against a full scale of iref (% FS) |
 |---|---|---|---|---|
-| vdda, vddd | 1.71 | 1.8 | 1.89 | V |
-| Temperature | -40 | 27 | 85 | C |
-| Input current, differential | -10 | | 10 | uA |
-| Source impedance at each pin | 1 MOhm and 2 pF or higher | | | |
-| Reference current into iref | | 10 | | uA |
-| Clock | | 1.024 | | MHz |
+| 9 | 0.9216 | 0.44423, -0.44375 | 5.53, 5.47 | 0.027, 0.087 |
+| 9 | 1.1264 | 0.44375, -0.44375 | 5.47, 5.47 | 0.087, 0.087 |
+| 11 | 0.9216 | 0.36394, -0.36346 | 4.51, 4.57 | 0.038, 0.022 |
+| 11 | 1.1264 | 0.36346, -0.36346 | 4.57, 4.57 | 0.022, 0.022 |
+
+The error against a full scale of iref stays within 0.09 % FS at the four corners of the range,
+against 0.12 % FS at 10 uA and 1.024 MHz, so the loop works there and its gain follows iref as
+designed. The figures come from run C below.
+
+The range is stated only as far as it was run. Beyond it, and for every other figure at these
+ends, nothing was run.
 
 ## Electrical characteristics
 
@@ -58,29 +84,64 @@ capacitance) and ff_hot (1.89 V, 85 C, low), and over 8 fixed-seed mismatch samp
 where the row has them. Typ is tt without mismatch. "Extracted" means the first integrator and trim
 DAC as Magic extracted them from their layouts, inside the schematic of the other blocks. "CI run"
 is `.ci/run` on a clean clone of the commit "Test of the blocks deck's new drive schedule", as in
-the README. The other runs are named by
-their command.
+the README. The other runs are listed below the table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
 | DC transfer error | +-0.5 FS, triangular mean of bits 32 to 159, magnitude | 0 | 0.12, 0.06 | 0.12 | % FS | extracted | CI run |
-| DC transfer error | -0.9 to +0.9 FS, mean of 32 words, signed | -0.091 | | 0.123 | % FS | model, tt | `make datasheet-plots` |
-| SNDR | -6 dBFS at 500 Hz, 1 Hz to 2 kHz, after the decimator | 62.42 | 62.64 | | dB | model | CI run |
+| DC transfer error | -1.0 to +1.0 FS, mean of 32 words, signed | -0.103 | | 0.134 | % FS | model, tt | D |
+| SNDR after the decimator | -6 dBFS at 500 Hz, 1 Hz to 2 kHz of the words, so weighted by the sinc3 response | 62.42 | 62.64 | | dB | model | CI run |
+| SNDR in a flat band | the same input, 1 Hz to 2 kHz of the bit stream, every frequency weighted alike | 60.34 | 60.56 | | dB | model | A |
 | Input-referred noise | 1 Hz to 2 kHz, estimate from .noise, -40, 27 and 85 C | 3.15 | 3.36 | 3.67 | nA rms | extracted | CI run |
-| Offset before trim | 27 C at each corner's process, 8 samples | -31.4 | | 97.3 | nA | extracted | CI run |
-| Offset after trim | trim set at 27 C and 1.8 V, read at the corner, 8 samples | 0.59 | | 19.7 | nA | extracted | CI run |
+| Offset before trim | at each corner's own temperature and supply, 8 samples | -31.4 | | 97.3 | nA | extracted | CI run |
+| Offset before trim | 27 C and 1.8 V with each corner's process, 8 samples | -24.34 | | 84.20 | nA | extracted | CI run |
+| Offset after trim, magnitude | trim set at 27 C and 1.8 V with the corner's process, read at the corner's own temperature and supply, 8 samples | 0.59 | | 19.7 | nA | extracted | CI run |
 | Trim step | each of 31 steps | 24.66 | | 25.21 | nA | extracted | CI run |
 | First integrator settling to 0.1 % | step to the peak state, -40, 27 and 85 C | 152.6 | 178.9 | 348.5 | ns | extracted | CI run |
-| Analog supply current | tt, average over whole periods | | 428.6 | | uA | extracted | CI run |
+| Analog supply current | +0.5 FS, average over 16 whole periods, -40, 27 and 85 C, iref's own 10 uA not counted | 423.3 | 428.6 | 438.2 | uA | extracted | B |
+| Digital supply current (vddd) | as above | 7.98 | 8.38 | 9.66 | uA | extracted | B |
 | Model against transistors | +-0.5 FS, difference of triangular means | 0 | 0.06, 0.18 | 0.24 | % FS | model and extracted | CI run |
-| Comparator decision after p2 falls | nominal | 4.46 | | 4.92 | ns | schematic | CI run |
+| clk rising to dout, earliest change | both edges of dout at half of vddd, -40, 27 and 85 C | 4.47 | 6.82 | | ns | extracted | B |
+| clk rising to dout, latest change | as above | | 8.03 | 13.63 | ns | extracted | B |
+| Comparator decision after p2 falls | comparator testbench, nominal | 4.46 | | 4.92 | ns | schematic | CI run |
 | Non-overlap of p1 and p2 | 8 samples | 6.42 | | | ns | schematic | CI run |
 
-Where typ holds two values, they are at -0.5 and +0.5 FS.
+Where typ holds two values, they are at -0.5 and +0.5 FS. The other runs are:
+
+| Run | Command | Commit |
+|---|---|---|
+| A | `signoff sim crossings/crossings.toml model_parameters --corner tt,ss_cold,ff_hot -j 2 --out DIR`, then `python3 doc/plots.py sndr DIR/spec/model_parameters/CORNER/command.log` for the three corners | "Decimator response, group delay and flat-band SNDR in the datasheet generator, with tests" |
+| B | `signoff sim signoff/elvasi.toml supply dout_timing --corner tt,ss_cold,ff_hot --at temp=-40,27,85 -j 2` | "Flow note: the input constraints, three timing corners with their RC rules, and each corner's slack" |
+| C | `signoff sim signoff/elvasi.toml operating_range --corner tt --at iref_ua=9,11 --at clock_hz=0.9216e6,1.1264e6 -j 2`, and the same with `--at input_fs=-0.5` | "Bench of the dc transfer at another reference current or clock, floor of dout's change stated from the clk-to-p2 lag, model dc error to 1.1 FS" |
+| D | `make datasheet-plots` | "Tester and flow notes: the failures found and their mends" |
+
+Run A repeats the SNDR row's own recipe (2048 words after 8, seed 1) and gave 62.42 to 62.65 dB
+after the decimator, beside the flat-band figures. Run B's analog supply current at tt and 27 C,
+428.58 uA, repeats the CI run's.
+
+The dout_timing testbench runs the whole modulator from a supply ramp at +0.5 FS with the clock
+through a sky130_fd_sc_hd__buf_2, and loads dout with a sky130_fd_sc_hd__inv_1 in place of the
+decimator's input (the routed decimator has a clkdlybuf4s15_1 on bit_in). It reads 16 periods
+after the start. p2 falls 4.01 to 10.94 ns after clk rises, and dout follows p2 by at least
+0.45 ns. The comparator testbench's decision row is longer because it reads d at 90 % of its
+swing after inputs as small as 20 nA. The earliest change is at ff_hot and -40 C (the ff_cold
+crossing), the latest at ss_cold and 85 C.
+
+### Input range
+
+Transistor runs reach +-0.9 FS. The rows above run at +-0.5 FS, and `make run_full_scale` ran
++-0.9 FS at tt and ss_cold on the schematic, where the smallest memory currents were 20.3 uA of
+55 uA in the first integrator and 11.1 uA of 20 uA in the second, with error_pct of 0.024 % FS
+(doc/notes/recorded_runs.md). Nothing beyond +-0.9 FS was run on transistors. The model at tt
+(run D) follows the input to +-1.0 FS, where the second integrator's largest state is 24.8 uA of
+the 40 uA that one of its cells can hold. At -1.1 FS that state reaches the 40 uA at which the
+model clips a cell, so the model does not show the loop beyond +-1.0 FS.
+
+### Plots
 
 The model's spectrum at tt, its dc error over the input range, and the settling of the extracted
 first integrator at tt and 27 C are below. They are written by doc/plots.py through `make
-datasheet-plots`.
+datasheet-plots` (run D).
 
 ![model spectrum](img/model_spectrum.png)
 ![model dc error](img/model_dc_error.png)
@@ -98,8 +159,8 @@ The offset is trimmed once, on the tester, at 27 C and 1.8 V. With the trim code
 input zeroed, the decimator is reset and at least 19 words are recorded. tester/trim.py drops the
 first 3, averages the rest, converts the mean to an offset (mean / 2^23 x 12.5 uA) and writes the
 nearest code, -offset / 25 nA, with its five bits. It refuses a record of fewer than 16 words after
-the fill, a word that does not parse, a word at the rail and a code outside -16 to 15.
-doc/notes/tester.md gives the steps and the model runs made with each mismatch sample's offset.
+the fill, a line that is not a decimal 25-bit word (the fill included), a word at the rail and a
+code outside -16 to 15. doc/notes/tester.md gives the steps and the model runs made with each mismatch sample's offset.
 
 ## Decimator
 
@@ -119,10 +180,62 @@ kernel, from -2^23 (all zeros) to +2^23 (all ones), so full scale (0.8 of the fe
 
 Every register is reset, and a second channel can share the clock through bit_valid. The bench
 around the model (`make decimator`) compared every word with a reference computed in Python from
-the same bit streams and found 0 failures, and the reset test in Icarus found 0 unknown outputs, both in the CI run.
-The OpenROAD flow on sky130hd (the `flow` bench of the CI run) routed the block in a 150 x 150 um core with 0 route
-and antenna violations, 749.96 ns of setup slack and 0.20 ns of hold slack, the worst of the
-ss_100C_1v60 and ff_n40C_1v95 libraries with a 5 % derate (doc/notes/flow.md).
+the same bit streams and found 0 failures, and the reset test in Icarus found 0 unknown outputs,
+both in the CI run.
+
+### Response
+
+The kernel is three boxcars of 256 bits, 766 taps long. Its magnitude at an input frequency f is
+|sin(256 pi f / fclk) / (256 sin(pi f / fclk))|^3, with nulls at every multiple of the 4 kHz word
+rate. The words lag the bit stream by the kernel's centre, 382.5 clock periods (373.5 us at
+1.024 MHz). An input above 2 kHz folds into the band of the words, attenuated by the response at
+its own frequency. The table and the plot are written by `python3 doc/plots.py response` (also
+part of `make datasheet-plots`).
+
+| Input (Hz) | Gain (dB) | Word frequency (Hz) |
+|---|---|---|
+| 10 | -0.00 | 10 |
+| 100 | -0.03 | 100 |
+| 250 | -0.17 | 250 |
+| 500 | -0.67 | 500 |
+| 1000 | -2.74 | 1000 |
+| 1500 | -6.33 | 1500 |
+| 2000 | -11.77 | 2000 |
+| 2500 | -19.64 | 1500 |
+| 3000 | -31.36 | 1000 |
+| 3500 | -51.38 | 500 |
+| 3900 | -95.49 | 100 |
+| 4000 | null | 0 |
+| 4100 | -96.79 | 100 |
+| 6000 | -40.39 | 2000 |
+| 8000 | null | 0 |
+
+![decimator response](img/decimator_response.png)
+
+The band edge loses 11.77 dB, so the decimated words weigh the modulator's noise by the response
+as well as the signal. The SNDR row is read on the words and is therefore sinc3-weighted. The flat
+band figure beside it reads the same record's bit stream over 1 Hz to 2 kHz with every frequency
+weighted alike, as a filter flat to 2 kHz would, and is about 2.1 dB lower. The input-referred
+noise row alone (3.15 to 3.67 nA rms) gives a flat-band SNR of 59.7 to 61.0 dB against the
+3.54 uA rms of a -6 dBFS sine.
+
+### Timing
+
+The OpenROAD flow on sky130hd (the `flow` bench, `make flow`) routed the block in a 150 x 150 um
+core with 0 route and antenna violations. It times the routed layout at ss_100C_1v60 and
+ss_n40C_1v60 with the PDK's max RC rules and at ff_n40C_1v95 with its min rules, with a 5 %
+derate. bit_in is constrained from the modulator's timing (at least 1.0 ns after clk rises at the
+pin, below the 4.47 ns measured above), and rst, bit_valid and the outputs from the clock's mean
+arrival at the registers (doc/notes/flow.md).
+
+| Figure | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| Setup slack | 751.14 ns | 746.91 ns | 773.43 ns |
+| Hold slack | 0.726 ns | 0.730 ns | 0.215 ns |
+
+These figures come from `signoff sim signoff/elvasi.toml flow --corner tt` on the commit "Decimator
+flow: rst, bit_valid and outputs from the clock's mean arrival, bit_in from a floor on dout's
+change, ss_n40C_1v60 timed, max and min RC rules; clk-to-dout bench", on the routed layout.
 
 ## Open items
 
@@ -133,5 +246,4 @@ ss_100C_1v60 and ff_n40C_1v95 libraries with a 5 % derate (doc/notes/flow.md).
 - The extracted first integrator settles about twice as slowly as its schematic, and leaks about
   2.7 times as much a period (6.5e-4 at tt extracted in the CI run, against 2.4e-4 on the schematic
   from `make compare_minus6dbfs`). Both still meet their rows.
-- The decimator's timing uses one nominal parasitic extraction at both corners, and the slow
-  corner at -40 C is not timed.
+- The reference current and clock ranges rest on the DC transfer alone, at tt and +-0.5 FS.
