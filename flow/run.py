@@ -125,6 +125,9 @@ def check_tools():
     for tool in ("openroad", "yosys", "make"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
+    for rules in sorted(set(CORNERS.values())):
+        if not (RC_RULES / rules).is_file():
+            raise FlowError(f"the RC rules {RC_RULES / rules} are missing")
 
 
 def run(folder):
@@ -143,8 +146,6 @@ def run(folder):
     script.write_text(CHECK_TCL)
     slacks = {}
     for corner, rules in CORNERS.items():
-        if not (RC_RULES / rules).is_file():
-            raise FlowError(f"the RC rules {RC_RULES / rules} are missing")
         env["FINAL_CHECK"] = corner
         env["FINAL_RC_RULES"] = str(RC_RULES / rules)
         text = make(work, work / f"timing_{corner}.log", "run", f"RUN_SCRIPT={script}",

@@ -101,3 +101,15 @@ def test_no_work_folder_is_a_usage_error(monkeypatch):
 
 def test_report_with_extraction_and_paths_reads_its_own_slacks():
     assert flow_run.parse_slacks(case("flow_timing_fast_paths.log")) == (773.4288, 0.2151)
+
+
+def test_missing_rc_rules_fail_before_the_flow(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow_run, "RC_RULES", tmp_path)
+    monkeypatch.setattr(flow_run.shutil, "which", lambda tool: "/bin/" + tool)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    (tmp_path / "Makefile").write_text("")
+    with pytest.raises(flow_run.FlowError, match="RC rules"):
+        flow_run.check_tools()
+    for rules in set(flow_run.CORNERS.values()):
+        (tmp_path / rules).write_text("")
+    flow_run.check_tools()
