@@ -41,9 +41,9 @@ generator's lag from clk rising to p2 falling is at least 4.01 ns, at ff_hot and
 then follows p2 by at least 0.45 ns, so dout changes 4.47 ns after clk at the earliest (dout_timing
 bench, doc/datasheet.md). The floor lies below the phase generator's lag alone, so it holds for any
 delay of the comparator after p2, including a faster comparator than today's (the smallest
-comparator_decision figure so far is 1.97 ns, at the ff_cold crossing). The largest input delay,
-20 % of the period, lies far above the slowest clk-to-dout figure (13.63 ns), so it leaves setup
-slack that no corner of the modulator can take away.
+comparator_decision figure so far is 1.97 ns, at the ff_cold crossing). The max input delay,
+20 % of the period, lies far above the slowest clk-to-dout figure (13.63 ns, ss_cold at 85 C), so
+the setup check at bit_in is pessimistic.
 
 rst and bit_valid come from registers of the chip on the same clock tree, so their delays, and
 those of the outputs, count from the mean arrival of the clock at the decimator's registers. The
