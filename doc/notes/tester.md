@@ -38,9 +38,13 @@ The command refuses a record in the cases below. It then prints a message that b
 |---|---|
 | Record too short | fewer than 16 words after the fill |
 | Garbled word | a line that is not a decimal integer |
+| Not a 25-bit word | a line outside -2^24 to 2^24 - 1, checked on every line before the fill is dropped |
 | Saturated word | a word after the fill with a magnitude of 2^23 or more, the modulator or filter at its rail |
 | Out of range | a code outside -16 to 15, an offset beyond the trim range |
 | Missing file | the word file cannot be read |
+
+With `--model`, an `--offset-na` or `--step-na` that is not a finite number (nan, inf) is refused
+by the argument parser, which exits with status 2.
 
 ## Minimum record
 
@@ -110,3 +114,12 @@ for all 24 samples, and the model's residuals were -10.74 to 6.76 nA.
 | tt | -24.34 to 83.73 | -3 to 1 | -10.30 to 6.35 |
 | ss_cold | -24.27 to 83.60 | -3 to 1 | -10.74 to 6.05 |
 | ff_hot | -23.44 to 84.20 | -3 to 1 | -9.73 to 6.76 |
+
+## Design failures
+
+- The first procedure dropped the three fill words before any check, so a record whose fill words
+  were out of range (33554431, -33554432, 99999999999) gave a code and exit status 0. A fill word
+  is not a word of the filter, and such a record comes from a broken capture. Every line is now
+  checked against -2^24 to 2^24 - 1 before the fill is dropped, and pytest holds the three cases.
+- `--offset-na nan` ran the model with a NaN offset. The model options now take finite numbers
+  only.
