@@ -13,7 +13,7 @@ CROSSINGS := ss_hot:85 ff_cold:-40 ff_cold_low_supply:-40 ss_low_passives:-40 ff
 CROSSING_BENCHES := bias trim dac comparator comparator_offset phases settling stability
 
 .PHONY: sim test pytest layout extracted signoff stability settling noise supply offset timing pin-resistance flow \
-	plots headroom crossings run_offset_drift run_full_scale run_minus6dbfs compare_minus6dbfs decimator trim datasheet-plots clean
+	plots headroom crossings dout-timing operating-range run_offset_drift run_full_scale run_minus6dbfs compare_minus6dbfs decimator trim datasheet-plots clean
 
 # signoff sim judges the bench's rows too, so the run counts as working when it printed its dc
 # error, whatever the verdict
@@ -143,6 +143,17 @@ run_minus6dbfs:
 	@grep -h '^bit stream: ' build/runs/minus6dbfs/spec/transfer/*/command.log | cut -d' ' -f3 > build/runs/minus6dbfs/bits.txt
 	@test -s build/runs/minus6dbfs/bits.txt || { echo "make run_minus6dbfs: no bit stream" >&2; exit 1; }
 	@echo "make run_minus6dbfs: bit stream in build/runs/minus6dbfs/bits.txt, held currents in build/runs/minus6dbfs/spec/transfer/*/held.csv"
+
+# the datasheet's timing, supply and operating-range figures, from benches that carry no row
+dout-timing: extracted
+	@echo "make dout-timing: vdda and vddd current and clk to dout at the pin, three corners at -40, 27 and 85 C"
+	signoff sim crossings/crossings.toml supply dout_timing --corner tt,ss_cold,ff_hot --at temp=-40,27,85 -j $(JOBS) \
+	  --out build/runs/dout_timing
+
+operating-range: extracted
+	@echo "make operating-range: dc transfer at tt at +-0.5 FS with iref at 9 and 11 uA and the clock at 0.9216 and 1.1264 MHz"
+	signoff sim crossings/crossings.toml operating_range --corner tt --at iref_ua=9,11 --at clock_hz=0.9216e6,1.1264e6 \
+	  --at input_fs=-0.5,0.5 -j $(JOBS) --out build/runs/operating_range
 
 trim:
 	@echo "make trim: tester procedure on the ideal model with an offset of $(TRIM_OFFSET_NA) nA at zero input"
