@@ -47,17 +47,11 @@ The comparator has not been mended for these cases yet. Every other row holds at
 
 ## Headroom
 
-`make headroom` runs benches/headroom.sp with `--schematic` at the three sign-off corners at -40, 27 and 85 C and at each crossing (build/signoff/headroom and build/signoff/headroom-CROSSING). It prints the smallest Vds - Vdsat of each device group of the first integrator at the peak state, against the 100 mV budget of the plan.
-
-| Case | Peak (uA) | Memory (mV) | Cascode (mV) | Node source (mV) | Input stage (mV) |
-|---|---|---|---|---|---|
-| tt, -40 / 27 / 85 C | 93.7 | 154.9 / 169.0 / 178.3 | 323.4 / 215.4 / 131.1 | 134.4 / 153.7 / 170.1 | 172.4 / 186.7 / 157.6 |
-| ss_cold, -40 / 27 / 85 C | 92.5 | 181.3 / 197.6 / 208.5 | 308.2 / 197.2 / 110.4 | 138.9 / 158.5 / 174.6 | 199.3 / 215.9 / 136.1 |
-| ff_hot, -40 / 27 / 85 C | 95.0 | 131.8 / 144.0 / 151.7 | 335.4 / 230.0 / 148.0 | 129.4 / 149.2 / 165.9 | 149.1 / 161.2 / 168.3 |
-| ss_hot | 92.6 | 208.5 | 110.4 | 174.6 | 136.1 |
-| ff_cold | 95.0 | 131.8 | 335.4 | 129.4 | 149.1 |
-| ff_cold_low_supply | 94.9 | 131.0 | 336.2 | 126.9 | 148.2 |
-| ss_low_passives | 92.5 | 181.2 | 308.2 | 138.5 | 199.2 |
-| ff_high_passives | 94.7 | 151.7 | 148.0 | 165.8 | 168.3 |
-
-The first cut kept only 92.6 mV on the cascodes at ss_hot and 96.8 mV on the input stages at ff_cold. Shortening the cascodes to L=0.35 and lengthening the bias units (doc/notes/integrator1.md) brought every group above 110 mV, and the smallest margin is now the cascode's 110.4 mV at ss_hot. The headroom bench probes devices, so it stays a schematic figure and is not a row of CI.
+`make headroom` runs benches/headroom.sp with `--schematic` at the three sign-off corners at -40, 27
+and 85 C and at each crossing (build/signoff/headroom and build/signoff/headroom-CROSSING). It
+prints the smallest Vds - Vdsat of every biased device group of the first integrator at the peak
+state, and of the second integrator's regulating amplifiers, against the 100 mV budget of the plan.
+Its table and the mends that it led to are in doc/notes/integrator1.md. Every group keeps 100 mV
+or more at every case except the copy cascodes, which keep 58.2 mV at ss_hot (listed in
+signoff/pending). The tightest of the rest are the regulating amplifiers' tails at ss_low_passives
+(108.7 mV) and their feedback devices at ss_hot (100.1 mV).

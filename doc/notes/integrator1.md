@@ -22,6 +22,29 @@ steered and cancels. The same bench then gave 68 to 78 ns at tt (schematic,
 `signoff sim signoff/elvasi.toml settling --corner tt`), with every headroom margin at or above
 113 mV.
 
+## Settling read differentially
+
+The settling bench places a replica of one memory finger on each gate of cell a, with its drain at
+vx, and judges settle_ns on the difference of the two currents. It also prints each side's own
+figure (settle_p_ns, settle_n_ns). The side that steps down to about 19 uA at the peak state settles
+about twice as slowly as the side at 94 uA, because its transconductance is lower against the same
+8 pF. An earlier bench read side p alone and gave 84.8 ns at tt and 27 C on the schematic, where the
+difference gives 167.9 ns and side n 188.9 ns. The model's SETTLE1 comes from the same differential
+figure.
+
+## Diode switch for the 8 pF cells
+
+The diode switch (W=1 with a W=0.5 dummy) was sized against the 1 pF of the first memory
+capacitors and kept when they grew to 8 pF. Against about 200 fF of wiring on np and nn its
+resistance rang at ss_cold and -40 C. The switch is now W=4 with a W=2 dummy in both cells of the
+first integrator. On the schematic at ss_cold the differential settle_ns went from 212.6 to 184.1 ns
+at -40 C and from 204.1 to 205.9 ns at 27 C, and side p from 256.0 to 76.7 ns at -40 C (`signoff
+sim signoff/elvasi.toml settling --schematic --corner ss_cold --at temp=-40,27`, on scratch copies
+with each size). The switch charge is common to both sides to first order, and the offset rows
+stay inside their limits (tt, 8 samples, schematic: untrimmed -33.9 to 89.5 nA, trimmed 10.9 nA at
+most). p1a and p2a now carry about 15 fF of switch gates in the first integrator against the 200 fF
+that the phase_edge row drives.
+
 ## Noise
 
 The noise row is an estimate from `.noise` (doc/noise_estimate.md). The first cut gave 6.9 to 8.1
@@ -75,18 +98,76 @@ the regulated common gates, so 1 Mohm takes 0.34 nA of differential current, 0.0
 ## Headroom at the crossings of the corners
 
 The headroom bench (`make headroom`, schematic, since an extracted netlist renames its devices)
-prints the smallest Vds - Vdsat of the memory devices, their cascodes, the node sources and
-feedforward devices, and the input stages at the peak state. In the first full sign-off run two
-groups fell short of the plan's 100 mV at the crossings: the memory cascodes kept 92.6 mV with the
-ss process at 85 C, and the input stages 96.8 mV with the ff process at -40 C. vx rises with
-temperature (0.26 V at ff and -40 C, 0.39 V at ss and 85 C), so the cascodes, which sit between a
-memory gate voltage and vx, are squeezed when hot, and the pin-bias devices, whose drains sit at vx,
-when cold.
+prints the smallest Vds - Vdsat of each biased device group of the first integrator at the peak
+state: the memory devices and their cascodes, the sense and copy devices, the node sources and
+their cascodes, the feedforward mirror, the regulating amplifiers' tails, pairs and loads, and the
+input stages' common gates, pin-bias units and pin amplifiers. It also prints the tails and pairs of
+the second integrator's regulating amplifiers. The plan asks for 100 mV on every saturated device
+at the peak state.
 
-The cascodes are now L=0.35 in place of 0.5, which lowers their saturation voltage and gave 110 mV
-at ss and 85 C. The nb units are now W=4 L=8 (bias_mirror.md), whose lower saturation voltage gave
-the pin-bias devices 136 mV or more. With both changes every group keeps at least 110 mV at the
-three corners at -40, 27 and 85 C and at the five crossings (doc/notes/crossings.md).
+In the first full sign-off run two groups fell short at the crossings: the memory cascodes kept
+92.6 mV with the ss process at 85 C, and the input stages 96.8 mV with the ff process at -40 C. The
+cascodes went from L=0.5 to L=0.35 and the nb units to W=4 L=8 (bias_mirror.md), which brought
+both above 110 mV. The bench then covered only those groups.
+
+### The regulating amplifiers
+
+Once the bench covered every biased device, the regulating amplifiers' tails showed 78 mV at
+ss_cold and -40 C (Vds 0.221 V against Vdsat 0.143 V), and the feedback device of the pair (gate on
+the memory drain, drain on the cascode gate) 75 mV at ss_cold and 85 C, 49 mV in the second
+integrator. The tail node sits a source-gate voltage of the pair above vx, and the cascode gate a
+gate-source voltage of the cascode above it. A wider pair lowers the tail node and gives the tail
+room when cold, but costs the feedback device its room when hot by about as much, because the
+pair's Vsg - Vdsat changes little with its size (0.84 to 0.89 V at ss and 85 C for W/L from 1 to
+16 at 1.25 uA, scratch operating points). Only a lower cascode gate voltage gives both. A shorter
+cascode raises it in this kit (L=0.25 and 0.18 give 13 and 31 mV more than L=0.35 at 94 uA), and
+twice the width lowers it by 35 mV.
+
+| Attempt | Pair, cascode | Tail at ss_cold, -40 C | Feedback device at ss_cold, 85 C |
+|---|---|---|---|
+| first cut | one W=4 L=1 a side, cascode W = memory | 78.1 mV | 74.8 mV (49.0 in integrator2) |
+| 1 | W=8 L=1 (four per tail finger), the same cascode | 99.9 | 64.1 (48.9) |
+| 2 | W=12 L=1, the same cascode | 117.4 | 49.2 (41.1) |
+| 3 | W=4.5 per tail finger, cascode twice the memory width | 117.4 | 89.4 (89.7) |
+| kept | W=3 per tail finger, cascode twice the memory width | 108.7 | 100.1 (100.5) |
+
+The runs were `signoff sim crossings/crossings.toml headroom --schematic --corner ss_cold,ff_hot
+--at temp=-40,85` on scratch copies of the cells. The kept sizes gave a phase margin of 71.8 to
+77.6 degrees (`stability`, the same as before, since the input stage sets the worst one) and
+settling within 0.5 % of the former figures on the schematic.
+
+The copy and sense cascodes stayed at L=0.5 when the memory cascodes went to L=0.35, so their
+sources no longer sat at the memory drain. They are now at the memory cascode's density (two
+cascode fingers at L=0.35 over a sense finger, four over a copy of two fingers), so the copy and
+sense devices see the memory device's drain voltage again.
+
+### Results
+
+Every group keeps 100 mV or more at the three corners at -40, 27 and 85 C and at the five crossings,
+except the copy cascodes (`make headroom`, schematic, on the commit that made these sizes).
+
+| Case | Memory | Cascode | Node source | Feedforward | Regulator tail | Regulator pair | Pin bias | Pin amplifier tail | Copy |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 / 27 / 85 C | 155.3 / 169.6 / 179.2 | 338.7 / 234.4 / 153.2 | 148.1 / 172.4 / 193.0 | 134.2 / 153.4 / 169.3 | 240.7 / 281.6 / 324.0 | 277.0 / 190.8 / 111.5 | 172.4 / 186.7 / 195.6 | 246.8 / 293.5 / 339.5 | 158.0 / 167.9 / 80.4 |
+| ss_cold, -40 / 27 / 85 C | 181.7 / 198.1 / 209.5 | 323.8 / 216.8 / 133.2 | 145.9 / 171.6 / 192.4 | 137.4 / 157.3 / 173.4 | 108.7 / 146.4 / 186.2 | 266.2 / 179.7 / 100.1 | 199.2 / 215.8 / 226.7 | 115.0 / 158.6 / 202.1 | 185.1 / 147.2 / 58.2 |
+| ff_hot, -40 / 27 / 85 C | 132.2 / 144.5 / 152.6 | 350.3 / 248.6 / 169.5 | 148.1 / 172.4 / 192.8 | 129.2 / 148.5 / 164.3 | 369.5 / 413.3 / 458.2 | 286.8 / 200.9 / 121.9 | 149.1 / 161.2 / 168.3 | 375.3 / 424.9 / 473.2 | 134.1 / 147.1 / 97.4 |
+| ss_hot | 209.5 | 133.2 | 192.4 | 173.4 | 186.2 | 100.1 | 226.7 | 202.1 | 58.2 |
+| ff_cold | 132.2 | 350.3 | 148.1 | 129.2 | 369.5 | 286.8 | 149.1 | 375.3 | 134.1 |
+| ff_cold_low_supply | 131.4 | 351.1 | 145.6 | 126.7 | 190.8 | 286.8 | 148.2 | 196.6 | 133.3 |
+| ss_low_passives | 181.7 | 323.8 | 145.8 | 137.3 | 108.7 | 266.2 | 199.2 | 115.0 | 185.1 |
+| ff_high_passives | 152.6 | 169.5 | 192.7 | 164.2 | 458.2 | 121.9 | 168.3 | 473.2 | 97.4 |
+
+The sense devices keep 123 mV or more, the node cascodes 478 mV, the amplifier loads 495 mV, the
+common gates 136 mV and the pin amplifiers' pairs 141 mV. The second integrator's tails and pairs
+keep the same margins as the first's, 108.7 and 100.5 mV at worst.
+
+The copy cascodes keep only 58.2 mV hot with the ss process. Their drains sit on the second
+integrator's sampling node, at that integrator's memory gate voltage, while their sources follow
+the memory drains at vx, which is highest there (0.39 V). The level of that node follows the
+second integrator's state, which the step bench leaves where a held d = 0 puts it and not at a
+designed peak. The figure is listed in signoff/pending. A mend raises the second integrator's
+memory gate voltage or lowers the copy's compliance, and belongs with the second integrator's
+drawing.
 
 ## Layout
 

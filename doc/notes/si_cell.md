@@ -22,3 +22,12 @@ common-mode sense device is one finger and a copy is two fingers, and current so
 fingers of the 2.5 um pb unit. Fingers still drift by about 1 % (pfet) and 3 % (nfet) against a
 single unit at ss_cold and ff_hot, because the kit computes the corner shift from the total width.
 That moves only the feedforward gain and the copy ratios, which the loop does not need exactly.
+
+## Pair and cascode sizes for headroom
+
+The regulating amplifier's pair is one pfet of W=3 L=1 per tail finger (W=6 with two fingers in the
+first integrator, W=3 in the second), and the memory cascodes are twice the memory width (2 nf
+fingers of wf at L=0.35). The tail node of the amplifier must stay 100 mV below the tail's limit
+when cold and the cascode gate 100 mV below the pair's drain limit when hot, and the wider cascode
+gives the second of these 35 mV (integrator1.md). The sense cascodes (two fingers) and the copy
+cascodes of both integrators (four fingers) follow the memory cascode's density.
