@@ -164,10 +164,13 @@ keep the same margins as the first's, 108.7 and 100.5 mV at worst.
 The copy cascodes keep only 58.2 mV hot with the ss process. Their drains sit on the second
 integrator's sampling node, at that integrator's memory gate voltage, while their sources follow
 the memory drains at vx, which is highest there (0.39 V). The level of that node follows the
-second integrator's state, which the step bench leaves where a held d = 0 puts it and not at a
-designed peak. The figure is listed in signoff/pending. A mend raises the second integrator's
-memory gate voltage or lowers the copy's compliance, and belongs with the second integrator's
-drawing.
+second integrator's state, which the step bench leaves where a held d = 0 puts it and not inside
+its designed range. Scratch operating points of one second-integrator memory device (W=11.25 L=1,
+ss, 85 C) give 0.600 V at 5.9 uA, its planned floor, and 0.628 V at 9.31 uA, the smallest held
+current of the +-0.9 FS runs (doc/notes/comparator.md), which would leave the copy cascode about 117
+and 145 mV. The 58.2 mV of the bench matches a gate voltage of about 0.54 V, about 2 uA. The
+figure stays listed in signoff/pending until a bench holds the second integrator inside its range
+while the first steps to its peak.
 
 ## Layout
 
