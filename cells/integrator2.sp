@@ -39,27 +39,27 @@ xydp vdda p1i ycp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xydn vdda p1i ycn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire, from the extraction of the drawn first integrator, whose arrays are larger, so these are
-* upper estimates; the memory drains inside si_cell (54 to 60 fF there) cannot be loaded from here
-cwnp inp vss 200f
-* np and nn extract to 177 and 200 fF
-cwnn inn vss 200f
-cwcm cm vss 210f
-* cm extracts to 211 fF
-cwgcp cgcp vss 40f
-* amplifier outputs extract to 35 to 41 fF
-cwgcn cgcn vss 40f
-cwgdp cgdp vss 40f
-cwgdn cgdn vss 40f
-cwmcp gcp vss 100f
-* memory gates: about 60 fF of tracks, and 4.5 % of the 1 pF capacitor, which Magic also counts as
-* wiring over a MIM's plates (0.36 pF of the 8 pF gates' 0.42 pF)
-cwmcn gcn vss 100f
-cwmdp gdp vss 100f
-cwmdn gdn vss 100f
-cwycp ycp vss 25f
-* copy cascode drains extract to 23 fF
-cwycn ycn vss 25f
-cwdp dacp vss 20f
-* dac nodes, twice the 9.5 fF of the drawn cell's steering nodes sump and sumn
-cwdn dacn vss 20f
+* upper estimates; the memory drains inside si_cell (74 to 76 fF there) cannot be loaded from here
+cwnp inp vss 280f
+* np and nn extract to 276 and 278 fF
+cwnn inn vss 280f
+cwcm cm vss 230f
+* cm extracts to 226 fF
+cwgcp cgcp vss 75f
+* amplifier outputs extract to 67 to 75 fF
+cwgcn cgcn vss 75f
+cwgdp cgdp vss 75f
+cwgdn cgdn vss 75f
+cwmcp gcp vss 125f
+* memory gates: about 80 fF of tracks, and 4.5 % of the 1 pF capacitor, which Magic also counts as
+* wiring over a MIM's plates (0.36 pF of the 8 pF gates' 0.43 to 0.45 pF)
+cwmcn gcn vss 125f
+cwmdp gdp vss 125f
+cwmdn gdn vss 125f
+cwycp ycp vss 10f
+* copy cascode drains extract to 8 and 9 fF
+cwycn ycn vss 10f
+cwdp dacp vss 30f
+* dac nodes, as the drawn cell's steering nodes sump and sumn (30 fF)
+cwdn dacn vss 30f
 .ends
