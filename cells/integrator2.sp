@@ -50,12 +50,12 @@ cwgcp cgcp vss 75f
 cwgcn cgcn vss 75f
 cwgdp cgdp vss 75f
 cwgdn cgdn vss 75f
-cwmcp gcp vss 125f
-* memory gates: about 80 fF of tracks, and 4.5 % of the 1 pF capacitor, which Magic also counts as
-* wiring over a MIM's plates (0.36 pF of the 8 pF gates' 0.43 to 0.45 pF)
-cwmcn gcn vss 125f
-cwmdp gdp vss 125f
-cwmdn gdn vss 125f
+cwmcp gcp vss 90f
+* memory gates: about 30 fF of tracks, and 5.3 % of the 1 pF capacitor, which Magic also counts as
+* wiring over a MIM's plates (0.42 pF of the 8 pF gates' 0.43 to 0.45 pF)
+cwmcn gcn vss 90f
+cwmdp gdp vss 90f
+cwmdn gdn vss 90f
 cwycp ycp vss 10f
 * copy cascode drains extract to 8 and 9 fF
 cwycn ycn vss 10f
