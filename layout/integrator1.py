@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import Drawing, Mos, Row, Stack, mim, rail, snap, via, via_stack, wire  # noqa: E402
+from devices import Drawing, Mos, Row, Stack, cuts, mim, rail, snap, via, via_stack, wire  # noqa: E402
 from matching import nearest, offset  # noqa: E402
 
 TRACK = 0.32
@@ -35,7 +35,7 @@ SIDES = {
 # met3 lanes beside the arrays, counted outward from x = EDGE: the first ten serve the memory array
 # below the clock lines and the pfet and pin-bias arrays above them, the rest run the whole height
 EDGE = 51.0
-MEMORY_LANES = ["vss", "g_a", "vss", "g_b", "vss", "x_a", "x_b", "cs", "c_a", "c_b"]
+MEMORY_LANES = ["vss", "g_a", "vss", "g_b", "vss", "x_a", "x_b", None, "c_a", "c_b"]
 UPPER_LANES = ["vdda", "f", "vdda", "j", "vdda", "pc", "vdda", "pin", "vss", "nb"]
 VDDA_LANES, NODE_LANE, CM_LANE, PB_LANE, VX_LANE, VSS_LANE, SUM_LANE = (10, 12, 14, 16), 11, 13, 15, 17, 18, 19
 MEMORY_GATES = ("gap", "gan", "gbp", "gbn")
@@ -110,11 +110,11 @@ def stack_width(units, dummies=True):
     return sum(length for _, length in fingers) + (len(fingers) + 1) * SD
 
 
-def tracks(cell, stubs, rows, span, reach):
+def tracks(cell, stubs, rows, span, reach, extra=None):
     """met2 tracks at their levels, with the met1 stubs of the fingers that land on them.
 
-    reach maps a net to the (side, lane) pairs that its track ends on. Supply tracks run the whole
-    span.
+    reach maps a net to the (side, lane) pairs that its track ends on, extra to further x that it
+    must run to. Supply tracks run the whole span.
     """
     d = cell.d
     ys = {net: y for net, y in rows if net and net not in ("vss", "vdda")}
@@ -132,6 +132,7 @@ def tracks(cell, stubs, rows, span, reach):
             continue
         points = [x for x, _, name in stubs if name == net]
         points += [cell.land(side, index, net, y) for side, index in reach.get(net, [])]
+        points += (extra or {}).get(net, [])
         if net in ("vss", "vdda"):
             points += list(span)
         if not points:
@@ -156,7 +157,7 @@ def supply_rail(cell, kind, y, x1, x2, lanes):
 PIECE_GAP = 0.6
 
 
-def row_block(cell, kind, y, w, pieces, outer, inner, reach, rail_lanes, tracked=(), local=()):
+def row_block(cell, kind, y, w, pieces, outer, inner, reach, rail_lanes, tracked=(), local=(), extra=None):
     """A row of stacks centred on x = 0: its rail at y, the outer tracks, the strips, the inner tracks.
 
     pieces are (units, dummies) laid left to right. Returns the y of every track and the y where
@@ -178,8 +179,8 @@ def row_block(cell, kind, y, w, pieces, outer, inner, reach, rail_lanes, tracked
     span = (x1 - 0.3, x2 + 0.3)
     below = [stub for stack in stacks for stub in stack.stubs["below"]]
     above = [stub for stack in stacks for stub in stack.stubs["above"]]
-    ys = tracks(cell, below, outer_rows, span, reach)
-    ys.update(tracks(cell, above, inner_rows, span, reach))
+    ys = tracks(cell, below, outer_rows, span, reach, extra)
+    ys.update(tracks(cell, above, inner_rows, span, reach, extra))
     supply_rail(cell, "p" if kind == "n" else "n", y, *span, rail_lanes)
     for stack in stacks:
         for x in stack.stubs["rail"]:
@@ -245,9 +246,13 @@ def memory_array(cell, y):
     lower = [([units[c] for c in "ABCDDCBA"], True), ([sense_a], False), ([sense_b], False),
              ([units[c] for c in "BADCCDAB"], True)]
     upper_row = [([units[c] for c in "CDABBADCyzDCBAABCD"], True)]
-    reach = each_side([(key, MEMORY_LANES.index(key)) for key in ("g_a", "g_b", "x_a", "x_b", "cs", "c_a", "c_b")]
+    reach = each_side([(key, MEMORY_LANES.index(key)) for key in ("g_a", "g_b", "x_a", "x_b", "c_a", "c_b")]
                       + [("node", NODE_LANE)])
     reach["vss"] = both(0)
+
+    # each node track also runs under the other half's gate lanes, so every gate lane crosses np and nn
+    # alike; the sense drains stay in the middle and rise to their switches there
+    extra = {"np": [lane_x("n", 4)], "nn": [lane_x("p", 4)], "xa_cs": [-SENSE_RISER], "xb_cs": [SENSE_RISER]}
     outer = ["vss", "gap", "vss", "gan", "vss", "gbp", "vss", "gbn", "vss", "xa_xp", "xb_xp", "vss", "xb_xn", "xa_xn",
              "vss"]
     inner = ["cgap", "cgbp", "vss", "cgbn", "cgan", "vss", "np", "vss", "nn", "vss"]
@@ -255,11 +260,11 @@ def memory_array(cell, y):
     tracked = {"xa_xp", "xa_xn", "xb_xp", "xb_xn"}
     local = {"xa_ep", "xa_en", "xb_ep", "xb_en", "yp", "yn"}
     low_ys, y = row_block(cell, "n", y, MEMORY_W, lower, outer, inner + ["xa_cs", "xb_cs"], reach, rails, tracked,
-                          local)
+                          local, extra)
 
     # the upper row's tracks swap the halves, so each net is as often near its strip as far from it
     high_ys, y = row_block(cell, "n", y, MEMORY_W, upper_row, swapped(outer), swapped(inner) + ["ycp", "ycn"], reach,
-                           rails, tracked, local)
+                           rails, tracked, local, extra)
     return low_ys, high_ys, y
 
 
@@ -301,57 +306,96 @@ SWITCHES_N = [(-30.0, 4.0, ("nn", "sumn"), "p1i"), (-28.4, 4.0, ("sumn", "np"), 
               (-16.8, 2.0, ("cm", "xb_cs"), "p1i"), (-15.2, 2.0, ("xb_cs", "vdda"), "p2")]
 
 
-def switches(cell, y, memory_ys):
+# diode switches of side p: gate column, the side of its own node column, lane, clocks, twin length;
+# side n mirrors them. Both node columns step JOG clear of the gate column before they drop to their
+# tracks: the switch's own one, and a twin of the other node drawn alike on the gate column's far
+# side, so the held gate couples to np and nn alike. The twin also runs its length further down beside
+# the gate column, in place of the fringe to the switch's own diffusion that it lacks; the lengths
+# bring own less other within 0.04 fF in the extraction, and cell b's is longer because its dummy
+# lies 1.2 um from its own node's lane.
+JOG, DUMMY_STEP, PITCH = 1.2, 1.6, SD + 0.15
+DIODE_SWITCHES = {"g_a": (lane_x("p", 1) + 2.2, 1, 1, ("p1a", "p1a_n"), 3.7),
+                  "g_b": (lane_x("p", 3) - 1.6, -1, 3, ("p2a", "p2a_n"), 4.6)}
+
+# node tracks of the switch row run this far into the other half, past its outer dummies, and so do
+# the clock lines
+NODE_REACH = 58.5
+
+# the sense drains rise over the rail column between a gbn and a gbp unit of the upper memory row
+SENSE_RISER = 10.28
+
+
+def node_column(d, x, y0, w):
+    """li and met1 over no diffusion, as a switch's contact column draws them."""
+    d.rect("li", x - 0.085, y0 - 0.04, x + 0.085, y0 + w + 0.04)
+    cuts(d, "mcon", x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06)
+    d.rect("met1", x - 0.115, y0, x + 0.115, y0 + w)
+
+
+def diode_switch(cell, side, key, top, clock_ys, level, landing, stubs):
+    """A memory gate's diode switch, its dummy and the other node's twin column, the gate down to a landing."""
+    d = cell.d
+    s = SIDES[side]
+    gate, own = s[key], s["node"]
+    other = SIDES["n" if side == "p" else "p"]["node"]
+    x_gate, toward, index, clocks, twin = DIODE_SWITCHES[key]
+    mirror = 1 if side == "p" else -1
+    x_gate, toward = mirror * x_gate, mirror * toward
+    if toward > 0:
+        x0, columns = x_gate - SD / 2, [gate, own]
+    else:
+        x0, columns = x_gate - PITCH - SD / 2, [own, gate]
+    one = switch(cell, x0, top, DIODE_SWITCH_W, columns, clocks[0], {}, clock_ys[clocks[0]], reach=1.3)
+    y0 = one.y0
+    node_column(d, x_gate - toward * PITCH, y0, DIODE_SWITCH_W)
+
+    # both drops reach past both node tracks, so they are alike
+    bottom = min(level[own], level[other]) - 0.16
+    for net, direction, y_jog in ((own, toward, y0 - 0.35), (other, -toward, y0 - 0.35 - twin)):
+        x_column, x_drop = x_gate + direction * PITCH, x_gate + direction * JOG
+        d.rect("met1", x_column - STUB / 2, y_jog - STUB / 2, x_column + STUB / 2, y0 + 0.1)
+        wire(d, "met1", [(x_column, y_jog), (x_drop, y_jog)], STUB)
+        d.rect("met1", x_drop - STUB / 2, min(bottom, y_jog), x_drop + STUB / 2, y0 - 0.35)
+        via(d, x_drop, level[net])
+        stubs.setdefault(net, []).append(x_drop)
+
+    near = x_gate + toward * (JOG + DUMMY_STEP)
+    x_dummy = near - SD / 2 if toward > 0 else near - PITCH - SD / 2
+    two = switch(cell, x_dummy, top, DUMMY_SWITCH_W, (gate, gate), clocks[1], {}, clock_ys[clocks[1]], reach=1.3)
+    xs = [x_gate, two.centre(0), two.centre(1)]
+    for x, device in zip(xs, (one, two, two)):
+        d.rect("met1", x - STUB / 2, landing, x + STUB / 2, device.y0 + 0.1)
+        cell.gate_metal.append((x - STUB / 2, landing, x + STUB / 2, device.y0 + device.w))
+    x_lane = lane_x(side, index)
+    bar = (min(xs + [x_lane]) - 0.16, landing - 0.16, max(xs + [x_lane]) + 0.16, landing + 0.16)
+    d.rect("met1", *bar)
+    cell.gate_metal.append(bar)
+    cell.land(side, index, gate, landing, low="met1")
+
+
+def switches(cell, y, low_ys, high_ys):
     """Diode, steering, copy and sense switches above the memory array, the clock lines above them.
 
-    The diode switches sit over their memory-gate lanes at the ends of the row, so the memory gates
-    never run along the clock lines. Returns the y above the row's substrate tap.
+    The memory gates reach their diode switches from lanes below, so they never run along the clock
+    lines. Returns the y above the row's substrate tap.
     """
     d = cell.d
-    rows = levels(y + 0.3, [None, "vss", "nn", "vss", "np", "vss", "sum", "cs", "cm", "vdda", "out"])
+
+    # the node tracks lie next to the switches, where the node columns drop to them
+    rows = levels(y + 0.3, [None, "vss", "sum", "cm", "vdda", "out", "cs", "vss", "nn", "vss", "np", "vss"])
     landing = rows[0][1]
     at = dict(rows[1:])
-    top = at["out"] + 0.5 + max(4.0, DIODE_SWITCH_W)
+    top = rows[-1][1] + 0.5 + max(4.0, DIODE_SWITCH_W)
     clock_ys = {net: top + 2.4 + k * (TRACK + SPACE) for k, net in enumerate(CLOCKS)}
     level = {net: at[net] for net in ("np", "nn", "cm", "vdda")}
     level.update({"sump": at["sum"], "sumn": at["sum"], "outp": at["out"], "outn": at["out"], "xa_cs": at["cs"],
                   "xb_cs": at["cs"]})
-    level.update({net: memory_ys[net] for net in ("ycp", "ycn")})
+    level.update({net: high_ys[net] for net in ("ycp", "ycn")})
     stubs = {}
 
     for side in ("p", "n"):
-        s = SIDES[side]
-
-        # diode switches and their dummies over the memory-gate lanes, gate columns down to a landing
-        for key, index, clocks in (("g_a", 1, ("p1a", "p1a_n")), ("g_b", 3, ("p2a", "p2a_n"))):
-            gate = s[key]
-            lane = lane_x("p", index)
-            if key == "g_a":
-                x_switch = lane + 0.5 - SD / 2
-                x_dummy = x_switch + DEVICE_WIDTH + 0.7
-                columns = [gate, s["node"]]
-            else:
-                x_switch = lane - 0.5 - SD / 2 - SD - 0.15
-                x_dummy = x_switch - DEVICE_WIDTH - 0.7
-                columns = [s["node"], gate]
-            if side == "n":
-                columns.reverse()
-            local = dict(level, **{gate: None})
-            one = switch(cell, mirrored(side, x_switch, DEVICE_WIDTH), top, DIODE_SWITCH_W, columns, clocks[0],
-                         local, clock_ys[clocks[0]], reach=1.3)
-            two = switch(cell, mirrored(side, x_dummy, DEVICE_WIDTH), top, DUMMY_SWITCH_W, (gate, gate), clocks[1],
-                         local, clock_ys[clocks[1]], reach=1.3)
-            node = one.centre(columns.index(s["node"]))
-            stubs.setdefault(s["node"], []).append(node)
-            xs = [one.centre(columns.index(gate)), two.centre(0), two.centre(1)]
-            for x, device in zip(xs, (one, two, two)):
-                d.rect("met1", x - STUB / 2, landing, x + STUB / 2, device.y0 + 0.1)
-                cell.gate_metal.append((x - STUB / 2, landing, x + STUB / 2, device.y0 + device.w))
-            x_lane = lane_x(side, index)
-            bar = (min(xs + [x_lane]) - 0.16, landing - 0.16, max(xs + [x_lane]) + 0.16, landing + 0.16)
-            d.rect("met1", *bar)
-            cell.gate_metal.append(bar)
-            cell.land(side, index, gate, landing, low="met1")
+        for key in ("g_a", "g_b"):
+            diode_switch(cell, side, key, top, clock_ys, level, landing, stubs)
 
         # steering, copy and sense switches
         for x0, w, columns, clock in (SWITCHES if side == "p" else SWITCHES_N):
@@ -362,24 +406,31 @@ def switches(cell, y, memory_ys):
 
     # switch-level tracks, each with the lanes it ends on
     span = [lane_x("p", 0), lane_x("n", 0)]
-    cs = MEMORY_LANES.index("cs")
-    runs = [("np", at["np"], stubs["np"], [("p", NODE_LANE)]), ("nn", at["nn"], stubs["nn"], [("n", NODE_LANE)]),
+    runs = [("np", at["np"], stubs["np"] + [NODE_REACH], [("p", NODE_LANE)]),
+            ("nn", at["nn"], stubs["nn"] + [-NODE_REACH], [("n", NODE_LANE)]),
             ("vdda", at["vdda"], stubs["vdda"] + span, [(side, i) for side in "pn" for i in VDDA_LANES[:2]]),
             ("sump", at["sum"], stubs["sump"], [("p", SUM_LANE)]), ("sumn", at["sum"], stubs["sumn"], [("n", SUM_LANE)]),
             ("cm", at["cm"], [x for x in stubs["cm"] if x < 0], [("p", CM_LANE)]),
             ("cm", at["cm"], [x for x in stubs["cm"] if x > 0], [("n", CM_LANE)]),
-            ("xa_cs", at["cs"], stubs["xa_cs"], [("p", cs)]), ("xb_cs", at["cs"], stubs["xb_cs"], [("n", cs)]),
+            ("xa_cs", at["cs"], stubs["xa_cs"] + [-SENSE_RISER], []),
+            ("xb_cs", at["cs"], stubs["xb_cs"] + [SENSE_RISER], []),
             ("outp", at["out"], stubs["outp"], []), ("outn", at["out"], stubs["outn"], [])]
     runs += [("vss", yy, span, [("p", VSS_LANE), ("n", VSS_LANE)]) for net, yy in rows[1:] if net == "vss"]
-    runs += [(net, memory_ys[net], stubs[net] + [0.0], []) for net in ("ycp", "ycn")]
+    runs += [(net, high_ys[net], stubs[net] + [0.0], []) for net in ("ycp", "ycn")]
     for net, yy, xs, lanes in runs:
         points = list(xs) + [cell.land(side, index, net, yy) for side, index in lanes]
         wire(d, "met2", [(min(points), yy), (max(points), yy)], TRACK)
     for net in ("outp", "outn"):
         d.label("met2_text", net, stubs[net][0], at["out"])
 
-    # clock lines, then a substrate tap over them
-    x1, x2 = lane_x("p", 6), lane_x("n", 6)
+    # sense drains on met4 straight up the middle, over all four gate tracks alike
+    for net, x in (("xa_cs", -SENSE_RISER), ("xb_cs", SENSE_RISER)):
+        for yy in (low_ys[net], at["cs"]):
+            track_via(d, x, yy, "met4")
+        wire(d, "met4", [(x, low_ys[net]), (x, at["cs"])], 0.3)
+
+    # clock lines out past the outer dummies, then a substrate tap over them
+    x1, x2 = -NODE_REACH, NODE_REACH
     for net, yy in clock_ys.items():
         wire(d, "met2", [(x1, yy), (x2, yy)], TRACK)
         cell.clock_metal.append((x1, yy - TRACK / 2, x2, yy + TRACK / 2))
@@ -797,7 +848,7 @@ def build(path):
     low_ys, high_ys, y = memory_array(cell, memory_y)
     memory_capacitors(cell, 0.0, low_ys)
     regulating_amplifiers(cell, memory_y, blocks["amplifier"])
-    y = switches(cell, y, high_ys)
+    y = switches(cell, y, low_ys, high_ys)
 
     # pfet arrays in one well, each under its bias line's bypass capacitor
     feedforward_y = snap(y + 1.5)
