@@ -37,8 +37,8 @@ figure.
 The gain bench drives 1 uA of differential input and reads cell b through its 1/8 copy in p1, once
 a period, and fits its change per period over 16 periods. It first read the change at +1 uA alone,
 which also holds the drift that the cell's own offset gives at zero input. On the redrawn layout
-that drift is 0.033 uA a period at tt (the offset of about -16.5 nA that the sense nodes couple onto
-the gates, doc/notes/model.md), and it took the figure from 1.973 to 1.940, under the row's 1.96.
+that drift is 0.033 uA a period at tt (an offset of -16.5 nA, which the sense nodes couple onto the
+gates, by the model's characterisation), and it took the figure from 1.973 to 1.940, under the row's 1.96.
 The bench now runs +1 and -1 uA in one session and takes half the difference of the two slopes as
 b_gain, and prints the drift apart (b_drift_ua). The redrawn cell then gives 1.970 to 1.973 at the
 three corners (`signoff sim signoff/elvasi.toml gain --corner tt,ss_cold,ff_hot`, extracted), and the
