@@ -7,14 +7,24 @@ class CouplingError(ValueError):
     pass
 
 
-def capacitors(text, cell):
-    """{(net, net): farads} of the cell's two-terminal C elements, the pair sorted."""
-    lines = text.splitlines()
+def body(text, cell):
+    """The .subckt line of the cell and its element lines, continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
     starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
     if len(starts) != 1:
         raise CouplingError(f"{len(starts)} subcircuits named {cell}")
+    return lines[starts[0]], lines[starts[0] + 1:]
+
+
+def capacitors(text, cell):
+    """{(net, net): farads} of the cell's two-terminal C elements, the pair sorted."""
     found = {}
-    for line in lines[starts[0] + 1:]:
+    for line in body(text, cell)[1]:
         if line.lower().startswith(".ends"):
             return found
         if not line[:1] in ("C", "c"):
@@ -31,6 +41,21 @@ def capacitors(text, cell):
     raise CouplingError(f"subcircuit {cell} has no .ends")
 
 
+def floating(text, cell):
+    """Nets that only wiring capacitors reach: metal that joins no device and no port."""
+    header, lines = body(text, cell)
+    reached = set(header.split()[2:])
+    for line in lines:
+        if line.lower().startswith(".ends"):
+            break
+        if line[:1] in ("X", "x"):
+            nodes = [part for part in line.split()[1:] if "=" not in part]
+            if len(nodes) < 2:
+                raise CouplingError(f"unreadable device {line!r}")
+            reached.update(nodes[:-1])
+    return sorted({net for pair in capacitors(text, cell) for net in pair} - reached)
+
+
 def coupling(found, first, second):
     return found.get(tuple(sorted((first, second))), 0.0)
 
@@ -43,12 +68,18 @@ def total(found, net):
 
 def main(arguments):
     if len(arguments) < 3:
-        print("usage: couplings.py EXTRACTED.spice CELL NET:NET ... | NET ...", file=sys.stderr)
+        print("usage: couplings.py EXTRACTED.spice CELL NET:NET ... | NET ... | --floating", file=sys.stderr)
         return 2
     path, cell, *asks = arguments
     try:
-        found = capacitors(Path(path).read_text(), cell)
-        for ask in asks:
+        text = Path(path).read_text()
+        found = capacitors(text, cell)
+        if "--floating" in asks:
+            nets = floating(text, cell)
+            print(f"nets that reach no device or port: {', '.join(nets) if nets else 'none'}")
+            if nets:
+                return 1
+        for ask in (ask for ask in asks if ask != "--floating"):
             if ":" in ask:
                 first, second = ask.split(":", 1)
                 print(f"{first} to {second}: {coupling(found, first, second) * 1e15:.2f} fF")

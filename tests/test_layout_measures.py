@@ -86,3 +86,30 @@ def test_couplings_command_fails_on_a_missing_file(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "in to out: 2.00 fF" in printed
     assert "out, all wiring: 6.0 fF" in printed
+
+
+def test_floating_metal_is_found():
+    assert couplings.floating(CELL, "amp") == []
+    stray = CELL.replace(".ends amp", "Cw4 in stray 1e-16\nCw5 stray vss 2e-16\n.ends amp")
+    assert couplings.floating(stray, "amp") == ["stray"]
+
+
+def test_floating_reads_continued_device_lines():
+    continued = CELL.replace("X0 out in vss vss", "X0 out in\n+ vss vss").replace(".ends amp", "Cw4 mid vss 1e-16\n.ends amp")
+    assert couplings.floating(continued, "amp") == ["mid"]
+    moved = CELL.replace("X0 out in vss vss", "X0 out mid\n+ vss vss").replace(".ends amp", "Cw4 mid vss 1e-16\n.ends amp")
+    assert couplings.floating(moved, "amp") == []
+
+
+def test_floating_refuses_a_garbled_device():
+    with pytest.raises(CouplingError):
+        couplings.floating(CELL.replace("X0 out in vss vss sky130_fd_pr__nfet_01v8", "X0 w=2"), "amp")
+
+
+def test_floating_command_fails_on_stray_metal(tmp_path, capsys):
+    path = tmp_path / "amp.spice"
+    path.write_text(CELL.replace(".ends amp", "Cw4 in stray 1e-16\n.ends amp"))
+    assert couplings.main([str(path), "amp", "--floating"]) == 1
+    assert "stray" in capsys.readouterr().out
+    path.write_text(CELL)
+    assert couplings.main([str(path), "amp", "--floating"]) == 0

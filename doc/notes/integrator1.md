@@ -185,8 +185,8 @@ figure stays listed in signoff/pending until a bench holds the second integrator
 while the first steps to its peak.
 
 ## Layout
- layout/integrator1.py draws the cell (`$PYTHON_EXE layout/integrator1.py
-build/gds/integrator1.gds`). It is 153.9 by 282.4 um, 43,454 um2, against 168.3 by 236.9 um for the
+layout/integrator1.py draws the cell (`$PYTHON_EXE layout/integrator1.py
+build/gds/integrator1.gds`). It is 153.9 by 282.9 um, 43,525 um2, against 168.3 by 236.9 um for the
 previous drawing. The p half of every differential pair lies on the left and the n half on the
 right, mirrored about the middle. From the bottom up the cell holds the four memory capacitors, the
 memory array in two rows, the switch row with the eight clock lines over it, the feedforward mirror
@@ -207,8 +207,9 @@ over the others.
 
 | Net | Neighbours |
 |---|---|
-| gap, gan, gbp, gbn tracks | a vss track on each side; the gate lanes have a vss lane on each side |
+| gap, gan, gbp, gbn tracks | a vss track on each side; the vss lane 0 between the array and cell a's gate lane |
 | np, nn tracks | a supply track on each side, 0.30 um away; the two nodes take turns nearest the strip from row to row |
+| xa_cs, xb_cs | kept in the middle of the cell, clear of the diode switches and the gate lanes |
 | pb track | the vdda rail on one side and a vdda track on the other |
 | pc track | a vdda track 0.30 um away on each side, or the next row's vdda rail above it |
 | np, nn, cm, pb lanes | vdda lanes on both sides |
@@ -271,16 +272,76 @@ from a scratch copy of the previous script (commit 497de85) that records its fin
 The copy and sense devices are one unit or one finger a side, so their two sides cannot share a
 centroid. The copy units now stand side by side in the middle of the upper row.
 
-### Memory gates and clock lines
+### Diode switches
 
-The diode switches and their dummies sit at the two ends of the switch row, each over the lane of
-its memory gate, so the memory gates reach them from below and never run along a clock line. Their
-gate pads lie 1.6 um above the strips, under the clock lines. `$PYTHON_EXE layout/integrator1.py
-build/gds/integrator1.gds --clearance` takes the boxes that the script drew on the memory-gate nets
-and on the clock nets, from met1 up, and gives 1.50 um from memory-gate metal to clock metal (a
-diode switch's gate column to its own gate pad, against 1.00 um before) and 47.38 um from the memory
-capacitors to the nearest clock line. Within each diode switch the clock's poly lies beside the
-memory gate's diffusion contact, as in any switch, so li and poly are not counted.
+Each memory gate reaches its diode switch and the switch's dummy from a landing below the switch
+row's tracks, fed by the gate's lane, so no memory gate runs along a clock line. Cell a's switches
+stand inside lane 1 and cell b's outside lane 3. The switch is one finger of W=4 whose gate column
+drops straight to the landing. Its node column steps 1.2 um clear of the gate column before it drops
+to its track, and a twin column of the other node (nn beside gap and gbp, np beside gan and gbn)
+lies on the gate column's far side, drawn in li and met1 as the node column is but over no diffusion,
+and steps the other way. The held gate then couples to np and nn alike, and what the two nodes write
+onto it when they swing each half period is common to both halves. The twin runs a further 3.7 um
+(cell a) or 4.6 um (cell b) down beside the gate column in place of the fringe to the switch's own
+diffusion, which it lacks. These lengths were set from the extraction, and cell b's is longer because
+its dummy lies 1.2 um from its own node's lane.
+
+The node tracks lie at the top of the switch row, just under the switches. Each runs out under the
+other half's diode switches, as the node tracks of the memory rows run under the other half's gate
+lanes, so the gate columns, dummies and lanes of every memory gate cross np and nn alike. The dummy
+stands 1.6 um beyond the switch's own node drop, and the clock lines run out to 58.5 um from the
+middle to reach cell b's dummies.
+
+The sense drains (xa_cs, xb_cs) rise on met4 from the lower memory row straight to the sense switches
+at 10.28 um each side of the middle, over the rail column between a gbn and a gbp unit of the upper
+row. They cross the four gate tracks of that row alike and come nowhere near the diode switches or
+the gate lanes. The cs lane beside the gate lanes is gone.
+
+`$PYTHON_EXE layout/integrator1.py build/gds/integrator1.gds --clearance` takes the boxes that the
+script drew on the memory-gate nets and on the clock nets, from met1 up, and gives 1.50 um from
+memory-gate metal to clock metal (a diode switch's gate column to its own gate pad, against 1.00 um
+before) and 47.84 um from the memory capacitors to the nearest clock line. Within each diode switch
+the clock's poly lies beside the memory gate's diffusion contact, as in any switch, so li and poly
+are not counted.
+
+### Memory gates against the integration nodes and the sense drains
+
+np and nn swing between the two cells' gate voltages every half period, so a coupling from either
+node onto a held gate writes a state-dependent error, which the model reads as the first
+integrator's leakage (LEAK1). A coupling from a cell's sense drain (cs), which swings between cm and
+vdda with senseon and senseoff, onto one half's gates alone writes a differential offset. The first
+redrawn cell had both: each gate coupled to its own node only, through the switch's node drop beside
+the gate column, the gate columns crossing the node tracks and the node tracks crossing the gate
+lanes; and each cs ran out along the switch row to a lane beside the gate lanes, crossing the gate
+columns of its own half and passing cell b's dummy.
+
+Each row below is one state of the script. The couplings are own node and other node onto gap, gan,
+gbp and gbn, then each cs onto gap, gan, gbp and gbn, in fF (`python3 layout/couplings.py
+build/extracted/integrator1.spice integrator1 gap:np gap:nn ...`, after `make layout extracted`).
+LEAK1 and OFFSET are the model's at tt (`signoff sim crossings/crossings.toml model_parameters
+--corner tt -j 1`), on the extracted cell with merged fingers, and settle_ns is the settling row at tt
+and at ss_cold, both at 27 and 85 C (`signoff sim signoff/integrator1.toml settling --corner
+tt,ss_cold --at temp=27,85 -j 2`). The same model run on the schematic (`--schematic`) gives LEAK1 =
+2.608e-4 and OFFSET = +0.42 nA.
+
+| Attempt | Drawing | Own and other node onto gap, gan, gbp, gbn | xa_cs; xb_cs onto gap, gan, gbp, gbn | LEAK1 | OFFSET (nA) | settle_ns |
+|---|---|---|---|---|---|---|
+| 0 | the first redrawn cell (commit 3388756) | 1.81 and 0.01, 2.00 and 0.01, 1.84 and 0.01, 2.02 and 0.01 | 0.21, 0.03, 0.45, 0.00; 0.00, 0.19, 0.03, 0.48 | 1.130e-3 | -16.46 | 191.1, 211.1, 213.9, 235.8 (settling table of attempt 6 below) |
+| 1 | node columns stepped clear, twin column of the other node, node tracks at the top of the switch row and under both halves, sense drains rising at 3.0 um | 1.28 and 1.06, 1.36 and 1.01, 1.38 and 1.07, 1.49 and 1.01 | 0.05, 0.05, 0.07, 0.04; 0.03, 0.03, 0.07, 0.10 | not run | not run | not run |
+| 2 | both node drops reach past both node tracks, twin 3.0 um further down | 1.41 and 1.27, 1.42 and 1.27, 1.52 and 1.28, 1.54 and 1.27 | as attempt 1 | 3.548e-4 | -0.70 | not run |
+| 3, kept | own drop ends at the lower node track, twin 3.7 and 4.6 um further down, sense drains rising at 10.28 um | 1.349 and 1.351, 1.352 and 1.351, 1.456 and 1.448, 1.477 and 1.442 | 0.061, 0.055, 0.061, 0.050; 0.027, 0.036, 0.079, 0.087 | 2.688e-4 | -0.18 | 193.0, 212.8, 215.4, 237.2 |
+| 4 | attempt 3 with vss lanes 2 and 4 beside the gate lanes, cell b's twin 4.3 um further down | 1.295 and 1.297, 1.294 and 1.299, 1.348 and 1.347, 1.344 and 1.347 | as attempt 3 | 2.801e-4 | -0.16 | not run |
+
+The differences of attempt 1 came from the node drops, which reached a track one level apart for np
+and nn, so the p and n halves differed, and from the switch's diffusion, which its own node column
+has and the twin has not. In attempt 2 a twin of 6.0 um shorted its step onto the gate landing (lvs).
+Attempt 4 took the gate-to-gate coupling of gap to gbp from 2.26 to 0.73 fF but left LEAK1 no lower,
+so the vss lanes were not kept. The settling row moves by 1.4 to 1.9 ns from attempt 0 to attempt 3,
+since np and nn carry 15 fF more wiring.
+
+With attempt 3 the gain row reads 1.9936 at tt with a drift of 0.0007 uA a period (`signoff sim
+signoff/elvasi.toml gain --corner tt`, extracted, merged fingers), against 1.970 to 1.973 over the
+corners for the first redrawn cell with the same bench (Gain above).
 
 ### Extracted couplings
 
@@ -290,29 +351,35 @@ build/extracted/integrator1.spice integrator1 NET:NET ... NET ...`.
 
 | Pair | Previous, p side | Previous, n side | This drawing, p side | This drawing, n side |
 |---|---|---|---|---|
-| pb to np, nn | 1.11 | 11.19 | 3.30 | 3.33 |
+| pb to np, nn | 1.11 | 11.19 | 3.23 | 3.26 |
 | pc to np, nn | 47.14 | 19.13 | 18.82 | 19.06 |
 | nb to np, nn | 0.09 | 0.11 | 0.04 | 0.03 |
-| cm to np, nn | 24.55 | 26.36 | 2.33 | 2.30 |
-| np to nn | 51.09 | | 4.60 | |
+| cm to np, nn | 24.55 | 26.36 | 2.36 | 2.33 |
+| np to nn | 51.09 | | 5.84 | |
 | gap to gan | 16.77 | | 0.87 | |
 | gbp to gbn | 16.51 | | 2.15 | |
-| cell a's gate to cell b's (gap to gbp, gan to gbn) | 2.99 | 2.42 | 2.46 | 2.45 |
+| cell a's gate to cell b's (gap to gbp, gan to gbn) | 2.99 | 2.42 | 2.26 | 2.25 |
 | cell a's drain of the other half onto cell a's gate (xa_xn to gap, xa_xp to gan) | 0.96 | 16.46 | 0.28 | 0.30 |
 | cell a's drain of the other half onto cell b's gate (xa_xn to gbp, xa_xp to gbn) | 11.90 | 0.26 | 0.39 | 0.40 |
 | cell b's drain of the other half onto cell b's gate (xb_xn to gbp, xb_xp to gbn) | 0.80 | 17.45 | 0.33 | 0.34 |
 | own memory drain onto cell a's gate (xa_xp to gap, xa_xn to gan) | 19.02 | 18.73 | 3.98 | 3.89 |
 | own memory drain onto cell b's gate (xb_xp to gbp, xb_xn to gbn) | 20.48 | 20.30 | 4.11 | 4.12 |
-| np, nn onto cell a's gate | 1.04 | 1.10 | 1.81 | 2.00 |
-| np, nn onto cell b's gate | 1.26 | 1.40 | 1.84 | 2.02 |
+| own node onto cell a's gate (np to gap, nn to gan) | 1.04 | 1.10 | 1.35 | 1.35 |
+| other node onto cell a's gate (nn to gap, np to gan) | not read | not read | 1.35 | 1.35 |
+| own node onto cell b's gate (np to gbp, nn to gbn) | 1.26 | 1.40 | 1.46 | 1.48 |
+| other node onto cell b's gate (nn to gbp, np to gbn) | not read | not read | 1.45 | 1.44 |
+| cell a's sense drain onto cell a's gates (xa_cs to gap, gan) | not read | not read | 0.06 | 0.06 |
+| cell a's sense drain onto cell b's gates (xa_cs to gbp, gbn) | not read | not read | 0.06 | 0.05 |
+| cell b's sense drain onto cell a's gates (xb_cs to gap, gan) | not read | not read | 0.03 | 0.04 |
+| cell b's sense drain onto cell b's gates (xb_cs to gbp, gbn) | not read | not read | 0.08 | 0.09 |
 
 All figures are fF. The wiring capacitance of each net, all of it:
 
 | Net | Previous, p side | Previous, n side | This drawing, p side | This drawing, n side |
 |---|---|---|---|---|
-| cell a's memory gate (gap, gan) | 417.0 | 432.2 | 433.8 | 435.5 |
-| cell b's memory gate (gbp, gbn) | 432.7 | 438.8 | 449.0 | 450.8 |
-| np, nn | 200.5 | 177.2 | 276.4 | 277.9 |
+| cell a's memory gate (gap, gan) | 417.0 | 432.2 | 435.0 | 436.5 |
+| cell b's memory gate (gbp, gbn) | 432.7 | 438.8 | 450.2 | 451.9 |
+| np, nn | 200.5 | 177.2 | 291.4 | 292.5 |
 
 The shields turn the couplings into capacitance to the supplies, so np and nn carry more in all, but
 almost none of it to a moving net. Each memory gate's wiring capacitance to vss (0.42 pF of it)
@@ -323,37 +390,40 @@ metals, so most of it, about 4 % of the 8 pF, is very likely counted twice.
 ### Settling
 
 `signoff run signoff/integrator1.toml -j 2` gives SIGNOFF PASS in about
-four minutes, with no drc violation in the KLayout and Magic decks, 106 devices and 20 ports matched
-by lvs, 5,364 fF of wiring capacitance, and the settling row met at every corner and temperature.
+five minutes, with no drc violation in the KLayout and Magic decks, 106 devices and 20 ports matched
+by lvs, 5,389 fF of wiring capacitance, and the settling row met at every corner and temperature.
 signoff/integrator1.toml simulates Magic's netlist finger by finger. The schematic column is
 `signoff sim signoff/integrator1.toml settling --corner tt,ss_cold,ff_hot -j 2 --schematic`. Both
 are differential (benches/settling.sp).
 
 | Corner | Temperature | settle_ns extracted | settle_p_ns | settle_n_ns | settle_ns schematic |
 |---|---|---|---|---|---|
-| tt | -40 | 166.2 | 107.8 | 187.1 | 153.2 |
-| tt | 27 | 191.1 | 120.3 | 214.5 | 175.5 |
-| tt | 85 | 211.1 | 129.6 | 235.9 | 193.4 |
-| ss_cold | -40 | 191.1 | 232.7 | 184.2 | 183.8 |
-| ss_cold | 27 | 213.9 | 156.0 | 243.2 | 204.6 |
-| ss_cold | 85 | 235.8 | 140.4 | 263.4 | 224.4 |
-| ff_hot | -40 | 147.2 | 98.0 | 165.8 | 130.6 |
-| ff_hot | 27 | 169.3 | 109.6 | 189.8 | 149.1 |
-| ff_hot | 85 | 187.2 | 119.9 | 209.2 | 164.9 |
+| tt | -40 | 168.2 | 106.0 | 189.2 | 153.2 |
+| tt | 27 | 193.0 | 118.0 | 216.4 | 175.5 |
+| tt | 85 | 212.8 | 126.4 | 237.9 | 193.4 |
+| ss_cold | -40 | 192.9 | 203.9 | 191.8 | 183.8 |
+| ss_cold | 27 | 215.4 | 146.2 | 243.9 | 204.6 |
+| ss_cold | 85 | 237.2 | 135.2 | 264.4 | 224.4 |
+| ff_hot | -40 | 149.9 | 97.8 | 168.8 | 130.6 |
+| ff_hot | 27 | 171.7 | 108.1 | 192.1 | 149.1 |
+| ff_hot | 85 | 189.4 | 116.4 | 212.2 | 164.9 |
 
 At the five crossings of doc/notes/crossings.md, on the merged netlist of the models configuration
 (`signoff sim crossings/crossings.toml settling --corner CORNER --at temp=T -j 1`, extracted):
 
 | Crossing | Temperature | settle_ns | settle_p_ns | settle_n_ns |
 |---|---|---|---|---|
-| ss_hot | 85 | 236.2 | 135.3 | 263.6 |
-| ff_cold | -40 | 147.8 | 95.7 | 166.2 |
-| ff_cold_low_supply | -40 | 148.9 | 97.2 | 167.6 |
-| ss_low_passives | -40 | 162.2 | 258.0 | 145.0 |
-| ff_high_passives | 85 | 225.9 | 120.0 | 252.9 |
+| ss_hot | 85 | 237.6 | 130.4 | 264.6 |
+| ff_cold | -40 | 150.6 | 95.1 | 169.4 |
+| ff_cold_low_supply | -40 | 151.4 | 95.9 | 170.2 |
+| ss_low_passives | -40 | 163.7 | 251.2 | 150.1 |
+| ff_high_passives | 85 | 227.9 | 117.8 | 254.9 |
 
-Every figure lies within the 250 ns aimed at, the worst 236.2 ns at the ss_hot crossing, and the
-drawn cell settles 4 to 14 % more slowly than its schematic. At ss_cold and 85 C, the worst
+Every figure lies within the 250 ns aimed at, the worst 237.6 ns at the ss_hot crossing, and the
+drawn cell settles 5 to 15 % more slowly than its schematic. The bench's overshoot figure reads
+1.75 % at ss_cold and 27 C, where the first redrawn cell gave 0.001 %. The waveform has the same
+shape in both, and its early peak at about 16 ns now reaches just past the final value, which is
+higher by 0.14 uA since the leakage fell. At ss_cold and 85 C, the worst
 case, and at attempt 3 below, copies of the merged netlist
 (build/extracted/fingers/integrator1.spice) with some wiring capacitors deleted gave, with `signoff
 sim signoff/elvasi.toml settling --corner ss_cold --at temp=85`: 236.3 ns as drawn, 228.3 ns without
@@ -379,12 +449,22 @@ Each row is one state of the drawing, extracted, at 27 C unless named.
 | 3 | a vss line between the upper and lower plates, wider spaces around pc | 235.9 at ss_cold 85 C | `signoff sim signoff/integrator1.toml settling --corner ss_cold --at temp=85 -j 1` |
 | 4 | np and nn taking turns nearest the strip | 147.2 to 235.8 over the nine | `signoff run signoff/integrator1.toml -j 2` |
 | 5 | upper memory row with the halves exchanged | 147.2 to 235.9 over the nine | `signoff run signoff/integrator1.toml -j 2` |
-| 6 | a vdda track between pc and the feedforward diode's cm drains | 147.2 to 235.8 over the nine | the run of the table above |
+| 6 | a vdda track between pc and the feedforward diode's cm drains | 147.2 to 235.8 over the nine | `signoff run signoff/integrator1.toml -j 2` |
+| 7 | diode switches with a twin column of the other node, sense drains rising in the middle (attempt 3 of the memory-gate table) | 149.9 to 237.2 over the nine | the run of the table above |
 
 Attempt 1 read only side p at first (the bench then had one replica): 113.9 ns against 176.5 ns for
 the previous drawing at tt and 27 C.
 
 ### Layout faults met
+
+Cell b's dummies, moved out beyond the switches' own node drops, first stood outside the clock lines,
+and lvs found their gates on nets of their own. The clock lines now run out past them.
+
+In attempt 2 of the memory-gate table the twin's drop on side n stopped short of its np track, so
+the twin joined no net. Lvs passed, since floating metal holds no device, and only the coupling of
+gan to np (0.27 fF against 1.27 fF on side p) showed it. The drops now span both node tracks and the
+twin's step, and `python3 layout/couplings.py build/extracted/integrator1.spice integrator1
+--floating` lists every net that reaches no device or port (none in the kept drawing).
 
 The track list of the switch row began with an empty slot, and the level function advanced only
 after a named track, so the first vss track took the empty slot. The vss track then touched the
