@@ -339,9 +339,10 @@ Attempt 4 took the gate-to-gate coupling of gap to gbp from 2.26 to 0.73 fF but 
 so the vss lanes were not kept. The settling row moves by 1.4 to 1.9 ns from attempt 0 to attempt 3,
 since np and nn carry 15 fF more wiring.
 
-With attempt 3 the gain row reads 1.9936 at tt with a drift of 0.0007 uA a period (`signoff sim
-signoff/elvasi.toml gain --corner tt`, extracted, merged fingers), against 1.970 to 1.973 over the
-corners for the first redrawn cell with the same bench (Gain above).
+With attempt 3 the gain row reads 1.9936 at tt, 1.9914 at ss_cold and 1.9934 at ff_hot, with a drift
+of at most 0.0015 uA a period (`signoff sim signoff/elvasi.toml gain --corner tt`, then `--corner
+ss_cold,ff_hot -j 2`, extracted, merged fingers), against 1.970 to 1.973 over the corners for the
+first redrawn cell with the same bench (Gain above).
 
 ### Extracted couplings
 
