@@ -48,6 +48,8 @@ extracted: $(DRAWN:%=build/extracted/fingers/%.spice)
 build/extracted/fingers/%.spice: build/gds/%.gds layout/merge_fingers.py
 	@echo "make extracted: signoff extract of $*, then its fingers merged into $@"
 	signoff extract signoff/$*.toml $*
+	@# lvs does not see metal that joins nothing, so the extraction is searched for it
+	$(PYTHON) layout/couplings.py build/extracted/$*.spice $* --floating
 	$(PYTHON) layout/merge_fingers.py $* build/extracted/$*.spice $@
 
 # committed pictures of the drawn cells, written from the built GDS

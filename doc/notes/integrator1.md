@@ -36,13 +36,14 @@ figure.
 
 The gain bench drives 1 uA of differential input and reads cell b through its 1/8 copy in p1, once
 a period, and fits its change per period over 16 periods. It first read the change at +1 uA alone,
-which also holds the drift that the cell's own offset gives at zero input. On the redrawn layout
-that drift is 0.033 uA a period at tt (an offset of -16.5 nA, which the sense nodes couple onto the
-gates, by the model's characterisation), and it took the figure from 1.973 to 1.940, under the row's 1.96.
-The bench now runs +1 and -1 uA in one session and takes half the difference of the two slopes as
-b_gain, and prints the drift apart (b_drift_ua). The redrawn cell then gives 1.970 to 1.973 at the
-three corners (`signoff sim signoff/elvasi.toml gain --corner tt,ss_cold,ff_hot`, extracted), and the
-schematic 1.996 at tt. The rest of the difference is the extracted cell's leakage.
+which also holds the drift that the cell's own offset gives at zero input. On the first redrawn
+layout that drift was 0.033 uA a period at tt (an offset of -16.5 nA, which the sense nodes coupled
+onto the gates, by the model's characterisation), and with the leakage of that drawing it took the
+figure to 1.940, under the row's 1.96. The bench now runs +1 and -1 uA in one session, takes half
+the difference of the two slopes as b_gain and prints the drift apart (b_drift_ua). With the sense
+nodes and the diode switches redrawn (Layout below) the extracted cell gives 1.9914 to 1.9936 at
+the three corners, with a drift of 0.0015 uA a period at most (`signoff sim signoff/elvasi.toml gain
+--corner tt,ss_cold,ff_hot`), and the schematic 1.996 at tt.
 
 ## Diode switch for the 8 pF cells
 
