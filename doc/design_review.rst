@@ -4,8 +4,9 @@ Design review
 The plan was read before any design work by reviewers who had no part in it, with only the
 specification and the plan in hand. Each finding below was shown by a half-period run of the loop
 equations or by arithmetic before the plan was changed. A second reading of the plan later added
-case 10, and the review of the first cut on the schematic added cases 11 to 20. The last column names the bench, test or recorded run that
-covers the case in this project.
+case 10, the review of the first cut on the schematic added cases 11 to 20, and the review of the
+drawn core added cases 21 to 37. The last column names the bench, test or recorded run that covers
+the case in this project.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +158,115 @@ covers the case in this project.
      - minor
      - The drawn loops are judged by their step response.
      - ``settling`` prints overshoot_pct and ring_pct of the extracted cell's output.
+   * - 21
+     - Settling read on one side of cell a: 84.8 ns on side p against 167.9 ns for the difference (tt,
+       schematic), and SETTLE1 taken from the same side.
+     - serious
+     - Replicas on both gates of cell a, settle_ns judged on their difference, each side printed
+       apart; SETTLE1 from the differential figure.
+     - The ``settling`` row at every corner and temperature on the extracted cell, in
+       ``signoff/elvasi.toml`` and ``signoff/integrator1.toml``, and ``tests/test_settling_post.py``.
+   * - 22
+     - nn ran 0.23 um from pb for 59 um and pc 0.14 um from np for 287 um (nn-pb 11.2 fF, np-pc 47.1
+       fF); without the pb couplings tt settling went from 178.9 to 132.6 ns.
+     - serious
+     - Shielded met2 tracks and met3 lanes, bias lines between vdda tracks, pb and pc bypassed by MIM
+       capacitors at the arrays, equal couplings for the two halves.
+     - The ``settling`` row on the extracted cell; the couplings by side in
+       ``doc/notes/integrator1.md`` from ``layout/couplings.py``.
+   * - 23
+     - The W=1 diode switch, sized for 1 pF, rang at ss_cold against 8 pF and about 200 fF on np and
+       nn (340.3 ns, 6.9 % ring, extracted).
+     - serious
+     - Diode switch W=4 with a W=2 dummy in both cells of the first integrator.
+     - The ``settling`` row at ss_cold and -40 C, the crossings of ``make crossings``; the offset,
+       noise and phase_edge rows in CI.
+   * - 24
+     - Node-source, feedforward and pin-bias arrays not common-centroid: 3.21, 1.04 and 2.41 um
+       between the sides' centroids.
+     - serious
+     - Orders with one centroid in both axes, dummies at every strip end.
+     - ``layout/integrator1.py --centroids``, tabled in ``doc/notes/integrator1.md``; the offset rows
+       with 8 samples on the extracted cell.
+   * - 25
+     - Memory rows ended on p halves; gan and gbn risers about 125 um longer than gap and gbp; one-
+       sided drain couplings of 12 to 17 fF onto the gates.
+     - minor
+     - Each row ends on both halves of one cell, the four plate risers alike, drain tracks shielded.
+     - Extracted gate capacitances and couplings by side in ``doc/notes/integrator1.md``.
+   * - 26
+     - ``layout/integrator1.py`` carried a channel router, a search router and a net tracer.
+     - minor
+     - A script of this cell's positions; devices.py draws devices only.
+     - The script.
+   * - 27
+     - The comparator bench let p2a fall 4 ns before p2 where the phase generator guarantees 3 ns;
+       with 3 ns the decision took 5.37 ns at ss_cold.
+     - serious
+     - Both comparator benches use the 3 ns advance; the comparator was mended.
+     - The ``comparator_decision`` row.
+   * - 28
+     - The comparator decided in 8.66 ns at ss, 85 C and 1.71 V, its triode tracking source losing
+       current when hot.
+     - serious
+     - See ``doc/notes/comparator.md``.
+     - The ``comparator_decision_hot`` row and the crossings table of ``doc/notes/crossings.md``.
+   * - 29
+     - The regulating amplifier's tail kept 77 mV of headroom at ss_cold and -40 C, outside the
+       headroom bench.
+     - minor
+     - The headroom bench covers every biased device. The pair is one W=3 finger a tail finger and the
+       memory cascodes twice the memory width, which gives the tail 108.7 mV and the pair's feedback
+       device 100.1 mV.
+     - ``make headroom``, tabled in ``doc/notes/integrator1.md``; the copy cascodes' 58.2 mV in the
+       step bench is listed in ``signoff/pending``.
+   * - 30
+     - The second integrator's wire estimates were 4 to 8 times below the drawn first integrator's
+       extraction.
+     - minor
+     - Every estimate taken from the drawn cell's extraction and said so beside it.
+     - The rows that simulate the second integrator's schematic (``transfer``, ``model_sndr``,
+       ``supply``).
+   * - 31
+     - The datasheet lacked the decimator's response (0.67, 2.74 and 11.77 dB at 0.5, 1 and 2 kHz; 2.5
+       kHz aliasing to 1.5 kHz at 19.6 dB), and the SNDR figure is sinc3-weighted, 2 dB above the
+       flat-band one.
+     - serious
+     - Response table and plot, latency and both SNDR figures in the datasheet.
+     - ``doc/plots.py`` and ``tests/test_plots.py``; the datasheet.
+   * - 32
+     - Hold slack of 0.20 ns from a zero input delay at the ideal clock edge; ss_n40C_1v60 and the RC
+       corners not timed.
+     - minor
+     - Inputs constrained from the clock's mean arrival and a floor on dout's change, three timing
+       corners with the max and min RC rules.
+     - The ``flow`` rows and ``doc/notes/flow.md``.
+   * - 33
+     - The tester accepted out-of-range fill words and wrote a code.
+     - minor
+     - Every line checked against 25 bits before the fill is dropped; a model offset that is not a
+       number refused.
+     - ``tests/test_trim.py``.
+   * - 34
+     - The datasheet's offset-before-trim condition was wrong, and clk-to-dout, the supply maxima and
+       the iref and clock ranges were missing.
+     - minor
+     - Datasheet corrected and completed.
+     - ``make dout-timing`` and ``make operating-range``; the datasheet.
+   * - 35
+     - Copy and sense cascodes at L=0.5 beside memory cascodes at L=0.35.
+     - minor
+     - Copy and sense cascodes at the memory cascode's density (L=0.35, twice a finger's width).
+     - The ``integrator1_gain`` row and the model's copy ratio (``model_copy``).
+   * - 36
+     - The model's comparator staircase spanned +-75 nA against offsets of hundreds of nA, so
+       ``transfer`` under mismatch failed in its characterisation.
+     - serious
+     - A coarse staircase over +-1250 nA and a fine one around the flip.
+     - ``tests/test_model_tools.py``; ``transfer`` with mismatch samples at tt, recorded in
+       ``doc/notes/comparator.md``.
+   * - 37
+     - ``make sim`` failed at once on a fresh clone, since it did not build the extracted netlists.
+     - serious
+     - ``make sim`` and the one-bench targets build the layouts and their extraction first.
+     - ``make sim`` as the first command on a fresh clone (5 min 43 s), stated in the README.
