@@ -3,9 +3,15 @@ comparator testbench
 vsupply_a vdda 0 {vdd}
 vsupply_d vddd 0 {vddd}
 
-* phases
+* nb from the bias mirror, on a supply of its own so that only the comparator draws from vdda
+vsupply_bias bias_supply 0 {vdd}
+ireference bias_supply iref 10u
+xbias bias_supply 0 iref pb pc nb vx bias_mirror
+
+* phases. p2a falls 3 ns ahead of p2, midpoint to midpoint, so its 10 % point leads p2's 90 %
+* point by 2.2 ns, less than the 3 ns that the phase_advance row guarantees.
 vp2 p2 0 pwl(0 0 10n 0 11n {vddd} 480n {vddd} 481n 0 976.6n 0) r=0
-vp2a p2a 0 pwl(0 0 10n 0 11n {vddd} 476n {vddd} 477n 0 976.6n 0) r=0
+vp2a p2a 0 pwl(0 0 10n 0 11n {vddd} 477n {vddd} 478n 0 976.6n 0) r=0
 
 * input in ua, one step a period, changed while p2 is low
 vdiff diff 0 pwl(0 1
@@ -56,7 +62,7 @@ xsink_inn sink_middle_inn mirror_inn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74
 xconnect_inn sink_inn p2 inn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire_inn inn 0 20f $ wire
 
-xdut vdda vddd 0 inp inn p2 p2a d db comparator
+xdut vdda vddd 0 inp inn p2 p2a d db nb comparator
 cload_d d 0 900f $ dac switch gates and pin
 cload_db db 0 850f $ dac switch gates
 
@@ -109,7 +115,7 @@ while k lt length(step)
 
   * inputs from 10 ns after p2 rises until p2a falls
   let settled = start + 20n
-  let release = start + 476n
+  let release = start + 477n
   let m_low_inp = -10
   let m_low_inn = -10
   meas tran m_low_inp min v(inp) from=$&settled to=$&release
@@ -141,12 +147,14 @@ if resolve gt 1e8
   quit 1
 end
 
-* p2 fall to d settled, over the steps of 20 na and more that resolve and change d
+* p2 fall to d settled, over the steps of 20 na and more that resolve and change d, and the time
+* both outputs stay above 90 % at every change
 let floor = 20
 if resolve gt floor
   let floor = resolve
 end
 let decide = 0
+let overlap = 1
 let k = 1
 while k lt length(step)
   let start = k*period + 470n
@@ -157,6 +165,24 @@ while k lt length(step)
     quit 1
   end
   let change = (m_before gt half) ne (step[k] gt 0)
+  if change
+    let m_on = -1
+    let m_off = -1
+    if step[k] gt 0
+      meas tran m_on when v(d)=$&upper rise=1 td=$&start
+      meas tran m_off when v(db)=$&upper fall=1 td=$&start
+    else
+      meas tran m_on when v(db)=$&upper rise=1 td=$&start
+      meas tran m_off when v(d)=$&upper fall=1 td=$&start
+    end
+    if (m_on lt 0) or (m_off lt 0)
+      echo "error: d and db not measured in period $&k"
+      quit 1
+    end
+    if m_off - m_on lt overlap
+      let overlap = m_off - m_on
+    end
+  end
   if (abs(step[k]) ge floor) and change
     let m_delay = -1
     if step[k] gt 0
@@ -175,10 +201,17 @@ while k lt length(step)
   let k = k + 1
 end
 
+if overlap gt 0.5
+  echo "error: d never changed"
+  quit 1
+end
+
 let decide_ns = decide*1e9
+let overlap_ns = overlap*1e9
 let idd_ua = idd*1e6
 echo "resolve_na = $&resolve"
 echo "decide_ns = $&decide_ns"
+echo "overlap_ns = $&overlap_ns"
 echo "idd_ua = $&idd_ua"
 echo "track_min_v = $&track"
 .endc

@@ -5,9 +5,14 @@ comparator offset testbench
 vsupply_a vdda 0 {vdd}
 vsupply_d vddd 0 {vddd}
 
-* phases, two periods
+* nb from the bias mirror, on a supply of its own so that only the comparator draws from vdda
+vsupply_bias bias_supply 0 {vdd}
+ireference bias_supply iref 10u
+xbias bias_supply 0 iref pb pc nb vx bias_mirror
+
+* phases, two periods, as in the nominal testbench
 vp2 p2 0 pwl(0 0 10n 0 11n {vddd} 480n {vddd} 481n 0 976.6n 0) r=0
-vp2a p2a 0 pwl(0 0 10n 0 11n {vddd} 476n {vddd} 477n 0 976.6n 0) r=0
+vp2a p2a 0 pwl(0 0 10n 0 11n {vddd} 477n {vddd} 478n 0 976.6n 0) r=0
 
 * input in ua, a leading step that sets the previous decision, then the trial
 vdiff diff 0 pwl(0 {lead_ua} 700n {lead_ua} 710n {trial_ua})
@@ -35,7 +40,7 @@ cwire_inn inn 0 20f $ wire
 vprobe_inp inp probe_inp 0
 vprobe_inn inn probe_inn 0
 
-xdut vdda vddd 0 inp inn p2 p2a d db comparator
+xdut vdda vddd 0 inp inn p2 p2a d db nb comparator
 cload_d d 0 900f $ dac switch gates and pin
 cload_db db 0 850f $ dac switch gates
 

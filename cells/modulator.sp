@@ -6,7 +6,7 @@ xphase vddd vss clk p1 p2 p1a p2a p1i p2i p1a_n p2a_n phase_generator
 
 xint1 vdda vss inp inn copyp copyn sump sumn p1 p2 p1a p2a p1a_n p2a_n p1i p2i pb pc nb vx integrator1
 xint2 vdda vss copyp copyn readp readn dac2p dac2n p1 p2 p1a p2a p1a_n p2a_n p1i p2i pb pc vx integrator2
-xcmp vdda vddd vss readp readn p2 p2a dout doutb comparator
+xcmp vdda vddd vss readp readn p2 p2a dout doutb nb comparator
 xdac vdda vss pb pc dout doutb sump sumn dac2p dac2n feedback_dac
 xtrim vdda vss nb trim0 trim1 trim2 trim3 trim4 sump sumn trim_dac
 
