@@ -352,10 +352,34 @@ def flip_point(levels, decisions):
         if decision not in (0, 1):
             raise MeasureError(f"decision {decision!r} is not 0 or 1")
     changes = [index for index in range(1, len(pairs)) if pairs[index][1] != pairs[index - 1][1]]
+    if not changes:
+        raise MeasureError(f"the decision stays {pairs[0][1]} from {pairs[0][0]:.4g} to {pairs[-1][0]:.4g}, "
+                           "so the flip lies outside the levels")
     if len(changes) != 1:
         raise MeasureError(f"the decision changes {len(changes)} times over the levels, not once")
     index = changes[0]
     return (pairs[index - 1][0] + pairs[index][0]) / 2
+
+
+def refined_flip(coarse_flip, coarse_step, levels, decisions):
+    """Flip of a fine staircase run around the flip of a coarse one.
+
+    The coarse flip lies midway between two coarse levels, so the true flip is within half a coarse
+    step of it. The fine levels must cover that bracket, and the fine flip must fall inside it.
+    """
+    coarse_flip = _finite(coarse_flip, "coarse flip")
+    coarse_step = _finite(coarse_step, "coarse step")
+    if coarse_step <= 0:
+        raise MeasureError("the coarse step must be positive")
+    levels = [_finite(level, "level") for level in levels]
+    low, high = coarse_flip - coarse_step / 2, coarse_flip + coarse_step / 2
+    if len(levels) < 2 or min(levels) > low or max(levels) < high:
+        raise MeasureError(f"the fine levels do not cover {low:.4g} to {high:.4g}")
+    flip = flip_point(levels, decisions)
+    spacing = max(abs(b - a) for a, b in zip(sorted(levels), sorted(levels)[1:]))
+    if not low - spacing / 2 <= flip <= high + spacing / 2:
+        raise MeasureError(f"the fine flip {flip:.4g} lies outside the coarse bracket {low:.4g} to {high:.4g}")
+    return flip
 
 
 def settle_residual(settle, window):

@@ -54,8 +54,8 @@ xint2 vdda 0 int2p int2n readp readn dac2p dac2n p1 p2 p1a p2a p1a_n p2a_n p1i p
 vreadp readp 0 0.8
 vreadn readn 0 0.8
 
-* comparator on a staircase of stair a period, -5 stair in period 2 up to +5 in 12, changed in
-* p1, on 5 ua of common mode
+* comparator on a coarse staircase of stair a period, -5 stair in period 2 up to +5 in 12, changed
+* in p1, on 5 ua of common mode. benches/model_comparator.sp then steps finely around its flip
 vstair step 0 pwl(0 -5
 + {10n+3*period+50n} -5 {11n+3*period+50n} -4
 + {10n+4*period+50n} -4 {11n+4*period+50n} -3

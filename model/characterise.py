@@ -16,7 +16,13 @@ from runner import BenchError  # noqa: E402
 PERIOD = runner.PERIOD
 DRIVE1 = 7.5e-6
 DRIVE2 = 5e-6
-STAIR = 15e-9
+# the coarse staircase spans +-1250 na, past the +-1100 na of the comparator_offset row, and the fine
+# one +-135 na around the coarse flip, past half a coarse step either side; the fine steps and
+# periods are those of benches/model_comparator.sp
+COARSE_STAIR = 250e-9
+FINE_STAIR = 15e-9
+FINE_STEPS = 9
+FINE_PERIODS = 22
 RECORD_PERIODS = 14
 COPY_C = 1 / 3
 REPLICA_FINGERS = 16
@@ -33,7 +39,8 @@ def drive(period, amplitude):
 
 
 def blocks(folder):
-    """Both integrators with the dac levels they see, and the comparator, from one transient."""
+    """Both integrators with the dac levels they see, and the comparator's flip on the coarse
+    staircase, from one transient. Also returns the sign in which cell c falls with its input."""
     folder.mkdir(parents=True, exist_ok=True)
     vectors = ["i(vcopyp)", "i(vcopyn)", "i(vrepbp)", "i(vrepbn)", "i(vreadp)", "i(vreadn)",
                "v(cmpd)"]
@@ -41,7 +48,7 @@ def blocks(folder):
     deck = folder / "blocks.sp"
     deck.write_text(
         runner.deck_head("model characterisation: integrators and comparator")
-        + f".param period={PERIOD:.10g} drive1={DRIVE1} drive2={DRIVE2} stair={STAIR}\n"
+        + f".param period={PERIOD:.10g} drive1={DRIVE1} drive2={DRIVE2} stair={COARSE_STAIR}\n"
         + f".include {ROOT / 'benches' / 'model_blocks.sp'}\n"
         # the gain and offset benches' settings, which resolve 1 na on the held currents
         + ".options klu reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n"
@@ -92,12 +99,12 @@ def blocks(folder):
 
     # comparator: the decision of period k is read in the middle of p1 of period k + 1
     stairs = range(2, 13)
-    levels = [(k - 7) * STAIR for k in stairs]
+    levels = [(k - 7) * COARSE_STAIR for k in stairs]
     high = max(decision) / 2
     decisions = measure.bits_at(times, decision, [10e-9 + (k + 1) * PERIOD + PERIOD / 4 for k in stairs], high)
-    flip = measure.flip_point(levels, decisions)
+    coarse = measure.flip_point(levels, decisions)
 
-    return {
+    parameters = {
         "GAIN1": first["gain"] / (copy_ratio / NOMINAL_COPY),
         "LEAK1": first["leak"],
         "OFFSET": first["offset"],
@@ -107,8 +114,36 @@ def blocks(folder):
         "DAC1": first["dac"],
         # the fit takes the dac against the input, and the second integrator adds it to its input
         "DAC2": -second["dac"],
-        "CMP_OFFSET": -sign * flip / COPY_C,
     }
+    return parameters, coarse, sign
+
+
+def comparator(folder, coarse):
+    """Flip of the comparator alone on the fine staircase around the coarse flip."""
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = FINE_PERIODS * PERIOD + 10e-9
+    deck = folder / "comparator.sp"
+    deck.write_text(
+        runner.deck_head("model characterisation: comparator")
+        + f".param period={PERIOD:.10g} center={coarse:.10g} stair={FINE_STAIR}\n"
+        + f".include {ROOT / 'benches' / 'model_comparator.sp'}\n"
+        + ".options klu reltol=1e-4 abstol=1e-12\n"
+        + ".control\n"
+        + "save v(cmpd)\n"
+        + f"tran 2n {stop:.6g} 0 20n\n"
+        + "set wr_singlescale\n"
+        + "wrdata comparator.dat v(cmpd)\n"
+        + ".endc\n.end\n")
+    runner.run_ngspice(deck, folder / "comparator.ngspice.log")
+    times, decision = runner.read_columns(folder / "comparator.dat", 1)
+    if times[-1] < stop * 0.999:
+        raise BenchError(f"the comparator run ended at {times[-1]:.4g} s")
+    # k - 2 - FINE_STEPS stairs from the centre in period k, read in p1 of period k + 1
+    stairs = range(2, 3 + 2 * FINE_STEPS)
+    levels = [coarse + (k - 2 - FINE_STEPS) * FINE_STAIR for k in stairs]
+    decisions = measure.bits_at(times, decision, [10e-9 + (k + 1) * PERIOD + PERIOD / 4 for k in stairs],
+                                max(decision) / 2)
+    return measure.refined_flip(coarse, COARSE_STAIR, levels, decisions)
 
 
 def bench_body(name):
@@ -156,7 +191,10 @@ FIGURES = {
 def characterise(folder):
     """Every parameter of the model at this run's corner, each printed as a figure."""
     folder = Path(folder)
-    parameters = blocks(folder / "blocks")
+    parameters, coarse, sign = blocks(folder / "blocks")
+    # the staircase reads the comparator's input, and the model takes its offset at cell c in the
+    # sense in which c falls with its input
+    parameters["CMP_OFFSET"] = -sign * comparator(folder / "comparator", coarse) / COPY_C
     parameters["SETTLE1"], settle = settling(folder / "settling")
     parameters["NOISE"] = noise(folder / "noise")
     for name, (printed, scale) in FIGURES.items():

@@ -507,6 +507,56 @@ def test_flip_needs_exactly_one_change():
         measure.flip_point(levels, [0, 1])
 
 
+# coarse and fine comparator staircases
+
+COARSE = [k * 250e-9 for k in range(-5, 6)]
+
+
+def decided(levels, flip, rising=True):
+    return [int((level > flip) == rising) for level in levels]
+
+
+def fine_around(center):
+    return [center + k * 15e-9 for k in range(-9, 10)]
+
+
+def test_staircases_find_a_known_flip_either_sign_and_sense():
+    for flip, rising in ((637e-9, True), (-912e-9, True), (637e-9, False), (-1180e-9, False)):
+        coarse = measure.flip_point(COARSE, decided(COARSE, flip, rising))
+        assert abs(coarse - flip) <= 125e-9
+        fine = fine_around(coarse)
+        found = measure.refined_flip(coarse, 250e-9, fine, decided(fine, flip, rising))
+        assert found == pytest.approx(flip, abs=7.5e-9)
+
+
+def test_staircases_refuse_a_flip_outside_their_range():
+    for flip in (1400e-9, -1400e-9):
+        with pytest.raises(measure.MeasureError, match="outside the levels"):
+            measure.flip_point(COARSE, decided(COARSE, flip))
+    # the fine staircase misses the coarse bracket
+    fine = fine_around(0.0)
+    with pytest.raises(measure.MeasureError, match="do not cover"):
+        measure.refined_flip(625e-9, 250e-9, fine, decided(fine, 637e-9))
+    # the fine flip falls outside the coarse bracket
+    wide = [625e-9 + k * 15e-9 for k in range(-20, 21)]
+    with pytest.raises(measure.MeasureError, match="outside the coarse bracket"):
+        measure.refined_flip(625e-9, 250e-9, wide, decided(wide, 400e-9))
+
+
+def test_staircases_refuse_a_garbled_column():
+    fine = fine_around(625e-9)
+    good = decided(fine, 637e-9)
+    for bad in (good[:-1], good[:5] + [2] + good[6:], good[:12] + [0, 1, 0] + good[15:]):
+        with pytest.raises(measure.MeasureError):
+            measure.refined_flip(625e-9, 250e-9, fine, bad)
+    for levels in (fine[:5] + [float("nan")] + fine[6:], fine[:5] + ["x"] + fine[6:]):
+        with pytest.raises(measure.MeasureError):
+            measure.refined_flip(625e-9, 250e-9, levels, good)
+    for coarse, step in ((float("nan"), 250e-9), (625e-9, 0.0), (625e-9, -250e-9)):
+        with pytest.raises(measure.MeasureError):
+            measure.refined_flip(coarse, step, fine, good)
+
+
 # settling residual
 
 def test_residual_of_a_single_pole():
