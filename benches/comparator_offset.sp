@@ -10,9 +10,11 @@ vsupply_bias bias_supply 0 {vdd}
 ireference bias_supply iref 10u
 xbias bias_supply 0 iref pb pc nb vx bias_mirror
 
-* phases, two periods, as in the nominal testbench
-vp2 p2 0 pwl(0 0 10n 0 11n {vddd} 480n {vddd} 481n 0 976.6n 0) r=0
-vp2a p2a 0 pwl(0 0 10n 0 11n {vddd} 477n {vddd} 478n 0 976.6n 0) r=0
+* phases, two periods. p2 and p2a fall in 0.1 ns, and p2a's 10 % point leads p2's 90 % point by
+* 2.92 ns. this is the shortest integration that the phase_advance row allows, and it gives a larger
+* offset than the nominal testbench's 1 ns ramps.
+vp2 p2 0 pwl(0 0 10n 0 11n {vddd} 480n {vddd} 480.1n 0 976.6n 0) r=0
+vp2a p2a 0 pwl(0 0 10n 0 11n {vddd} 477n {vddd} 477.1n 0 976.6n 0) r=0
 
 * input in ua, a leading step that sets the previous decision, then the trial
 vdiff diff 0 pwl(0 {lead_ua} 700n {lead_ua} 710n {trial_ua})
