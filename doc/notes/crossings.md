@@ -33,17 +33,14 @@ Worst value of each row, over the mismatch samples where the row has them.
 | dac_level1 (uA) | 12.4625 to 12.5375 | 12.4988 | 12.4991 | 12.4982 | 12.4972 | 12.5007 |
 | dac_level2 (uA) | 6.23125 to 6.26875 | 6.2494 | 6.2496 | 6.2491 | 6.2486 | 6.2503 |
 | comparator_resolution (nA) | at most 20 | 2 | 2 | 2 | 2 | 2 |
-| comparator_decision (ns) | at most 5 | 8.661, missed | 1.967 | 3.105 | 4.918 | 4.459 |
-| comparator_offset (nA) | -1100 to 1100 | -472.5 to 386.6 | -1103.5 to 952.8, missed | -836.2 to 698.2 | -666.8 to 541.6 | -766.7 to 671.4 |
-| track_min_v (V), no row | at least 0.5 | 0.600 | 0.751 | 0.592 | 0.297 | 0.670 |
+| comparator_decision (ns) | at most 5 | 2.832 | 1.681 | 2.207 | 3.439 | 1.809 |
+| comparator_offset (nA) | -1100 to 1100 | -330.7 to 212.7 | -379.9 to 206.4 | -388.2 to 225.1 | -538.0 to 277.1 | -324.8 to 194.4 |
+| track_min_v (V), no row | at least 0.5 | 0.626 | 0.665 | 0.663 | 0.696 | 0.594 |
+| overlap_ns of d and db, no row | above 0 | 0.63 | 0.31 | 0.42 | 0.62 | 0.35 |
 
-The comparator's two benches ran later than the others, with `make crossings` as it is now (`comparator comparator_offset` in place of the bench list, build/signoff/crossings-cmp-CROSSING), and three of their figures fail at a crossing.
+The comparator's rows come from the present latch (doc/notes/comparator.md), run at each crossing with `signoff sim crossings/crossings.toml comparator comparator_offset --schematic --corner CROSSING --at temp=T -j 2`, the command that `make crossings` gives for these two benches. The other rows are those of the first `make crossings` run. The latch with a triode tracking source that preceded it decided in 8.66 ns at ss_hot, gave -1103.5 nA for sample 6 at ff_cold and let the pins fall to 0.297 V at ss_low_passives. With the tracking current taken from the bias mirror and a PMOS half released when p2 falls, the slowest decision is 3.44 ns at ss_low_passives, which matches ss_cold because the comparator holds no MIM capacitor, and the widest offset is -538.0 nA there. The comparator_decision_hot row stays in CI at ss_cold and 85 C, the ss_hot crossing. The ff_cold offset case, whose 8 samples would add 13 core-minutes to CI, stays a run of `make crossings`.
 
-- At ss_hot the slowest decision takes 8.66 ns against 5 ns. The phase generator leaves 14.11 ns of gap after p2 there, so the feedback DAC still switches before p1, but the comparator's own row is missed. The row stays in CI as comparator_decision_hot, at ss_cold and 85 C, which is the ss_hot crossing, and is listed in signoff/pending. The bench's log gives the delay of each step. It grows by about 1 ns for each fourfold drop of the input difference, from 3.3 ns at 8000 nA to 7.8 ns at 20 nA for a falling d, so the latch's regeneration sets it and the output latch adds about 1.5 ns to a falling d. A mend needs more transconductance per pin capacitance in the NMOS pair at the same gate area, which moves its operating point and its offset.
-- At ff_cold sample 6 gives -1103.5 nA against the 1100 nA limit. Its 8 samples would add 13 core-minutes to CI, so the case is listed in signoff/pending and not kept as a row.
-- At ss_low_passives the pins fall to 0.297 V after p2 rises, against the 0.5 V that integrator2's copies need. The small MIM capacitor on bias_load gives bias_gate too little charge to recover within 10 ns at the slow process and -40 C. Resolution and decision still hold there, so the pins recover before p2a falls. No row holds this figure, and it is listed.
-
-The comparator has not been mended for these cases yet. Every other row holds at every crossing. The phase generator is thinnest at ff_cold, where the fast process and the low MIM capacitance shorten the ramp delays, and its 5.56 ns of gap is the smallest margin in the table. Settling is slowest where the slow process meets the high capacitance of the memory MIMs (ss_hot) or -40 C (ss_low_passives).
+Every row holds at every crossing. The phase generator is thinnest at ff_cold, where the fast process and the low MIM capacitance shorten the ramp delays, and its 5.56 ns of gap is the smallest margin in the table. Settling is slowest where the slow process meets the high capacitance of the memory MIMs (ss_hot) or -40 C (ss_low_passives).
 
 ## Headroom
 

@@ -25,7 +25,7 @@ TRIM_STEP to the input.
 ## Characterisation
 
 model/characterise.py measures every parameter at the corner of the run, in the same command
-bench that uses it (`transfer` and `model_sndr`), with three ngspice runs through signoff's header
+bench that uses it (`transfer` and `model_sndr`), with four ngspice runs through signoff's header
 and netlist, so the drawn first integrator and trim DAC are their extracted netlists.
 
 | Parameter | Run | Reading |
@@ -33,7 +33,7 @@ and netlist, so the drawn first integrator and trim DAC are their extracted netl
 | GAIN1, LEAK1, OFFSET, DAC1 | benches/model_blocks.sp, 14 periods, whose hold segments keep cell b at about -30 and +30 uA with no input for three and two periods, the leakage bench | cell b read through its 1/8 copy each period, with the input at 0, +7.5 uA in periods 2 and 3 and -7.5 uA in 7 to 10, the dac toggling every period. A least-squares fit of one period's change to the state, input, dac state and a constant (measure.integrator_fit) |
 | COPY | the same run | slope of the copy against cell b, read from replicas of one memory finger on b's gates |
 | GAIN2, LEAK2, DAC2 | the same run | the second integrator driven from switched sinks that carry the copy's common mode, its copy of c read in p2, fitted the same way |
-| CMP_OFFSET | the same run | the comparator on a staircase of 15 nA steps, the level where its decision changes, referred to c through its one-third copy |
+| CMP_OFFSET | the same run, then benches/model_comparator.sp, 22 periods | the comparator on a coarse staircase of 250 nA steps over +-1250 nA, then alone on 19 steps of 15 nA around its flip (measure.refined_flip). The level where its decision changes on the fine staircase, referred to c through its one-third copy |
 | SETTLE1 | benches/settling.sp | the 0.1 % settling time of the peak-state step, taken as one pole over the sampling window |
 | NOISE | benches/noise.sp and its post script | noise_na, the input-referred estimate over 1 Hz to 2 kHz |
 | TRIM_STEP, RANGE1, RANGE2 | none | 25 nA, 110 uA and 40 uA. The runs of transfer and model_sndr use trim code 0 |
@@ -59,8 +59,8 @@ corner printed the same values.
 | DAC2 | 6.2485 uA | 6.2430 uA | 6.2518 uA |
 | CMP_OFFSET (at c) | -22.5 nA | 22.5 nA | -22.5 nA |
 
-The comparator's offset is resolved to half a step of the staircase, 7.5 nA at its input and 22.5
-nA at c. The first integrator's leakage sets a gain error of about 2 LEAK1 (0.13 % at tt), since
+The comparator's offset is resolved to half a step of the fine staircase, 7.5 nA at its input and
+22.5 nA at c. The first integrator's leakage sets a gain error of about 2 LEAK1 (0.13 % at tt), since
 the second integrator holds the first's mean state at twice the bit mean. doc/img/model_dc_error.png
 shows it over the input range.
 
