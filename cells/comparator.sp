@@ -10,7 +10,12 @@ xequalize inp p2a inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * offset while their low threshold keeps the regeneration fast at ss_cold.
 xcross_high_inp inp inn latch_top vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ short for a low threshold, two fingers for a common centroid
 xcross_high_inn inn inp latch_top vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ short for a low threshold, two fingers for a common centroid
-xlatch_top latch_top track vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the pair, keeps latch_top within 0.1 v of vdda
+xlatch_top latch_top top_gate vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the pair, keeps latch_top within 0.1 v of vdda
+* top_gate falls slowly, so the pmos half comes on over about a nanosecond. with a fast switch the
+* transfer bench, whose time steps reach 0.7 ns across the p2 edge, flipped 3 of 24 decisions at tt
+* and 14 of 58 at ff_hot that a fine-step run decided right.
+xtop_p top_gate release vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtop_n top_gate release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow fall of top_gate
 
 * tracking sources, on during p2
 xbias_sink bias_gate nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nb unit, 1.25 ua at every corner
@@ -38,19 +43,24 @@ xtrack_inn track_inn track inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as
 * release when p2 falls
 xrelease_p release p2 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the decision gates and one inverter
 xrelease_n release p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the decision gates and one inverter
-xtrack_p track release vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the pmos switch, so p2 sees one small inverter
-xtrack_n track release vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the pmos switch, so p2 sees one small inverter
+xtrack_p track release vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the tracking switches, so p2 sees one small inverter
+xtrack_n track release vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the tracking switches, so p2 sees one small inverter
 
 * decision gates
-* each pull-down runs from one input to the other, so it needs a difference of one threshold and
-* ignores the common mode that the released latch passes through. set_n and reset_n are both held
-* high through p2 and nothing else leaks into the inputs, so no decision is remembered.
+* each pull-down ends on the other input, so it needs a difference of one threshold and ignores
+* the common mode that the released latch passes through. the release switch keeps set_n and
+* reset_n from feeding the inputs while they part before p2 falls, and its middle node is cleared
+* while p2a is high, so it holds no charge from the last decision.
 xset_pa set_n release vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small
 xset_pb set_n inn vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper of the losing side
-xset_n set_n inn inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the inputs
+xset_nb set_n inn set_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the inputs
+xset_na set_stack release inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the inputs
+xset_clear set_stack p2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xreset_pa reset_n release vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small
 xreset_pb reset_n inp vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper of the losing side
-xreset_n reset_n inp inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the inputs
+xreset_nb reset_n inp reset_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the inputs
+xreset_na reset_stack release inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the inputs
+xreset_clear reset_stack p2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * output latch
 * each side switches off only after the other side's output has risen, so d and db
