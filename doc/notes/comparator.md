@@ -22,9 +22,11 @@ The reference thesis uses a continuous-time current comparator with positive fee
 
 The tracking current comes from the bias mirror, so it is the same at every corner. One nb unit (W=4 L=8) draws 1.25 uA from a PMOS diode of the pb unit's size (W=2.5 L=2), and eight units of that size on each side give 10 uA a side. At 7 uA of common mode 3 uA is left in each NMOS half of W=4 L=1, which holds the pins at 0.59 V at ff_hot and 0.70 V at ss_cold. The copies therefore keep at least 90 mV of margin above their 0.5 V limit (track_min_v). The source units are switched at their drains by two nfets driven from track, an inverted copy of release. In a scratch run at ss_low_passives the swing of the switched drains kicked bias_gate by -66 mV when p2 rose and +55 mV when it fell, and bias_gate settled within 400 ns. The kick stays on the comparator's own diode, and nb moves by less than 0.1 mV.
 
-The PMOS pair (W=8 L=0.15 a side) has its sources on latch_top, which a switch of W=16 connects to vdda while p2 is low. The pair uses the shortest length because the threshold of pfet_01v8 rises steeply with length. At ss_cold a pfet of W=2 L=0.5 needs 1.14 V of gate-source voltage for 1.25 uA, more than the 1.0 V that the released pair sees with the pins near 0.7 V, and at L=0.15 it needs 0.89 V (scratch operating points). The latch then settles from a few millivolts to the rails in under 2 ns. Its mismatch acts only after the pins have integrated the input difference for 3 ns, so it adds little to the offset.
+The PMOS pair (W=8 L=0.15 a side) has its sources on latch_top, which a switch of W=16 connects to vdda while p2 is low. The pair uses the shortest length because the threshold of pfet_01v8 rises steeply with length. At ss_cold a pfet of W=2 L=0.5 needs 1.14 V of gate-source voltage for 1.25 uA, more than the 1.0 V that the released pair sees with the pins near 0.7 V, and at L=0.15 it needs 0.89 V (scratch operating points). Its mismatch acts only after the pins have integrated the input difference for at least 3 ns, so it adds little to the offset. The switch's gate top_gate is pulled down by a long nfet (W=0.42 L=2), so the PMOS half comes on over about a nanosecond. The latch then settles from a few millivolts to the rails in about 2 ns at ss_cold.
 
-The decision gates set_n and reset_n are held high through p2 by release, which is p2 inverted. Each pull-down is one nfet from one input to the other (gate on inn and source on inp for set_n), so a gate trips only when its pin leads the other by about one threshold. The common mode that the released latch passes through, up to 0.98 V at ff_hot in a scratch run, cannot trip them, and no node of the gates holds charge from the last decision. A minimum pfet on each gate keeps the losing side high.
+The slow switch is there for the simulator. The transfer bench runs with trtol=15 and steps of up to 20 ns, and takes steps of about 0.7 ns across the p2 edge, which comes from standard cells and sets no breakpoint. With the PMOS half switched on at once, the regeneration time constant, near 0.17 ns, was under half such a step, and the trapezoidal rule turned the pins' difference over within the step. Scratch copies of the transfer deck, 60 periods at +0.5 FS, then flipped 3 of the first 24 decisions at tt and 14 of 58 at ff_hot, each against a difference of 30 to 700 mV on the pins at p2's fall, while a run with steps of at most 0.25 ns decided all 24 at tt as the pins had parted. With the slow switch the same decks flipped none of 58 decisions at tt, ff_hot, ss_cold and ff_cold.
+
+The decision gates set_n and reset_n are held high through p2 by release, which is p2 inverted. Each pull-down runs from one input to the other through two nfets: one with its gate on the other input, and one switched by release next to its own input (for set_n, gate on inn, then release, then inp). A gate therefore trips only when its pin leads the other by about one threshold. The common mode that the released latch passes through, up to 0.98 V at ff_hot in a scratch run, cannot trip them. The release switch keeps the precharged gates from feeding current into the low pin while the pins part before p2 falls, which the phase generator's advance of up to 10 ns allows. A minimum nfet on p2a clears the middle node while the pins are equalized, so the gates hold no charge from the last decision. A minimum pfet on each gate keeps the losing side high.
 
 The output latch is a pair of NAND gates cross-coupled through slow inverter pairs (W=0.42 L=0.5) taken from the buffered outputs. The rising output is therefore fully high before the other one starts to fall, and d and db are both above 90 % of vddd for 0.35 ns (ff_hot) to 0.62 ns (ss_cold) at each change. This make-before-break is required by feedback_dac, whose NMOS switches must never both be open. The drivers (W=9 and 4.5, then W=36 and 18) are sized for the dac switch gates and the pin, about 0.9 pF on d and 0.85 pF on db.
 
@@ -112,4 +114,4 @@ benches/transfer.py replays an offset by shifting the threshold of xcross_low_in
 - That second cut's tracking current came from a triode nfet (W=0.42 L=16, gate at vdda), whose current falls when hot. With 1.71 V, the slow process and 85 C each source unit gave 1.71 uA, the NMOS latch devices about 2 uA, and the regeneration time constant was near 1.7 ns. The crossings (`make crossings`, schematic) gave a decision of 8.66 ns at ss_hot, -1103.5 nA for sample 6 at ff_cold, where the same load gave the most current, and pins down to 0.297 V after p2 rose at ss_low_passives, where the small MIM capacitor pre-charged bias_gate too little. Its testbench also let p2a fall 4 ns before p2. With the 3 ns advance a scratch copy of the bench with seven periods gave 9.07 ns at ss_hot. The three attempts below replaced that latch.
 - Attempt 1 kept the NMOS latch and took the tracking current from the bias mirror's pb line, eight pb units a side switched at their drains, and released a PMOS pair of L=0.5 when p2 fell. A scratch copy of the bench with the bias mirror gave 13.7 ns at ss_hot. The pair's threshold near 1 V at L=0.5 left it almost off with the pins near 0.7 V. The pb units also kicked pb by -12 mV as p2 rose, with only the bias mirror's 1.6 pF on the line, and pb feeds the node sources of both integrators. The tracking sources therefore moved to a diode of their own, fed from one nb unit.
 - Attempt 2 used a PMOS pair of L=0.15 (W=4 a side) and a faster output latch. The scratch bench gave 3.3 ns at ss_hot and 4.26 ns at ss_cold, where the released latch is slowest, and 8 samples of the offset bench, then with 1 ns ramps, gave -312.5 to 528.2 nA at tt. But d and db overlapped high for only 0 to 0.15 ns, and the decision gates, an nfet to vss against a pfet on the same pin, tripped at 0.81 V at ss_cold, within 60 mV of the common mode that the released latch passes through. The offset bench also showed up to 16 nA of hysteresis.
-- Attempt 3 is the present cell. The PMOS pair was widened to W=8 a side and its switch to W=16, the drivers were enlarged by half, the feedback inverters lengthened to L=0.5, and the decision gates now pull down between the two inputs. A first version of those gates kept an enable nfet on release in series. Its middle node held the last decision through p2 and leaked into the pins after p2a fell, so +-2 nA steps were decided the same way and resolve_na read 5 nA. With the enable nfet in series below the input nfet the middle node kept charge of 0.43 and 1.02 V from the last decision and the 20 nA steps were decided wrong. Each gate is now a single nfet from one input to the other, held off through p2 by the precharge of set_n and reset_n, and the comparator resolves 0.5 nA in a scratch run at tt. This cell meets every row at every sign-off corner and crossing, with its slowest decision at 3.44 ns, its widest offset at -538.0 nA and its lowest pin at 0.594 V.
+- Attempt 3 is the present cell. The PMOS pair was widened to W=8 a side and its switch to W=16, the drivers were enlarged by half, the feedback inverters lengthened to L=0.5, and the decision gates now pull down between the two inputs. A first version of those gates kept the release nfet next to set_n. Its middle node held the last decision through p2 and leaked into the pins after p2a fell, so +-2 nA steps were decided the same way and resolve_na read 5 nA. With the release nfet moved to the input and no clearing nfet, the middle node kept 0.43 and 1.02 V from the last decision and the 20 nA steps were decided wrong. Single nfets from one input to the other, held off only by the precharge, resolved 0.5 nA in the testbench, but they pass current from the precharged gate into the low pin once the pins part before p2 falls. In the modulator p2a falls about 5 ns before p2 at tt, and the pins part by several hundred millivolts. A scratch run of the testbench with 10 ns of advance still decided every step right, so that current did no harm there, but the release nfet at the input with a clearing nfet on p2a removes the path. The whole modulator with that cell (`signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 -j 1`, schematic) gave error_pct = 1.50 % FS, with the first integrator's memory current down to 0.07 uA. The cause was the simulator's time step, described under Circuit, and the slow switch of the PMOS half fixed it. This cell meets every row at every sign-off corner and crossing (figures above).
