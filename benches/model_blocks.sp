@@ -54,8 +54,8 @@ xint2 vdda 0 int2p int2n readp readn dac2p dac2n p1 p2 p1a p2a p1a_n p2a_n p1i p
 vreadp readp 0 0.8
 vreadn readn 0 0.8
 
-* comparator on a staircase of stair a period, -5 stair in period 2 up to +5 in 12, changed in
-* p1, on 5 ua of common mode
+* comparator on a coarse staircase of stair a period, -5 stair in period 2 up to +5 in 12, changed
+* in p1, on 5 ua of common mode. benches/model_comparator.sp then steps finely around its flip
 vstair step 0 pwl(0 -5
 + {10n+3*period+50n} -5 {11n+3*period+50n} -4
 + {10n+4*period+50n} -4 {11n+4*period+50n} -3
@@ -83,6 +83,6 @@ xsink_n sink_mid_n mirror_cmpn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.
 xconnect_n sink_cmpn p2 cmpn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwcmpp cmpp 0 20f
 cwcmpn cmpn 0 20f
-xcmp vdda vddd 0 cmpp cmpn p2 p2a cmpd cmpdb comparator
+xcmp vdda vddd 0 cmpp cmpn p2 p2a cmpd cmpdb nb comparator
 cload_d cmpd 0 900f
 cload_db cmpdb 0 850f
