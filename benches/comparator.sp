@@ -54,13 +54,13 @@ xreplica_inp replica_middle_inp mirror_inp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 a
 xsink_top_inp sink_inp cascode sink_middle_inp 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink_inp sink_middle_inp mirror_inp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xconnect_inp sink_inp p2 inp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_inp inp 0 60f $ wire between the blocks, as cells/modulator.sp estimates it
+cwire_inp inp 0 30f $ read wire, as cells/modulator.sp estimates it
 xreplica_top_inn mirror_inn cascode replica_middle_inn 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xreplica_inn replica_middle_inn mirror_inn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink_top_inn sink_inn cascode sink_middle_inn 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink_inn sink_middle_inn mirror_inn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xconnect_inn sink_inn p2 inn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_inn inn 0 60f $ wire between the blocks, as cells/modulator.sp estimates it
+cwire_inn inn 0 30f $ read wire, as cells/modulator.sp estimates it
 
 xdut vdda vddd 0 inp inn p2 p2a d db nb comparator
 cload_d d 0 900f $ dac switch gates and pin

@@ -45,8 +45,8 @@ xmirror_n mirror_mid_n mirror_cmpn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 a
 xsink_top_n sink_cmpn cascode sink_mid_n 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink_n sink_mid_n mirror_cmpn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xconnect_n sink_cmpn p2 cmpn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwcmpp cmpp 0 60f
-cwcmpn cmpn 0 60f
+cwcmpp cmpp 0 30f
+cwcmpn cmpn 0 30f
 xcmp vdda vddd 0 cmpp cmpn p2 p2a cmpd cmpdb nb comparator
 cload_d cmpd 0 900f
 cload_db cmpdb 0 850f

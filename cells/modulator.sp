@@ -10,11 +10,13 @@ xcmp vdda vddd vss readp readn p2 p2a dout doutb nb comparator
 xdac vdda vss pb pc dout doutb sump sumn dac2p dac2n feedback_dac
 xtrim vdda vss nb trim0 trim1 trim2 trim3 trim4 sump sumn trim_dac
 
-* wire between the blocks, about 100 um each at 0.6 fF/um, as the first drawing of the first
-* integrator extracted its np and nn (177 and 200 fF over at least 287 um of channel)
+* wire between the blocks at 0.6 fF/um, as the first drawing of the first integrator extracted
+* its np and nn (177 and 200 fF over at least 287 um of channel): about 100 um from the first
+* integrator to the second and from the comparator to the dac and the pin, and about 50 um from
+* the second integrator's copy to the comparator placed beside it
 cwc1 copyp vss 60f
 cwc2 copyn vss 60f
-cwr1 readp vss 60f
-cwr2 readn vss 60f
+cwr1 readp vss 30f
+cwr2 readn vss 30f
 cwd dout vss 60f
 .ends

@@ -34,7 +34,9 @@ The current drawn from vdda flows during p2 and the first nanoseconds after it, 
 
 ## Testbench
 
-benches/comparator.sp drives p2 and p2a from PWL sources with 1 ns ramps. p2 is high for 470 ns, and p2a falls 3 ns before it, midpoint to midpoint, so p2a's 10 % point leads p2's 90 % point by 2.2 ns, less than the 3 ns that the phase_advance row guarantees. Scratch copies of the bench at the guaranteed advance gave 3.33 ns at ss_cold with both phases falling in 0.1 ns, and 3.43 ns with p2a falling in 0.1 ns and p2 in 1.25 ns, against 3.44 ns in the bench. nb comes from bias_mirror fed with 10 uA, on a supply of its own, so that idd_ua is the comparator's current alone. Each pin is sunk by a cascoded nfet mirror (W=6, L=1 under L=0.5) through a p2 switch, with 20 fF of wire, and d and db are loaded with 0.9 pF and 0.85 pF.
+benches/comparator.sp drives p2 and p2a from PWL sources with 1 ns ramps. p2 is high for 470 ns, and p2a falls 3 ns before it, midpoint to midpoint, so p2a's 10 % point leads p2's 90 % point by 2.2 ns, less than the 3 ns that the phase_advance row guarantees. Scratch copies of the bench at the guaranteed advance gave 3.33 ns at ss_cold with both phases falling in 0.1 ns, and 3.43 ns with p2a falling in 0.1 ns and p2 in 1.25 ns, against 3.44 ns in the bench. nb comes from bias_mirror fed with 10 uA, on a supply of its own, so that idd_ua is the comparator's current alone. Each pin is sunk by a cascoded nfet mirror (W=6, L=1 under L=0.5) through a p2 switch, with 30 fF of wire, and d and db are loaded with 0.9 pF and 0.85 pF.
+
+The 30 fF is the read wire of cells/modulator.sp: about 50 um at the 0.6 fF/um that the drawn first integrator extracted, with the comparator placed beside the second integrator's copy outputs. That placement is a constraint of the top level. The decision time grows by about 0.028 ns per fF on each pin: with 60 fF, the estimate of 100 um of wire, the CI run of the commit that introduced it gave 5.154 ns at ss_cold against 4.32 ns with 30 fF, so the pins may carry at most about 54 fF (90 um) for the 5 ns row.
 
 One input step is applied per period. The steps alternate in sign, so a decision that leans toward the previous one shows up as an error. The list runs at 5 uA of common mode through 8000, 1000, 200, 50, 20, 10, 5 and 2 nA of difference (inp minus inn), then 20 nA at 3 and 7 uA, 8000 nA at 7 uA and 6000 nA at 3 uA.
 
@@ -115,3 +117,4 @@ benches/transfer.py replays an offset by shifting the threshold of xcross_low_in
 - Attempt 1 kept the NMOS latch and took the tracking current from the bias mirror's pb line, eight pb units a side switched at their drains, and released a PMOS pair of L=0.5 when p2 fell. A scratch copy of the bench with the bias mirror gave 13.7 ns at ss_hot. The pair's threshold near 1 V at L=0.5 left it almost off with the pins near 0.7 V. The pb units also kicked pb by -12 mV as p2 rose, with only the bias mirror's 1.6 pF on the line, and pb feeds the node sources of both integrators. The tracking sources therefore moved to a diode of their own, fed from one nb unit.
 - Attempt 2 used a PMOS pair of L=0.15 (W=4 a side) and a faster output latch. The scratch bench gave 3.3 ns at ss_hot and 4.26 ns at ss_cold, where the released latch is slowest, and 8 samples of the offset bench, then with 1 ns ramps, gave -312.5 to 528.2 nA at tt. But d and db overlapped high for only 0 to 0.15 ns, and the decision gates, an nfet to vss against a pfet on the same pin, tripped at 0.81 V at ss_cold, within 60 mV of the common mode that the released latch passes through. The offset bench also showed up to 16 nA of hysteresis.
 - Attempt 3 is the present cell. The PMOS pair was widened to W=8 a side and its switch to W=16, the drivers were enlarged by half, the feedback inverters lengthened to L=0.5, and the decision gates now pull down between the two inputs. A first version of those gates kept the release nfet next to set_n. Its middle node held the last decision through p2 and leaked into the pins after p2a fell, so +-2 nA steps were decided the same way and resolve_na read 5 nA. With the release nfet moved to the input and no clearing nfet, the middle node kept 0.43 and 1.02 V from the last decision and the 20 nA steps were decided wrong. Single nfets from one input to the other, held off only by the precharge, resolved 0.5 nA in the testbench, but they pass current from the precharged gate into the low pin once the pins part before p2 falls. In the modulator p2a falls about 5 ns before p2 at tt, and the pins part by several hundred millivolts. A scratch run of the testbench with 10 ns of advance still decided every step right, so that current did no harm there, but the release nfet at the input with a clearing nfet on p2a removes the path. The whole modulator with that cell (`signoff sim signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 -j 1`, schematic) gave error_pct = 1.50 % FS, with the first integrator's memory current down to 0.07 uA. The cause was the simulator's time step, described under Circuit, and the slow switch of the PMOS half fixed it. This cell meets every row at every sign-off corner and crossing (figures above).
+- The pin load of that cell was first raised to 60 fF, the top level's estimate for 100 um of wire between blocks, and the decision took 5.154 ns at ss_cold in the CI run against the 5 ns row. The comparator is now placed beside the second integrator, whose copies drive its pins, and cells/modulator.sp and the comparator benches carry 30 fF, about 50 um of wire (4.32 ns at ss_cold).

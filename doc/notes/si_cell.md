@@ -14,6 +14,19 @@ tt, ss_cold and ff_hot (schematic, bias lines from the ideal scratch replica), a
 degrees with the real bias_mirror at tt and -40, 27 and 85 C (`signoff sim ... stability --corner
 tt`). The second integrator's cells also take one tail finger (1.25 uA) in place of two.
 
+Since the memory cascodes went to twice the memory width at L=0.35 (below), the loop no longer needs
+the capacitors to meet the 60-degree row. The planted fault tests/faults/uncompensated_regulator.patch,
+applied to a scratch copy, gave 62.69 degrees at worst (second integrator, sample phase, ss_cold at
+-40 C) and 65.1 to 68.8 degrees at tt, ss_cold and ff_hot at -40, 27 and 85 C, against 75.67 degrees
+at ss_cold and -40 C with them, where the second integrator keeps 84.5 (`signoff sim
+signoff/elvasi.toml stability --corner tt,ss_cold,ff_hot -j 3`, schematic). The same copy with the
+cascodes put back at the memory width and L=0.5 gave 57.75 degrees at ss_cold and -40 C, so the wider
+cascodes make up most of the difference. The capacitors stay: 62.7 degrees leaves under 3 degrees
+for the drawn cell's parasitics. The fault no longer fails the stability row and stands in
+signoff/pending as a miss. A second planted fault, tests/faults/uncompensated_pin_amplifier.patch,
+removes the input stage's 0.5 pF dominant-pole capacitor; a scratch copy gave 2.3 to 6.6 degrees at
+tt, ss_cold and ff_hot at -40 and 85 C.
+
 ## Finger width and the sense and copy ratios
 
 Devices of the kit do not scale with W: a pfet of W=115 L=2 at the gate voltage of a W=2.5 unit
