@@ -106,6 +106,10 @@ let idq = i(vprobq)
 let idd = i(vprobd)
 echo "noise_dac_ua = $&idd" > noise_levels.txt
 echo "noise_quiet_dac_ua = $&idq" >> noise_levels.txt
+let pbstep = v(pbquiet) - v(pb)
+let pcstep = v(pcquiet) - v(pc)
+echo "noise_quiet_pb_v = $&pbstep" >> noise_levels.txt
+echo "noise_quiet_pc_v = $&pcstep" >> noise_levels.txt
 
 * differential gate voltage of cell a per unit of input current
 ac lin 1 10 10

@@ -96,15 +96,29 @@ def held_parts(path):
     return {part: measure.sampled_variance(frequencies, total, CLOCK) for part, total in sums.items()}
 
 
+def line_share(levels, dac_band, quiet_band):
+    """Part of the dac level's band noise that the bias lines bring: the dac's band noise less that of
+    its copy on noiseless copies of pb and pc. The copy must sit on the lines' voltages; under
+    mismatch the two copies are two draws and carry different currents, and their difference then
+    measures the draws, so None is returned."""
+    dac, quiet = levels["noise_dac_ua"], levels["noise_quiet_dac_ua"]
+    if not 12e-6 < dac < 13e-6:
+        raise BenchError(f"a dac level of {dac * 1e6:.4g} uA, not the 12.5 uA level at its bias")
+    step = max(abs(levels["noise_quiet_pb_v"]), abs(levels["noise_quiet_pc_v"]))
+    if step > 1e-4:
+        raise BenchError(f"the quiet copy's lines sit {step * 1e3:.4g} mV from pb and pc: it is not at the same bias")
+    if abs(quiet - dac) > 0.01 * dac:
+        return None
+    return math.sqrt(max(dac_band ** 2 - quiet_band ** 2, 0.0))
+
+
 def body():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    levels = named(folder / "noise_levels.txt", ("noise_dac_ua", "noise_quiet_dac_ua", "noise_gate_ohm"))
+    levels = named(folder / "noise_levels.txt", ("noise_dac_ua", "noise_quiet_dac_ua", "noise_quiet_pb_v",
+                                                 "noise_quiet_pc_v", "noise_gate_ohm"))
     gate_ohm = levels["noise_gate_ohm"]
     if not 200 < gate_ohm < 20e3:
         raise BenchError(f"cell a shows {gate_ohm:.4g} ohm of gate voltage per input current, not a memory cell at its bias")
-    dac, quiet = levels["noise_dac_ua"], levels["noise_quiet_dac_ua"]
-    if not 12e-6 < dac < 13e-6 or abs(quiet - dac) > 0.01 * dac:
-        raise BenchError(f"dac levels of {dac * 1e6:.4g} and {quiet * 1e6:.4g} uA: the quiet copy is not at the same bias")
     try:
         input_band = measure.band_rms(*spectrum(folder / "noise_input.dat"))
         dac_band = measure.band_rms(*spectrum(folder / "noise_dac.dat"))
@@ -116,12 +130,16 @@ def body():
         parts = held_parts(folder / "noise_devices.raw")
     except measure.MeasureError as problem:
         raise BenchError(str(problem))
-    line_share = math.sqrt(max(dac_band ** 2 - quiet_band ** 2, 0.0))
+    lines = line_share(levels, dac_band, quiet_band)
     total = math.sqrt(input_band ** 2 + dac_band ** 2 + trim_band ** 2 + sampled ** 2)
 
     figure("noise_input_band_na", input_band * 1e9, 4)
     figure("noise_dac_band_na", dac_band * 1e9, 4)
-    figure("noise_dac_line_na", line_share * 1e9, 4)
+    if lines is None:
+        print(f"noise_dac_line_na is not given: the dac level and its quiet copy carry {levels['noise_dac_ua'] * 1e6:.4g} "
+              f"and {levels['noise_quiet_dac_ua'] * 1e6:.4g} uA, two mismatch draws")
+    else:
+        figure("noise_dac_line_na", lines * 1e9, 4)
     figure("noise_trim_band_na", trim_band * 1e9, 4)
     figure("noise_sampled_na", sampled * 1e9, 4)
     figure("gate_noise_uv", math.sqrt(held) * 1e6, 4)

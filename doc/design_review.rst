@@ -209,8 +209,11 @@ the case in this project.
      - The comparator decided in 8.66 ns at ss, 85 C and 1.71 V, its triode tracking source losing
        current when hot.
      - serious
-     - See ``doc/notes/comparator.md``.
-     - The ``comparator_decision_hot`` row and the crossings table of ``doc/notes/crossings.md``.
+     - Tracking sources from a diode of the comparator's own, fed by one nb unit; the PMOS pair a
+       latch half switched on at p2's fall; decision gates pulling down between the two inputs; the
+       comparator placed beside the second integrator, with 30 fF of wire on each pin.
+     - The ``comparator_decision`` and ``comparator_decision_hot`` rows, the comparator rows of
+       ``make crossings``, and ``doc/notes/comparator.md``.
    * - 29
      - The regulating amplifier's tail kept 77 mV of headroom at ss_cold and -40 C, outside the
        headroom bench.
@@ -270,3 +273,10 @@ the case in this project.
      - serious
      - ``make sim`` and the one-bench targets build the layouts and their extraction first.
      - ``make sim`` as the first command on a fresh clone (5 min 43 s), stated in the README.
+   * - 38
+     - With the memory cascodes at twice the memory width, the planted fault that removes the
+       regulating amplifiers' capacitors no longer fails the stability row (62.69 deg at worst).
+     - minor
+     - The capacitors stay; the fault is listed in ``signoff/pending`` as a miss, and a fault that
+       removes the pin amplifier's capacitor stands beside it.
+     - The faults of ``signoff/elvasi.toml``; ``doc/notes/si_cell.md``.

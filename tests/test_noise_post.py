@@ -109,3 +109,30 @@ def test_levels_file_must_hold_every_figure(tmp_path):
     path.write_text("noise_gate_ohm = 1250\nnoise_dac_ua = 1.25e-05\n")
     assert noise_post.named(path, ("noise_gate_ohm", "noise_dac_ua"))["noise_dac_ua"] == pytest.approx(12.5e-6)
     assert math.isfinite(noise_post.named(path, ())["noise_gate_ohm"])
+
+
+def levels(dac=12.5e-6, quiet=12.5e-6, pb=0.0, pc=0.0):
+    return {"noise_dac_ua": dac, "noise_quiet_dac_ua": quiet, "noise_quiet_pb_v": pb, "noise_quiet_pc_v": pc}
+
+
+def test_line_share_is_the_difference_of_the_two_copies():
+    # 5 and 3 nA of band noise leave 4 nA to the lines
+    assert noise_post.line_share(levels(), 5e-9, 3e-9) == pytest.approx(4e-9)
+    # a quiet copy noisier than the dac leaves nothing to the lines, never a negative share
+    assert noise_post.line_share(levels(), 3e-9, 5e-9) == 0.0
+
+
+def test_line_share_is_withheld_for_two_mismatch_draws():
+    # 12.13 against 12.5 uA, as a mismatch sample at tt gave
+    assert noise_post.line_share(levels(dac=12.5e-6, quiet=12.13e-6), 5e-9, 3e-9) is None
+    assert noise_post.line_share(levels(dac=12.13e-6, quiet=12.5e-6), 5e-9, 3e-9) is None
+    assert noise_post.line_share(levels(quiet=12.45e-6), 5e-9, 3e-9) == pytest.approx(4e-9)
+
+
+def test_line_share_refuses_a_copy_off_the_lines_or_a_dac_off_its_level():
+    with pytest.raises(BenchError):
+        noise_post.line_share(levels(pb=0.5e-3), 5e-9, 3e-9)
+    with pytest.raises(BenchError):
+        noise_post.line_share(levels(pc=-0.5e-3), 5e-9, 3e-9)
+    with pytest.raises(BenchError):
+        noise_post.line_share(levels(dac=6.25e-6, quiet=6.25e-6), 5e-9, 3e-9)

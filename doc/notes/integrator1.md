@@ -340,6 +340,15 @@ Attempt 4 took the gate-to-gate coupling of gap to gbp from 2.26 to 0.73 fF but 
 so the vss lanes were not kept. The settling row moves by 1.4 to 1.9 ns from attempt 0 to attempt 3,
 since np and nn carry 15 fF more wiring.
 
+The extracted cell now leaks 2.688e-4 of its state a period at tt against 2.608e-4 on the
+schematic, 1.03 times, where the drawing before the redraw gave 6.5e-4 (2.7 times) and the first
+redrawn cell 1.130e-3. What remains is not in the couplings. The same model run on copies of the
+merged netlist gave 2.673e-4 without the memory drains' couplings onto the four memory gates,
+2.829e-4 without every coupling from a signal net onto those gates, and 2.701e-4 without every
+coupling between two signal nets, keeping only the wiring to vdda and vss (4,748 of the 5,389 fF).
+The last 3 % therefore lies in the devices as drawn and in the wiring to the supplies, which were
+not separated further.
+
 With attempt 3 the gain row reads 1.9936 at tt, 1.9914 at ss_cold and 1.9934 at ff_hot, with a drift
 of at most 0.0015 uA a period (`signoff sim signoff/elvasi.toml gain --corner tt`, then `--corner
 ss_cold,ff_hot -j 2`, extracted, merged fingers), against 1.970 to 1.973 over the corners for the

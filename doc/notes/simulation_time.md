@@ -54,6 +54,10 @@ period at tt, and one `offset_trim` sample at tt took 215 s a run against about 
 schematic. At those rates, by arithmetic, the transfer bench would have needed about 20 minutes at
 ss_cold and the whole CI run about 45 minutes on 8 cores.
 
+The redrawn first integrator (doc/notes/integrator1.md) holds 710 transistors, which
+`layout/merge_fingers.py` joins into 88 devices, and the trim DAC's 591 join into 51 (`make
+extracted`).
+
 Two changes brought the extracted runs back to the schematic's cost.
 
 | Change | Run | Seconds |
