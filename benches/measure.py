@@ -78,6 +78,23 @@ def bits_at(times, values, sample_times, threshold):
     return [1 if value > threshold else 0 for value in values_at(times, values, sample_times)]
 
 
+def decisions_against_state(bits, states, margin):
+    """Indices of the bits that disagree with the sign of the state the comparator read for them,
+    where that state lies more than margin from zero: a bit is 1 when the state is positive."""
+    if len(bits) != len(states) or not bits:
+        raise MeasureError("the bits and the states are empty or differ in length")
+    if not margin > 0:
+        raise MeasureError(f"a margin of {margin} is not positive")
+    wrong = []
+    for index, (bit, state) in enumerate(zip(bits, states)):
+        state = _finite(state, "state")
+        if bit not in (0, 1):
+            raise MeasureError(f"bit {index} is {bit!r}, not 0 or 1")
+        if abs(state) > margin and bit != (state > 0):
+            wrong.append(index)
+    return wrong
+
+
 def drift_per_period(periods, currents):
     """Least-squares slope of a held differential current against the period index."""
     if len(periods) != len(currents) or len(periods) < 3:

@@ -46,7 +46,7 @@ def build_deck(folder, input_fs, iref_ua, clock_hz, periods):
         f".param input_fs={input_fs} sine_fs=0 sine_hz=1000 trim_code=0 ramp={RAMP} source_ohm=1e6\n"
         + bench_circuit(BENCH.read_text(), iref_ua, clock_hz)
         # the transfer bench's settings
-        + ".options klu reltol=2e-4 abstol=1e-11 vntol=1e-7 trtol=15\n"
+        + ".options klu reltol=2e-4 abstol=1e-11 vntol=1e-7\n"
         ".control\n"
         "save v(dout)\n"
         f"tran 2n {stop:.10g} 0 20n\n"

@@ -11,6 +11,9 @@ import characterise  # noqa: E402
 import simulate  # noqa: E402
 
 PERIODS = 160
+# a decision must follow the held state of cell c once that state lies this far from zero: half again
+# the 1.1 uA of the comparator_offset row at the pins, referred to the state through the one-third copy
+DECISION_MARGIN_A = 1.5 * 1.1e-6 * 3
 MODEL_SEED = 1
 SHIFTED = "xcross_low_inp"
 RAMP = 500e-9
@@ -47,8 +50,10 @@ def build_deck(folder, input_fs, sine_fs, sine_hz, trim_code, periods, source_oh
         # the probe needs the comparator's schematic names, so the comparator must stay undrawn
         # or the run must use --schematic, as make run_full_scale does
         shift = f"alter @m.xmod.xcmp.{SHIFTED}.msky130_fd_pr__nfet_01v8[delvto] = {comparator_shift}\n"
-    # reltol 2e-4 with trtol 15 runs 1.7 times faster than 1e-4 with 7; over 160 periods at +0.5 FS
-    # the two gave error_pct of 0.12 and 0.06 % FS, inside the 0.18 % FS that the start state alone moves
+    # reltol 2e-4 with the default trtol of 7. trtol 15 ran 1.33 times faster, but took steps of 0.7 ns
+    # across p2's fall, where the latch regenerates with a time constant near 0.17 ns, and turned 10 of
+    # 40 decisions at ff_hot and -0.5 FS against pins already 70 to 360 mV apart; with 7 the steps there
+    # are at most 0.32 ns and every decision followed the pins (doc/notes/simulation_time.md)
     deck = runner.deck_head("modulator dc transfer")
     deck += (
         f".param input_fs={input_fs} sine_fs={sine_fs} sine_hz={sine_hz} trim_code={trim_code} ramp={RAMP} "
@@ -57,7 +62,7 @@ def build_deck(folder, input_fs, sine_fs, sine_hz, trim_code, periods, source_oh
         + probes +
         # KLU ran 10 periods with the extracted first integrator in 56 s against 94 s with the
         # default sparse solver, with held currents within 0.2 nA
-        ".options klu reltol=2e-4 abstol=1e-11 vntol=1e-7 trtol=15\n"
+        ".options klu reltol=2e-4 abstol=1e-11 vntol=1e-7\n"
         ".control\n"
         + shift +
         f"save {' '.join(vectors)}\n"
@@ -148,6 +153,19 @@ def body():
         for index, when in enumerate(ends):
             table.write(f"{when:.9g}," + ",".join(f"{trace[index] * 1e6:.4f}" for _, trace in traces) + "\n")
     (folder / "bits.txt").write_text("".join(str(bit) for bit in bits) + "\n")
+
+    # each bit against cell c's held state in the middle of the p2 before it, p side less n side, which
+    # the comparator reads through the copies (a bit is 1 when the p side sinks more)
+    paths = [path for group, _ in MEMORY.values() for path in group]
+    side_p, side_n = (columns[4 + paths.index(path)] for path in ("xint2.gcp", "xint2.gcn"))
+    middles = [t - runner.PERIOD / 4 for t in starts[measure.FIRST_BIT:]]
+    states = [-MEMORY["int2"][1] * (p - n) for p, n in zip(measure.values_at(times, side_p, middles),
+                                                           measure.values_at(times, side_n, middles))]
+    wrong = measure.decisions_against_state(bits[measure.FIRST_BIT:], states, DECISION_MARGIN_A)
+    figure("decisions_against_state", len(wrong))
+    if wrong:
+        raise BenchError(f"{len(wrong)} decisions against cell c's held state, past {DECISION_MARGIN_A * 1e6:.3g} uA "
+                         f"from zero, at bits {[measure.FIRST_BIT + k for k in wrong][:10]}")
 
     window = (starts[measure.FIRST_BIT], stop)
     pin = mean_between(times, columns[2], *window) - mean_between(times, columns[3], *window)

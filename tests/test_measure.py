@@ -615,3 +615,27 @@ def test_model_error_is_a_magnitude_in_percent_of_full_scale():
         measure.model_error_pct(1.2, 0.4)
     with pytest.raises(measure.MeasureError):
         measure.model_error_pct("x", 0.4)
+
+
+def test_decisions_follow_the_state_past_the_margin():
+    # a bit is 1 for a positive state; states within the margin may go either way
+    assert measure.decisions_against_state([1, 0, 1, 0], [2e-6, -3e-6, 1e-7, 1e-7], 1e-6) == []
+    assert measure.decisions_against_state([0, 0, 1, 1], [2e-6, -3e-6, -5e-6, 4e-6], 1e-6) == [0, 2]
+    # the same states in the other order
+    assert measure.decisions_against_state([1, 1, 0, 0], [4e-6, -5e-6, -3e-6, 2e-6], 1e-6) == [1, 3]
+    # a wider margin leaves the smaller states out, and a state exactly at the margin is not judged
+    assert measure.decisions_against_state([0, 0, 1, 1], [2e-6, -3e-6, -5e-6, 4e-6], 2.5e-6) == [2]
+    assert measure.decisions_against_state([0], [1e-6], 1e-6) == []
+
+
+def test_decisions_refuse_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.decisions_against_state([1, 0], [1e-6], 1e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions_against_state([], [], 1e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions_against_state([1], [float("nan")], 1e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions_against_state([2], [1e-6], 1e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions_against_state([1], [1e-6], 0)

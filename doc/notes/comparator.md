@@ -24,7 +24,7 @@ The tracking current comes from the bias mirror, so it is the same at every corn
 
 The PMOS pair (W=8 L=0.15 a side) has its sources on latch_top, which a switch of W=16 connects to vdda while p2 is low. The pair uses the shortest length because the threshold of pfet_01v8 rises steeply with length. At ss_cold a pfet of W=2 L=0.5 needs 1.14 V of gate-source voltage for 1.25 uA, more than the 1.0 V that the released pair sees with the pins near 0.7 V, and at L=0.15 it needs 0.89 V (scratch operating points). Its mismatch acts only after the pins have integrated the input difference for at least 3 ns, so it adds little to the offset. The switch's gate top_gate is pulled down by a long nfet (W=0.42 L=2), so the PMOS half comes on over about a nanosecond. The latch then settles from a few millivolts to the rails in about 2 ns at ss_cold.
 
-The slow switch is there for the simulator. The transfer bench runs with trtol=15 and steps of up to 20 ns, and takes steps of about 0.7 ns across the p2 edge, which comes from standard cells and sets no breakpoint. With the PMOS half switched on at once, the regeneration time constant, near 0.17 ns, was under half such a step, and the trapezoidal rule turned the pins' difference over within the step. Scratch copies of the transfer deck, 60 periods at +0.5 FS, then flipped 3 of the first 24 decisions at tt and 14 of 58 at ff_hot, each against a difference of 30 to 700 mV on the pins at p2's fall, while a run with steps of at most 0.25 ns decided all 24 at tt as the pins had parted. With the slow switch the same decks flipped none of 58 decisions at tt, ff_hot, ss_cold and ff_cold.
+The slow switch is there for the simulator. The transfer bench runs with trtol=15 and steps of up to 20 ns, and takes steps of about 0.7 ns across the p2 edge, which comes from standard cells and sets no breakpoint. With the PMOS half switched on at once, the regeneration time constant, near 0.17 ns, was under half such a step, and the trapezoidal rule turned the pins' difference over within the step. Scratch copies of the transfer deck, 60 periods at +0.5 FS, then flipped 3 of the first 24 decisions at tt and 14 of 58 at ff_hot, each against a difference of 30 to 700 mV on the pins at p2's fall, while a run with steps of at most 0.25 ns decided all 24 at tt as the pins had parted. With the slow switch the same decks flipped none of 58 decisions at tt, ff_hot, ss_cold and ff_cold. That was not enough at ff_hot and -0.5 FS: the CI run that followed turned up to 28 bits against cell c's state in `transfer`, whose trtol of 15 let the solver step 0.7 ns across p2's fall. The whole-modulator benches now keep the default trtol, which steps at most 0.32 ns there, and `transfer` fails on any decision against a held state past 4.95 uA (doc/notes/simulation_time.md).
 
 The decision gates set_n and reset_n are held high through p2 by release, which is p2 inverted. Each pull-down runs from one input to the other through two nfets: one with its gate on the other input, and one switched by release next to its own input (for set_n, gate on inn, then release, then inp). A gate therefore trips only when its pin leads the other by about one threshold. The common mode that the released latch passes through, up to 0.98 V at ff_hot in a scratch run, cannot trip them. The release switch keeps the precharged gates from feeding current into the low pin while the pins part before p2 falls, which the phase generator's advance of up to 10 ns allows. A minimum nfet on p2a clears the middle node while the pins are equalized, so the gates hold no charge from the last decision. A minimum pfet on each gate keeps the losing side high.
 
@@ -50,41 +50,41 @@ One input step is applied per period. The steps alternate in sign, so a decision
 
 ## Results
 
-Runs of benches/comparator.sp with cells/comparator.sp (`signoff sim signoff/elvasi.toml comparator --corner tt,ss_cold,ff_hot -j 2`, schematic). The same command ran the comparator_decision_hot row, ss_cold at 85 C.
+Runs of benches/comparator.sp with cells/comparator.sp and 30 fF on each pin (`signoff sim signoff/elvasi.toml comparator --corner tt,ss_cold,ff_hot -j 3`, schematic). The same command ran the comparator_decision_hot row, ss_cold at 85 C.
 
 | Figure | tt | ss_cold | ff_hot | ss_cold at 85 C | Limit |
 |---|---|---|---|---|---|
 | resolve_na | 2 | 2 | 2 | 2 | at most 20 |
-| decide_ns | 2.17 | 3.44 | 1.81 | 2.83 | at most 5 |
-| overlap_ns | 0.45 | 0.62 | 0.35 | 0.63 | above 0 |
-| idd_ua | 11.7 | 11.5 | 12.1 | 11.8 | at most 20 (plan) |
+| decide_ns | 2.97 | 4.32 | 2.46 | 3.93 | at most 5 |
+| overlap_ns | 0.46 | 0.62 | 0.35 | 0.63 | above 0 |
+| idd_ua | 11.8 | 11.5 | 12.2 | 11.8 | at most 20 (plan) |
 | track_min_v | 0.640 | 0.696 | 0.594 | 0.626 | at least 0.5 |
 
-The slowest decision is always a falling d with 20 nA at 7 uA of common mode. A falling d waits for db to rise and for the overlap, which costs 0.6 to 0.9 ns against a rising d. The slow process is slowest in the cold, where the thresholds of the latch pairs are highest against the 1.71 V supply. resolve_na is a nominal figure. Under mismatch the decision is set by the offset below.
+The slowest decision is always a falling d with 20 nA at 7 uA of common mode. A falling d waits for db to rise and for the overlap, which costs 0.6 to 0.9 ns against a rising d. The slow process is slowest in the cold, where the thresholds of the latch pairs are highest against the 1.71 V supply. The slow switch of the PMOS half costs about 0.9 ns against the 3.44 ns that the same latch gave at ss_cold with the switch driven at once and 20 fF on the pins. resolve_na is a nominal figure. Under mismatch the decision is set by the offset below.
 
-At the crossings of the corners (doc/notes/crossings.md) both benches ran with `signoff sim crossings/crossings.toml comparator comparator_offset --schematic --corner CROSSING --at temp=T -j 2` (schematic), the offset with its 8 samples.
+At the crossings of the corners (doc/notes/crossings.md) both benches ran with `signoff sim crossings/crossings.toml comparator comparator_offset --schematic --corner CROSSING --at temp=T -j 1` (schematic), the offset with its 8 samples.
 
 | Crossing | decide_ns | overlap_ns | track_min_v | offset_na, lowest to highest |
 |---|---|---|---|---|
-| ss_hot, 85 C | 2.83 | 0.63 | 0.626 | -330.7 to 212.7 |
-| ff_cold, -40 C | 1.68 | 0.31 | 0.665 | -379.9 to 206.4 |
-| ff_cold_low_supply, -40 C | 2.21 | 0.42 | 0.663 | -388.2 to 225.1 |
-| ss_low_passives, -40 C | 3.44 | 0.62 | 0.696 | -538.0 to 277.1 |
-| ff_high_passives, 85 C | 1.81 | 0.35 | 0.594 | -324.8 to 194.4 |
+| ss_hot, 85 C | 3.93 | 0.63 | 0.626 | -302.1 to 419.9 |
+| ff_cold, -40 C | 2.17 | 0.30 | 0.665 | -349.8 to 494.0 |
+| ff_cold_low_supply, -40 C | 2.81 | 0.42 | 0.663 | -360.9 to 511.2 |
+| ss_low_passives, -40 C | 4.32 | 0.62 | 0.696 | -635.8 to 590.2 |
+| ff_high_passives, 85 C | 2.46 | 0.35 | 0.594 | -291.7 to 410.4 |
 
-resolve_na is 2 at each of them. The comparator holds no MIM capacitor, so the passives' corner does not change its figures. ss_low_passives repeats ss_cold, ss_hot repeats ss_cold at 85 C and ff_high_passives repeats ff_hot.
+resolve_na is 2 at each of them. The comparator holds no MIM capacitor, so the passives' corner does not change its figures: ss_low_passives repeats ss_cold, ss_hot repeats ss_cold at 85 C and ff_high_passives repeats ff_hot. Every figure meets its row, the worst offset using 58 % of the 1100 nA limit and the slowest decision leaving 0.68 ns of the 5 ns.
 
 ## Offset
 
-benches/comparator_offset.sp runs the same bias, input sinks and loads as the nominal bench, but measures the current that reaches each pin through a probe source, so the mismatch of the sinks is not counted. Its p2 and p2a fall in 0.1 ns, and p2a's 10 % point leads p2's 90 % point by 2.92 ns. That is the shortest integration that the phase_advance row allows, and it gives the larger offset: sample 2 at ss_cold gave -538.0 nA there, against -471.1 nA with the nominal bench's ramps. One run has two periods. The first applies a leading step of 8 uA of either sign, which sets the previous decision, and the second applies the trial difference. Fourteen trials bisect the difference between -8 and +8 uA, once after each sign of the leading step and at 3, 5 and 7 uA of common mode. The threshold after each leading step is the mean of the measured differences of the last trials on either side. offset_na is the mean of the two thresholds at the common mode where it is largest in magnitude, with its sign (positive when inp must sink more than inn to set d), and hysteresis_na is the largest difference between the two thresholds. The row runs 8 mismatch samples (seeds 1 to 8) at each corner.
+benches/comparator_offset.sp runs the same bias, input sinks and loads as the nominal bench, but measures the current that reaches each pin through a probe source, so the mismatch of the sinks is not counted. Its p2 and p2a fall in 0.1 ns, and p2a's 10 % point leads p2's 90 % point by 2.92 ns. That is the shortest integration that the phase_advance row allows, and it gives the larger offset: with the latch before the slow switch, sample 2 at ss_cold gave -538.0 nA there, against -471.1 nA with the nominal bench's ramps. One run has two periods. The first applies a leading step of 8 uA of either sign, which sets the previous decision, and the second applies the trial difference. Fourteen trials bisect the difference between -8 and +8 uA, once after each sign of the leading step and at 3, 5 and 7 uA of common mode. The threshold after each leading step is the mean of the measured differences of the last trials on either side. offset_na is the mean of the two thresholds at the common mode where it is largest in magnitude, with its sign (positive when inp must sink more than inn to set d), and hysteresis_na is the largest difference between the two thresholds. The row runs 8 mismatch samples (seeds 1 to 8) at each corner.
 
 | Corner | offset_na, lowest to highest | Worst sample | Standard deviation | Largest hysteresis_na |
 |---|---|---|---|---|
-| tt | -349.5 to 210.5 | 4 | 193 | 1.0 |
-| ss_cold | -538.0 to 277.1 | 2 | 260 | 1.0 |
-| ff_hot | -324.8 to 194.4 | 4 | 180 | 2.0 |
+| tt | -319.6 to 447.2 | 3 | 278 | 1.03 |
+| ss_cold | -635.8 to 590.2 | 4 | 432 | 1.01 |
+| ff_hot | -291.7 to 410.4 | 3 | 258 | 1.03 |
 
-The run was `signoff sim signoff/elvasi.toml comparator_offset --corner tt,ss_cold,ff_hot -j 2` (schematic) and took 27.5 min for the 24 samples on two threads, about 137 s a sample. The figures with the nominal bench's ramps came from the same command before the phases were sharpened (-471.1 to 296.7 nA at ss_cold). The largest magnitude occurs at 3 uA of common mode in most samples, since the NMOS pair then carries the most current. The hysteresis is within one or two steps of the bisection's 1 nA resolution.
+These are the CI run's (README), with 30 fF of read wire on each pin, schematic. Each sample took about 3.2 minutes of one core there, with eight runs at once. Before the slow switch of the PMOS half and with 20 fF on the pins, `signoff sim signoff/elvasi.toml comparator_offset --corner tt,ss_cold,ff_hot -j 2` gave -349.5 to 210.5 nA at tt, -538.0 to 277.1 nA at ss_cold and -324.8 to 194.4 nA at ff_hot (standard deviations 193, 260 and 180 nA). The PMOS half now comes on while the pins part, so its mismatch counts for more. The figures with the nominal bench's ramps came from the same command before the phases were sharpened (-471.1 to 296.7 nA at ss_cold). The largest magnitude occurs at 3 uA of common mode in most samples, since the NMOS pair then carries the most current. The hysteresis is within one or two steps of the bisection's 1 nA resolution.
 
 ### Limit
 
@@ -101,7 +101,7 @@ The whole modulator at +-0.9 FS (`signoff sim signoff/elvasi.toml transfer --cor
 
 The plan sizes integrator2 for its +1.0 FS state, 14.1 uA either side of 20 uA, so the smaller side may fall to 5.9 uA and the larger may reach 34.1 uA. The smaller side is the tighter bound. With a scratch DC sweep of one memory finger (L=1) and one cascode finger (L=0.35), 5.9 uA still gives 0.572 V of gate-source voltage at ff_hot, which leaves the cascode 0.125 V above its saturation voltage with vx at 0.34 V and 34.1 uA in the larger side. At 34.1 uA the memory device's saturation voltage is at most 0.173 V (ff_hot), 0.127 V below vx at 0.30 V.
 
-The smallest held current is 9.31 uA (ss_cold, -0.9 FS), 3.41 uA above the 5.9 uA floor. That room corresponds to 3.41 x 2 / 3 = 2.27 uA at the comparator. The row keeps half of it, because ff_hot was not run at full scale and the copy ratio drifts by about 3 % at the corners, and sets the limit at +-1100 nA. The worst sample at the sign-off corners, -538.0 nA, uses 49 % of that limit and moves integrator2's smaller side by 0.81 uA.
+The smallest held current is 9.31 uA (ss_cold, -0.9 FS), 3.41 uA above the 5.9 uA floor. That room corresponds to 3.41 x 2 / 3 = 2.27 uA at the comparator. The row keeps half of it, because ff_hot was not run at full scale and the copy ratio drifts by about 3 % at the corners, and sets the limit at +-1100 nA. The worst sample at the sign-off corners and crossings, -635.8 nA (ss_cold and ss_low_passives, sample 4), uses 58 % of that limit and moves integrator2's smaller side by 0.95 uA.
 
 ### Replay in the modulator
 

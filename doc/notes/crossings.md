@@ -33,12 +33,12 @@ Worst value of each row, over the mismatch samples where the row has them.
 | dac_level1 (uA) | 12.4625 to 12.5375 | 12.4988 | 12.4991 | 12.4982 | 12.4972 | 12.5007 |
 | dac_level2 (uA) | 6.23125 to 6.26875 | 6.2494 | 6.2496 | 6.2491 | 6.2486 | 6.2503 |
 | comparator_resolution (nA) | at most 20 | 2 | 2 | 2 | 2 | 2 |
-| comparator_decision (ns) | at most 5 | 2.832 | 1.681 | 2.207 | 3.439 | 1.809 |
-| comparator_offset (nA) | -1100 to 1100 | -330.7 to 212.7 | -379.9 to 206.4 | -388.2 to 225.1 | -538.0 to 277.1 | -324.8 to 194.4 |
+| comparator_decision (ns) | at most 5 | 3.927 | 2.166 | 2.812 | 4.323 | 2.462 |
+| comparator_offset (nA) | -1100 to 1100 | -302.1 to 419.9 | -349.8 to 494.0 | -360.9 to 511.2 | -635.8 to 590.2 | -291.7 to 410.4 |
 | track_min_v (V), no row | at least 0.5 | 0.626 | 0.665 | 0.663 | 0.696 | 0.594 |
-| overlap_ns of d and db, no row | above 0 | 0.63 | 0.31 | 0.42 | 0.62 | 0.35 |
+| overlap_ns of d and db, no row | above 0 | 0.63 | 0.30 | 0.42 | 0.62 | 0.35 |
 
-The comparator's rows come from the present latch (doc/notes/comparator.md), run at each crossing with `signoff sim crossings/crossings.toml comparator comparator_offset --schematic --corner CROSSING --at temp=T -j 2`, the command that `make crossings` gives for these two benches. The other rows are those of the first `make crossings` run. The latch with a triode tracking source that preceded it decided in 8.66 ns at ss_hot, gave -1103.5 nA for sample 6 at ff_cold and let the pins fall to 0.297 V at ss_low_passives. With the tracking current taken from the bias mirror and a PMOS half released when p2 falls, the slowest decision is 3.44 ns at ss_low_passives, which matches ss_cold because the comparator holds no MIM capacitor, and the widest offset is -538.0 nA there. The comparator_decision_hot row stays in CI at ss_cold and 85 C, the ss_hot crossing. The ff_cold offset case, whose 8 samples would add 13 core-minutes to CI, stays a run of `make crossings`.
+The comparator's rows come from the present latch (doc/notes/comparator.md), run at each crossing with `signoff sim crossings/crossings.toml comparator comparator_offset --schematic --corner CROSSING --at temp=T -j 1`, the command that `make crossings` gives for these two benches, with 30 fF of read wire on each pin. The other rows are those of the first `make crossings` run. The latch with a triode tracking source that preceded it decided in 8.66 ns at ss_hot, gave -1103.5 nA for sample 6 at ff_cold and let the pins fall to 0.297 V at ss_low_passives. With the tracking current taken from the bias mirror and a PMOS half switched on slowly when p2 falls, the slowest decision is 4.32 ns at ss_low_passives, which matches ss_cold because the comparator holds no MIM capacitor, and the widest offset is -635.8 nA there. The comparator_decision_hot row stays in CI at ss_cold and 85 C, the ss_hot crossing. The ff_cold offset case, whose 8 samples would add 13 core-minutes to CI, stays a run of `make crossings`.
 
 Every row holds at every crossing. The phase generator is thinnest at ff_cold, where the fast process and the low MIM capacitance shorten the ramp delays, and its 5.56 ns of gap is the smallest margin in the table. Settling is slowest where the slow process meets the high capacitance of the memory MIMs (ss_hot) or -40 C (ss_low_passives).
 

@@ -26,11 +26,39 @@ weak inverter charging a MIM capacitor (`phase_generator.md`), and costs about 1
 
 Gear integration took about 30 % more time points than the trapezoidal rule with no change in the
 result: over 10 periods with ideal phases, the held memory currents of the two runs agreed within
-13 nA and every bit was the same. `transfer` uses reltol 2e-4 with trtol 15. Over 160 periods at
+13 nA and every bit was the same. `transfer` used reltol 2e-4 with trtol 15 until the change below. Over 160 periods at
 +0.5 FS and tt it gave error_pct 0.12 % FS, against 0.06 % FS with reltol 1e-4 and trtol 7, at
 1.84 against 3.04 s a period. The two differ by one bit of the weighted mean, which is within the
 0.18 % FS that the start state alone can move the triangular mean. The mean pin voltage agreed to
 0.1 uV. The offset and gain benches, which resolve nanoamperes, keep reltol 1e-5 and abstol 1 pA.
+
+### The time step across the comparator's decision
+
+trtol 15 was given up after the CI run of the commit "Noise bench: the quiet dac copy checked on its
+lines' voltages, its line share withheld under mismatch; leak of the extracted cell explained;
+review rows 28 and 38", where `transfer` missed dc_typical at tt and -0.5 FS with 3.85 % FS and held
+currents of 100.6 uA in the first integrator and 3.8 uA in the second. Read against the held state
+of cell c before each decision, the six runs of that CI had turned 1 to 28 bits against a state past
+4.95 uA (half again the comparator_offset limit, referred through the one-third copy), most at
+ff_hot. A scratch copy of the ff_hot, -0.5 FS deck run for 40 periods with the comparator's pins
+saved showed why. The solver stepped 0.68 to 0.75 ns across p2's fall, which the phase generator's
+standard cells make in about 0.1 ns and which sets no breakpoint, and the latch regenerates with a
+time constant near 0.17 ns. Over such a step the trapezoidal rule turns a growing mode's sign, and
+10 of the 40 decisions went against pins that were already 70 to 360 mV apart when p2 fell. The
+same copy with 60 fF of read wire in place of 30 fF turned as many, so the wire change was not
+the cause. Seconds of ngspice for the 40 periods, with the largest step in the 1.5 ns after each
+fall of p2:
+
+| Deck | Seconds | Largest step after p2 falls, median and worst | Decisions against the pins |
+|---|---|---|---|
+| as `transfer` was, trtol 15 | 81 | 0.68, 0.75 ns | 10 of 40 |
+| default trtol 7 | 108 | 0.15, 0.32 ns | 0 of 40 |
+| trtol 15 with a breakpoint every 0.1 ns from 3 to 14 ns after each clock rise | 151 | 0.05, 0.05 ns | 0 of 40 |
+
+`transfer` and `operating_range` now use the default trtol. `transfer` also prints
+decisions_against_state, the bits after the 32nd that disagree with cell c's held state in the
+middle of the p2 before them where that state lies more than 4.95 uA from zero, and fails when
+there is one (measure.decisions_against_state).
 
 ## Trapezoidal ringing in bench source currents
 
