@@ -1,6 +1,7 @@
-* block characterisation for the model: both integrators driven apart with the dac toggling, and
-* the comparator on a staircase, sharing one bias mirror and phase generator
-* parameters: period, drive1, drive2, stair
+* block characterisation for the model: both integrators driven apart with the dac toggling,
+* sharing one bias mirror and phase generator; the comparator has a deck of its own,
+* benches/model_comparator.sp
+* parameters: period, drive1, drive2
 
 vsupa vdda 0 {vdd}
 vsupd vddd 0 {vddd}
@@ -53,36 +54,3 @@ cwint2n int2n 0 20f
 xint2 vdda 0 int2p int2n readp readn dac2p dac2n p1 p2 p1a p2a p1a_n p2a_n p1i p2i pb pc vx integrator2
 vreadp readp 0 0.8
 vreadn readn 0 0.8
-
-* comparator on a coarse staircase of stair a period, -5 stair in period 2 up to +5 in 12, changed
-* in p1, on 5 ua of common mode. benches/model_comparator.sp then steps finely around its flip
-vstair step 0 pwl(0 -5
-+ {10n+3*period+50n} -5 {11n+3*period+50n} -4
-+ {10n+4*period+50n} -4 {11n+4*period+50n} -3
-+ {10n+5*period+50n} -3 {11n+5*period+50n} -2
-+ {10n+6*period+50n} -2 {11n+6*period+50n} -1
-+ {10n+7*period+50n} -1 {11n+7*period+50n} 0
-+ {10n+8*period+50n} 0 {11n+8*period+50n} 1
-+ {10n+9*period+50n} 1 {11n+9*period+50n} 2
-+ {10n+10*period+50n} 2 {11n+10*period+50n} 3
-+ {10n+11*period+50n} 3 {11n+11*period+50n} 4
-+ {10n+12*period+50n} 4 {11n+12*period+50n} 5)
-bref_cmpp 0 mirror_cmpp i = 5u + 0.5*stair*v(step)
-bref_cmpn 0 mirror_cmpn i = 5u - 0.5*stair*v(step)
-icascode 0 cascode 5u
-xcascode_bias cascode cascode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror_top_p mirror_cmpp cascode mirror_mid_p 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmirror_p mirror_mid_p mirror_cmpp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsink_top_p sink_cmpp cascode sink_mid_p 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsink_p sink_mid_p mirror_cmpp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xconnect_p sink_cmpp p2 cmpp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_top_n mirror_cmpn cascode mirror_mid_n 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmirror_n mirror_mid_n mirror_cmpn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsink_top_n sink_cmpn cascode sink_mid_n 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsink_n sink_mid_n mirror_cmpn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xconnect_n sink_cmpn p2 cmpn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwcmpp cmpp 0 20f
-cwcmpn cmpn 0 20f
-xcmp vdda vddd 0 cmpp cmpn p2 p2a cmpd cmpdb nb comparator
-cload_d cmpd 0 900f
-cload_db cmpdb 0 850f

@@ -1,5 +1,7 @@
-* the comparator alone on a fine staircase around center, for the model's comparator offset:
-* center + stair x (-9 up to +9) in periods 2 to 20, changed in p1, on 5 ua of common mode
+* the comparator alone on a staircase around center, for the model's comparator offset:
+* center + stair x (-9 up to +9) in periods 2 to 20, changed in p1, on 5 ua of common mode. it runs
+* twice, coarse around 0 and fine around the coarse flip; only parameters change between the two,
+* so a mismatch sample draws the same devices in both
 * parameters: period, center, stair
 
 vsupa vdda 0 {vdd}

@@ -5,8 +5,8 @@ The plan was read before any design work by reviewers who had no part in it, wit
 specification and the plan in hand. Each finding below was shown by a half-period run of the loop
 equations or by arithmetic before the plan was changed. A second reading of the plan later added
 case 10, the review of the first cut on the schematic added cases 11 to 20, and the review of the
-drawn core added cases 21 to 37. The last column names the bench, test or recorded run that covers
-the case in this project.
+drawn core added cases 21 to 37, and its CI runs added cases 38 and 39. The last column names the
+bench, test or recorded run that covers the case in this project.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +272,8 @@ the case in this project.
      - ``make sim`` failed at once on a fresh clone, since it did not build the extracted netlists.
      - serious
      - ``make sim`` and the one-bench targets build the layouts and their extraction first.
-     - ``make sim`` as the first command on a fresh clone (5 min 43 s), stated in the README.
+     - ``make sim`` as the first command on a fresh clone (14 min 35 s with other runs sharing the
+       cores), stated in the README.
    * - 38
      - With the memory cascodes at twice the memory width, the planted fault that removes the
        regulating amplifiers' capacitors no longer fails the stability row (62.69 deg at worst).
@@ -280,3 +281,12 @@ the case in this project.
      - The capacitors stay; the fault is listed in ``signoff/pending`` as a miss, and a fault that
        removes the pin amplifier's capacitor stands beside it.
      - The faults of ``signoff/elvasi.toml``; ``doc/notes/si_cell.md``.
+   * - 39
+     - ``transfer`` stepped 0.7 ns across p2's fall with trtol 15, where the latch regenerates in
+       about 0.17 ns, and turned up to 28 decisions against cell c's held state; dc_typical read
+       3.85 % FS at tt and -0.5 FS.
+     - serious
+     - The whole-modulator benches keep the default trtol (at most 0.32 ns there); ``transfer``
+       counts the decisions against a held state past 4.95 uA and fails on any.
+     - ``transfer``'s decisions_against_state in every DC row, ``tests/test_measure.py``,
+       ``doc/notes/simulation_time.md``.

@@ -16,13 +16,14 @@ from runner import BenchError  # noqa: E402
 PERIOD = runner.PERIOD
 DRIVE1 = 7.5e-6
 DRIVE2 = 5e-6
-# the coarse staircase spans +-1250 na, past the +-1100 na of the comparator_offset row, and the fine
-# one +-135 na around the coarse flip, past half a coarse step either side; the fine steps and
-# periods are those of benches/model_comparator.sp
+# the comparator's deck runs twice, on 19 stairs each: coarse steps of 250 na span +-2250 na, past the
+# +-1100 na of the comparator_offset row, and fine steps of 15 na span +-135 na around the coarse
+# flip, past half a coarse step either side. each deck of the characterisation draws its own
+# mismatch, so the two passes share one deck, in which only parameters change
 COARSE_STAIR = 250e-9
 FINE_STAIR = 15e-9
-FINE_STEPS = 9
-FINE_PERIODS = 22
+STAIR_STEPS = 9
+STAIR_PERIODS = 22
 RECORD_PERIODS = 14
 COPY_C = 1 / 3
 REPLICA_FINGERS = 16
@@ -39,16 +40,15 @@ def drive(period, amplitude):
 
 
 def blocks(folder):
-    """Both integrators with the dac levels they see, and the comparator's flip on the coarse
-    staircase, from one transient. Also returns the sign in which cell c falls with its input."""
+    """Both integrators with the dac levels they see, from one transient. Also returns the sign in
+    which cell c falls with its input."""
     folder.mkdir(parents=True, exist_ok=True)
-    vectors = ["i(vcopyp)", "i(vcopyn)", "i(vrepbp)", "i(vrepbn)", "i(vreadp)", "i(vreadn)",
-               "v(cmpd)"]
+    vectors = ["i(vcopyp)", "i(vcopyn)", "i(vrepbp)", "i(vrepbn)", "i(vreadp)", "i(vreadn)"]
     stop = RECORD_PERIODS * PERIOD + 10e-9
     deck = folder / "blocks.sp"
     deck.write_text(
-        runner.deck_head("model characterisation: integrators and comparator")
-        + f".param period={PERIOD:.10g} drive1={DRIVE1} drive2={DRIVE2} stair={COARSE_STAIR}\n"
+        runner.deck_head("model characterisation: integrators")
+        + f".param period={PERIOD:.10g} drive1={DRIVE1} drive2={DRIVE2}\n"
         + f".include {ROOT / 'benches' / 'model_blocks.sp'}\n"
         # the gain and offset benches' settings, which resolve 1 na on the held currents
         + ".options klu reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n"
@@ -60,7 +60,7 @@ def blocks(folder):
         + ".endc\n.end\n")
     runner.run_ngspice(deck, folder / "blocks.ngspice.log")
     times, *columns = runner.read_columns(folder / "blocks.dat", len(vectors))
-    copy_p, copy_n, rep_p, rep_n, read_p, read_n, decision = columns
+    copy_p, copy_n, rep_p, rep_n, read_p, read_n = columns
     if times[-1] < stop * 0.999:
         raise BenchError(f"the blocks run ended at {times[-1]:.4g} s")
 
@@ -97,13 +97,6 @@ def blocks(folder):
     if sign < 0:
         second = measure.integrator_fit(held_c, inputs2, dac, range(1, RECORD_PERIODS - 2), lag=1)
 
-    # comparator: the decision of period k is read in the middle of p1 of period k + 1
-    stairs = range(2, 13)
-    levels = [(k - 7) * COARSE_STAIR for k in stairs]
-    high = max(decision) / 2
-    decisions = measure.bits_at(times, decision, [10e-9 + (k + 1) * PERIOD + PERIOD / 4 for k in stairs], high)
-    coarse = measure.flip_point(levels, decisions)
-
     parameters = {
         "GAIN1": first["gain"] / (copy_ratio / NOMINAL_COPY),
         "LEAK1": first["leak"],
@@ -115,17 +108,17 @@ def blocks(folder):
         # the fit takes the dac against the input, and the second integrator adds it to its input
         "DAC2": -second["dac"],
     }
-    return parameters, coarse, sign
+    return parameters, sign
 
 
-def comparator(folder, coarse):
-    """Flip of the comparator alone on the fine staircase around the coarse flip."""
+def comparator(folder, center, stair):
+    """Levels and decisions of the comparator alone on 19 stairs of stair around center."""
     folder.mkdir(parents=True, exist_ok=True)
-    stop = FINE_PERIODS * PERIOD + 10e-9
+    stop = STAIR_PERIODS * PERIOD + 10e-9
     deck = folder / "comparator.sp"
     deck.write_text(
         runner.deck_head("model characterisation: comparator")
-        + f".param period={PERIOD:.10g} center={coarse:.10g} stair={FINE_STAIR}\n"
+        + f".param period={PERIOD:.10g} center={center:.10g} stair={stair:.10g}\n"
         + f".include {ROOT / 'benches' / 'model_comparator.sp'}\n"
         + ".options klu reltol=1e-4 abstol=1e-12\n"
         + ".control\n"
@@ -138,12 +131,18 @@ def comparator(folder, coarse):
     times, decision = runner.read_columns(folder / "comparator.dat", 1)
     if times[-1] < stop * 0.999:
         raise BenchError(f"the comparator run ended at {times[-1]:.4g} s")
-    # k - 2 - FINE_STEPS stairs from the centre in period k, read in p1 of period k + 1
-    stairs = range(2, 3 + 2 * FINE_STEPS)
-    levels = [coarse + (k - 2 - FINE_STEPS) * FINE_STAIR for k in stairs]
+    # k - 2 - STAIR_STEPS stairs from the centre in period k, read in p1 of period k + 1
+    stairs = range(2, 3 + 2 * STAIR_STEPS)
+    levels = [center + (k - 2 - STAIR_STEPS) * stair for k in stairs]
     decisions = measure.bits_at(times, decision, [10e-9 + (k + 1) * PERIOD + PERIOD / 4 for k in stairs],
                                 max(decision) / 2)
-    return measure.refined_flip(coarse, COARSE_STAIR, levels, decisions)
+    return levels, decisions
+
+
+def comparator_flip(folder):
+    """Flip of the comparator: a coarse staircase around zero, then a fine one around its flip."""
+    coarse = measure.flip_point(*comparator(folder / "coarse", 0.0, COARSE_STAIR))
+    return measure.refined_flip(coarse, COARSE_STAIR, *comparator(folder / "fine", coarse, FINE_STAIR))
 
 
 def bench_body(name):
@@ -188,10 +187,10 @@ FIGURES = {
 def characterise(folder):
     """Every parameter of the model at this run's corner, each printed as a figure."""
     folder = Path(folder)
-    parameters, coarse, sign = blocks(folder / "blocks")
+    parameters, sign = blocks(folder / "blocks")
     # the staircase reads the comparator's input, and the model takes its offset at cell c in the
     # sense in which c falls with its input
-    parameters["CMP_OFFSET"] = -sign * comparator(folder / "comparator", coarse) / COPY_C
+    parameters["CMP_OFFSET"] = -sign * comparator_flip(folder / "comparator") / COPY_C
     parameters["SETTLE1"], settle = settling(folder / "settling")
     parameters["NOISE"] = noise(folder / "noise")
     for name, (printed, scale) in FIGURES.items():

@@ -43,15 +43,17 @@ def test_a_missing_or_doubled_or_garbled_parameter_fails():
         characterise.parameters_from_log(LOG.replace("= 2.5", "= many"))
 
 
-def test_fine_staircase_of_the_deck_covers_half_a_coarse_step():
+def test_staircases_of_the_deck_cover_the_row_and_half_a_coarse_step():
     text = (ROOT / "benches" / "model_comparator.sp").read_text()
     first = re.search(r"^vstair step 0 pwl\(0 (-?\d+)$", text, re.M)
     stairs = [(int(period), int(level)) for period, level in re.findall(r"\{11n\+(\d+)\*period\+50n\} (-?\d+)", text)]
-    assert first and int(first.group(1)) == -characterise.FINE_STEPS
-    assert stairs == [(k, k - 2 - characterise.FINE_STEPS) for k in range(3, 3 + 2 * characterise.FINE_STEPS)]
-    assert characterise.FINE_STEPS * characterise.FINE_STAIR > characterise.COARSE_STAIR / 2
+    assert first and int(first.group(1)) == -characterise.STAIR_STEPS
+    assert stairs == [(k, k - 2 - characterise.STAIR_STEPS) for k in range(3, 3 + 2 * characterise.STAIR_STEPS)]
+    # the coarse pass spans the comparator_offset row's +-1100 na, the fine one half a coarse step
+    assert characterise.STAIR_STEPS * characterise.COARSE_STAIR > 1100e-9
+    assert characterise.STAIR_STEPS * characterise.FINE_STAIR > characterise.COARSE_STAIR / 2
     # the last stair is read a quarter into the period after it
-    assert characterise.FINE_PERIODS >= 2 + 2 * characterise.FINE_STEPS + 1.25
+    assert characterise.STAIR_PERIODS >= 2 + 2 * characterise.STAIR_STEPS + 1.25
 
 
 def test_drive_of_the_blocks_deck():

@@ -23,70 +23,84 @@ records. doc/datasheet.md is the part's reference manual.
 
 ## Results
 
-"CI run" is `.ci/run` on a clean clone of the commit "Test of the blocks deck's new drive
-schedule", with an empty HOME. It ran `make test`, and so `signoff run` on signoff/elvasi.toml (the
-whole modulator's rows, the model's, the decimator's and the flow's), signoff/integrator1.toml and
-signoff/trim_dac.toml (the drawn cells). In the first configuration the first integrator and the
-trim DAC are simulated from their extracted layouts, as Magic extracted them with wiring
-capacitance and with parallel fingers merged (doc/notes/simulation_time.md), inside the schematic
-of every other block. signoff's table calls that view schematic, because the other blocks are not
-drawn. The two cells' own configurations simulate Magic's netlist finger by finger. The model's
-parameters come from block simulations on that same netlist at each corner, in the same bench.
-Other runs are named by their command, and all were made on this machine. After the CI run, the
-documents and the datasheet's plots changed, and a last commit shared the decimator testbenches'
-bit-file task and moved two small computations of the model benches into tested functions. On that
-commit pytest, `make decimator`, the narrow_integrators fault on a copy, and `model_sndr` and
-`transfer` (+0.5 FS) at tt were run, with the CI run's figures; the whole CI was not run again.
+"CI run" is `.ci/run` on a clean clone of the commit "Whole-modulator benches at the default trtol,
+since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a
+decision against cell c's held state", with an empty HOME, on this machine with nothing else
+running. It ran `make test`, and so `signoff run` on signoff/elvasi.toml (the whole modulator's
+rows, the model's, the decimator's and the flow's), signoff/integrator1.toml and
+signoff/trim_dac.toml (the drawn cells), and gave SIGNOFF OPEN, SIGNOFF PASS and SIGNOFF PASS. The
+one open item is the planted fault listed in signoff/pending. In the first configuration the first
+integrator and the trim DAC are simulated from their extracted layouts, as Magic extracted them
+with wiring capacitance and with parallel fingers merged (doc/notes/simulation_time.md), inside the
+schematic of every other block. signoff's table calls that view schematic, because the other
+blocks are not drawn. The two cells' own configurations simulate Magic's netlist finger by finger.
+The model's parameters come from block simulations on that same netlist at each corner, in the
+same bench. Other runs are named by their command, and all were made on this machine. After the CI
+run only documents, the datasheet's plots and signoff/pending changed.
 
 | Row | Limit | Result | Run | View |
 |---|---|---|---|---|
-| DC error at +-0.5 FS, tt | at most 1 % FS | 0.12 and 0.06 % FS | CI run | extracted integrator1 and trim DAC |
-| DC error at +-0.5 FS, every corner | at most 2 % FS | 0 to 0.12 % FS | CI run | extracted integrator1 and trim DAC |
-| First integrator settling to 0.1 %, -40, 27 and 85 C at each corner | at most 400 ns | 152.6 to 348.5 ns | CI run | extracted, merged fingers |
-| The same, integrator1's own configuration | at most 400 ns | 148.3 to 344.6 ns | CI run | extracted, finger by finger |
-| Worst phase margin, regulated cascodes and input stages | at least 60 deg | 71.8 to 77.6 deg | CI run | schematic cells |
-| Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 6 nA rms (stretch 4) | 3.15 to 3.67 nA rms | CI run | extracted integrator1 and trim DAC |
-| Offset before trim, 8 samples at each corner | -400 to 400 nA | -31.4 to 97.3 nA | CI run | extracted integrator1 and trim DAC |
-| Offset after trim at 27 C and 1.8 V, at the corner's own conditions, 8 samples | at most 50 nA | 0.59 to 19.7 nA | CI run | extracted integrator1 and trim DAC |
-| Analog supply current, tt | at most 600 uA | 428.6 uA | CI run | extracted integrator1 and trim DAC |
-| Model against transistors, DC at +-0.5 FS, every corner | at most 0.5 % FS | 0 to 0.24 % FS | CI run | model and extracted |
-| SNDR at -6 dBFS and 500 Hz after the decimator, every corner | at least 52 dB (stretch 57) | 62.42 to 62.64 dB | CI run | model |
+| DC error at +-0.5 FS, tt | at most 1 % FS | 0.06 and 0.06 % FS | CI run | extracted integrator1 and trim DAC |
+| DC error at +-0.5 FS, every corner | at most 2 % FS | 0.06 % FS at each | CI run | extracted integrator1 and trim DAC |
+| First integrator settling to 0.1 %, read differentially, -40, 27 and 85 C at each corner | at most 400 ns | 150.6 to 237.6 ns | CI run | extracted, merged fingers |
+| The same, integrator1's own configuration | at most 400 ns | met in the CI run; 149.9 to 237.2 ns with `signoff run signoff/integrator1.toml -j 2` (doc/notes/integrator1.md) | CI run | extracted, finger by finger |
+| Worst phase margin, regulated cascodes and input stages | at least 60 deg | 71.77 to 77.64 deg | CI run | schematic cells |
+| Input-referred noise, 1 Hz to 2 kHz, estimate from .noise | at most 6 nA rms (stretch 4) | 3.13 to 3.65 nA rms | CI run | extracted integrator1 and trim DAC |
+| Offset before trim, 8 samples at each corner | -400 to 400 nA | -39.1 to 10.5 nA | CI run | extracted integrator1 and trim DAC |
+| Offset after trim at 27 C and 1.8 V, at the corner's own conditions, 8 samples, magnitude | at most 50 nA | 1.41 to 14.66 nA | CI run | extracted integrator1 and trim DAC |
+| Analog supply current, tt | at most 600 uA | 425.9 uA | CI run | extracted integrator1 and trim DAC |
+| Model against transistors, DC at +-0.5 FS, every corner | at most 0.5 % FS | 0.06 to 0.24 % FS | CI run | model and extracted |
+| SNDR at -6 dBFS and 500 Hz after the decimator, every corner | at least 52 dB (stretch 57) | 62.45 to 62.69 dB | CI run | model |
 | Decimator words against the reference, model and file streams | 0 failures | 0 | CI run | logic in Icarus |
 | Decimator reset test, unknown outputs | 0 | 0 | CI run | logic in Icarus |
-| Decimator after routing, worst setup slack, slow and fast corners, 5 % derate | at least 0 | 749.96 ns | CI run | routed layout |
-| The same, worst hold slack | at least 0 | 0.20 ns | CI run | routed layout |
+| Decimator after routing, worst setup slack, three timing corners, 5 % derate | at least 0 | 746.91 ns | CI run | routed layout |
+| The same, worst hold slack | at least 0 | 0.215 ns | CI run | routed layout |
 | The same, route and antenna violations | 0 | 0 | CI run | routed layout |
-| First integrator gain (own row) | 1.96 to 2.04 | 1.979 to 1.989 | CI run | extracted, merged fingers |
-| Trim step, each of the 31 (locked row of trim_dac) | 12.5 to 37.5 nA | 24.69 to 25.21 nA | CI run | extracted, finger by finger |
+| First integrator gain (own row) | 1.96 to 2.04 | 1.9914 to 1.9936 | CI run | extracted, merged fingers |
+| Trim step, each of the 31 (locked row of trim_dac) | 12.5 to 37.5 nA | met | CI run | extracted, finger by finger |
 | Trim step within 5 % (own row) | 23.75 to 26.25 nA | 24.66 to 25.21 nA | CI run | extracted, merged fingers |
 | Trim step under mismatch, 8 samples (own row) | above 0 | 21.5 nA at least | CI run | extracted, merged fingers |
 | Phase gap, advance, overlap, edge, 8 samples (own rows) | 5, 3, 3 ns at least; 1 ns at most | 6.42, 3.44, 6.29 ns; 0.80 ns | CI run | schematic |
 | Comparator resolution, nominal (own row) | at most 20 nA | 2 nA | CI run | schematic |
-| Comparator offset, 8 samples at each corner (own row) | -1100 to 1100 nA | -766.7 to 670.4 nA | CI run | schematic |
-| Comparator decision after p2 falls (own row) | at most 5 ns | 4.46 to 4.92 ns | CI run | schematic |
-| The same at ss_cold and 85 C, the ss_hot crossing (own row) | at most 5 ns | 8.66 ns, not met | CI run | schematic |
+| Comparator offset, 8 samples at each corner (own row) | -1100 to 1100 nA | -635.8 to 590.2 nA | CI run | schematic |
+| Comparator decision after p2 falls (own row) | at most 5 ns | 2.46 to 4.32 ns | CI run | schematic |
+| The same at ss_cold and 85 C, the ss_hot crossing (own row) | at most 5 ns | 3.93 ns | CI run | schematic |
 
-The planted faults of signoff/elvasi.toml were all caught in the CI run: the uncompensated
-regulator by the stability row, the crossed second dac level by the SNDR row (37.1 to 40.1 dB), and
-the integrators one bit too narrow by the decimator bench. The tester's procedure, run on the
-model with each of the 24 mismatch samples' offsets, wrote the same code as the transistor search
-every time, with residuals of -10.7 to 6.8 nA (doc/notes/tester.md).
+The CI run took 35 min 51 s of wall time on 8 cores (`make test` 2150 s), against the 30 minutes
+that CI aims at; the miss is listed in signoff/pending. `signoff run signoff/elvasi.toml` took
+1653 s for its rows and 361 s for its four faults, signoff/integrator1.toml 115 s for its rows and
+signoff/trim_dac.toml 9 s. The rows' runs took 218 core-minutes over 27.5 minutes of wall time:
+the comparator's offset 60 (24 samples of 84 two-period trials), the offset and trim 51 (24
+samples), `transfer` 52 (six runs of 160 periods, each with the model's characterisation of about
+3.5 minutes), the phase generator's samples 15, the comparator bench 11, `model_sndr` 10, the gain
+bench 8, and the rest under 3 each (from the run folders' file times).
 
-The first integrator's settling on the extracted netlist is about twice as long as on the
-schematic (65 to 256 ns), and the cause is not yet found (doc/notes/integrator1.md). The settling
-bench also prints the overshoot of the cell output in its sampling window, 60 to 164 % of the
-output's change over that window, and the ringing after the overshoot, at most 6.9 % at ss_cold
-and -40 C.
+Two planted faults failed their rows in the CI run: the pin amplifier without its compensation
+capacitor failed the stability row, and the crossed second dac level the SNDR row. The integrators
+one bit too narrow failed the decimator bench, and the trim DAC's swapped unit its lvs. The fault
+that removes the regulating amplifiers' capacitors no longer fails the stability row: with the
+memory cascodes at twice the memory width the loop keeps 62.69 deg without them (doc/notes/si_cell.md).
+It stays in signoff/elvasi.toml and is listed in signoff/pending. The tester's procedure, run on
+the model with each of the 24 mismatch samples' offsets, wrote the same code as the transistor
+search every time, with residuals of -11.79 to 10.69 nA (`signoff sim signoff/elvasi.toml offset_trim
+--corner tt,ss_cold,ff_hot -j 2`, whose rows gave the CI run's figures; doc/notes/tester.md).
 
-Figures printed by `transfer` in the CI run (160 periods, +-0.5 FS, trim code 0):
+The settling bench reads cell a's output differentially, with a replica on each of its memory
+gates, and prints each side's figure apart (doc/notes/integrator1.md). The drawn first integrator
+settles 5 to 15 % more slowly than its schematic and leaks 1.03 times as much a period.
+
+Figures printed by `transfer` (160 periods, +-0.5 FS, trim code 0), from `signoff sim
+signoff/elvasi.toml transfer --corner tt,ss_cold,ff_hot -j 6` on the CI run's code; its rows gave
+the CI run's figures:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| seconds per period (one thread, six runs at once) | 1.50, 1.45 | 1.90, 1.85 | 1.42, 1.46 |
+| seconds per period (one thread, six runs at once) | 2.79, 2.80 | 2.90, 2.90 | 2.39, 2.42 |
+| decisions against cell c's held state | 0, 0 | 0, 0 | 0, 0 |
 | mean differential pin voltage | +-0.35 mV | +-0.25 mV | +-0.53 mV |
-| first integrator memory current, peak and minimum | 87.0 and 25.4 uA | 86.4 and 26.1 uA | 86.0 and 26.5 uA |
-| second integrator memory current, peak and minimum | 28.0 and 13.1 uA | 26.7 and 12.3 uA | 28.5 and 14.4 uA |
-| model's model_error_pct, -0.5 and +0.5 FS | 0.06, 0.18 % FS | 0.06, 0 % FS | 0.12, 0.24 % FS |
+| first integrator memory current, peak and minimum | 87.2 and 25.2 uA | 85.9 and 26.5 uA | 86.1 and 26.6 uA |
+| second integrator memory current, peak and minimum | 28.1 and 13.0 uA | 26.5 and 12.4 uA | 28.5 and 14.3 uA |
+| model's model_error_pct, -0.5 and +0.5 FS | 0.12, 0.06 % FS | 0.18, 0.06 % FS | 0.24, 0.12 % FS |
 
 The model's parameters at each corner are tabled in doc/notes/model.md. The recorded runs outside
 CI are in doc/notes/recorded_runs.md: the whole modulator at +-0.9 FS (`make run_full_scale`, the
@@ -101,7 +115,7 @@ doc/datasheet.md is the reference manual with the plots of `make datasheet-plots
 
 | Cell | Size | Area | Checks in the CI run | Wiring capacitance |
 |---|---|---|---|---|
-| integrator1 | 168.3 x 236.9 um | 39,871 um2 | drc clean (KLayout and Magic decks), lvs 104 devices and 20 ports | 3,614 fF |
+| integrator1 | 153.9 x 282.9 um | 43,538 um2 | drc clean (KLayout and Magic decks), lvs 106 devices and 20 ports | 5,389 fF |
 | trim_dac | 83.2 x 140.8 um | 11,704 um2 | drc clean, lvs 50 devices and 10 ports, the planted fault swapped_trim_unit caught by lvs | 1,965 fF |
 
 ![integrator1](doc/img/integrator1.png)
@@ -109,22 +123,31 @@ doc/datasheet.md is the reference manual with the plots of `make datasheet-plots
 
 `make layout` writes build/gds/CELL.gds from layout/CELL.py with $PYTHON_EXE, `make extracted`
 writes Magic's netlists and the merged ones under build/extracted, and `make plots` writes the two
-pictures above from the GDS. The matching and the distance of the memory gates from the clock
-lines are in doc/notes/integrator1.md and doc/notes/trim_dac.md.
+pictures above from the GDS. `$PYTHON_EXE layout/integrator1.py build/gds/integrator1.gds
+--centroids` prints the centroid offset of each matched group of the first integrator (all 0), and
+`python3 layout/couplings.py` reads the couplings of an extracted netlist; both are tabled, with the
+distance of the memory gates from the clock lines, in doc/notes/integrator1.md and
+doc/notes/trim_dac.md.
 
 ## Open points
 
-- The comparator misses its own 5 ns decision row at the ss_hot crossing (8.66 ns), one offset
-  sample lies 3.5 nA outside the 1100 nA limit at ff_cold, and its pins fall to 0.297 V at
-  ss_low_passives. All three are in signoff/pending.
-- The comparator's decision keeps 0.08 ns of margin at ss_cold, and with the 3 ns advance that the
-  phase generator guarantees it takes 5.37 ns there (doc/notes/comparator.md).
-- The extracted first integrator settles about twice as slowly as its schematic, and leaks about
-  2.7 times as much a period (6.5e-4 at tt extracted in the CI run, against 2.4e-4 on the schematic
-  from `make compare_minus6dbfs`, doc/notes/model.md).
-- The decimator's two timing corners share one nominal parasitic extraction, and the slow library
-  at -40 C is not timed (doc/notes/flow.md).
-- The stretch rows are met in the CI run: 3.67 nA rms of noise at worst (extracted), and 62.42 dB
+signoff/pending lists three items, each still run and printed:
+
+- CI took 35 min 51 s on 8 cores against its 30-minute aim. The rows' runs are packed onto the 8
+  cores (218 core-minutes in 27.5 minutes), so only fewer core-minutes shorten them; the largest
+  are the comparator's offset search, the offset and trim search and the six `transfer` runs, which
+  each characterise the model again.
+- The planted fault uncompensated_regulator no longer fails the stability row (above).
+- The first integrator's copy cascodes keep 58.2 mV of headroom at ss_hot in the headroom bench,
+  against the plan's 100 mV, with the second integrator far below its designed range in that bench
+  (doc/notes/integrator1.md).
+
+Beside them:
+
+- The comparator decides in 4.32 ns at ss_cold, 0.68 ns inside its row, with 30 fF of wire on each
+  pin. It must stand beside the second integrator: at 54 fF a pin it would take 5 ns
+  (doc/notes/comparator.md).
+- The stretch rows are met in the CI run: 3.65 nA rms of noise at worst (extracted), and 62.45 dB
   of SNDR at worst (model).
 
 ## Use
@@ -132,9 +155,14 @@ lines are in doc/notes/integrator1.md and doc/notes/trim_dac.md.
 Set-up on a fresh machine and the test command:
 
     .ci/run          # installs what it uses, then runs make test
-    make sim         # whole modulator at tt, +0.5 FS, 160 periods, prints the bit mean and error_pct
+    make sim         # builds the layouts and their extraction, then the whole modulator at tt, +0.5 FS,
+                     # 160 periods; prints the bit mean and error_pct
     make test        # pytest, the layouts and their extraction, then signoff run on every configuration in signoff/
 
+`make sim` works as the first command after a clone: it draws and extracts both cells, then runs
+`transfer` with the model beside it. On a fresh clone with an empty HOME it took 14 min 35 s
+(commit "Whole-modulator benches at the default trtol, ..."), with nine other runs sharing the
+8 cores; the 160 periods alone take about 7.5 minutes at 2.8 s a period.
 `make sim INPUT_FS=-0.5` runs another DC input. `make timing` times 10 periods, and
 `make pin-resistance` repeats the 160-period run with 1 Mohm and with 1 Gohm source resistors.
 `make stability`, `make settling`, `make noise`, `make supply` and `make offset` run one bench at
@@ -157,15 +185,7 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 sky130A PDK under `$PDK_ROOT`, and the OpenROAD flow scripts under `$FLOW_HOME` with openroad and
 yosys. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `signoff run`
-prints. The CI run took 26 min 54 s of wall time on 8 cores, with nothing else running.
-`signoff run signoff/elvasi.toml` took 1280 s for its rows and 242 s for its three faults,
-signoff/integrator1.toml about 1.3 minutes and signoff/trim_dac.toml about 15 s. The three signoff
-runs give SIGNOFF OPEN, SIGNOFF PASS and SIGNOFF PASS. Of the rows, the flow took 126 s on 2
-cores, the decimator bench about 3 s, and the model's characterisation about 2.5 minutes of one
-core in each of the six `transfer` runs and the three `model_sndr` runs. The fault on the second
-dac reruns `model_sndr` at three corners two at a time, which sets most of the faults' 242 s. The
-run before it, with an 18-period characterisation deck and 4096 SNDR words, took 30 min 31 s
-(doc/notes/model.md).
+prints. The CI run's time and its split over the runs are under Results.
 
 ## Layout of the project
 

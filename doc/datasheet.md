@@ -83,56 +83,56 @@ Min and max are over the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high 
 capacitance) and ff_hot (1.89 V, 85 C, low), and over 8 fixed-seed mismatch samples at each corner
 where the row has them. Typ is tt without mismatch. "Extracted" means the first integrator and trim
 DAC as Magic extracted them from their layouts, inside the schematic of the other blocks. "CI run"
-is `.ci/run` on a clean clone of the commit "Test of the blocks deck's new drive schedule", as in
-the README. The other runs are listed below the table.
+is `.ci/run` on a clean clone of the commit "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state", as in the README. The other runs are listed below the table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
-| DC transfer error | +-0.5 FS, triangular mean of bits 32 to 159, magnitude | 0 | 0.12, 0.06 | 0.12 | % FS | extracted | CI run |
+| DC transfer error | +-0.5 FS, triangular mean of bits 32 to 159, magnitude | 0.06 | 0.06, 0.06 | 0.06 | % FS | extracted | CI run |
 | DC transfer error | -1.0 to +1.0 FS, mean of 32 words, signed | -0.103 | | 0.134 | % FS | model, tt | D |
-| SNDR after the decimator | -6 dBFS at 500 Hz, 1 Hz to 2 kHz of the words, so weighted by the sinc3 response | 62.42 | 62.64 | | dB | model | CI run |
+| SNDR after the decimator | -6 dBFS at 500 Hz, 1 Hz to 2 kHz of the words, so weighted by the sinc3 response | 62.45 | 62.69 | | dB | model | CI run |
 | SNDR in a flat band | the same input, 1 Hz to 2 kHz of the bit stream, every frequency weighted alike | 60.34 | 60.56 | | dB | model | A |
-| Input-referred noise | 1 Hz to 2 kHz, estimate from .noise, -40, 27 and 85 C | 3.15 | 3.36 | 3.67 | nA rms | extracted | CI run |
-| Offset before trim | at each corner's own temperature and supply, 8 samples | -31.4 | | 97.3 | nA | extracted | CI run |
-| Offset before trim | 27 C and 1.8 V with each corner's process, 8 samples | -24.34 | | 84.20 | nA | extracted | CI run |
-| Offset after trim, magnitude | trim set at 27 C and 1.8 V with the corner's process, read at the corner's own temperature and supply, 8 samples | 0.59 | | 19.7 | nA | extracted | CI run |
+| Input-referred noise | 1 Hz to 2 kHz, estimate from .noise, -40, 27 and 85 C | 3.13 | 3.35 | 3.65 | nA rms | extracted | CI run |
+| Offset before trim | at each corner's own temperature and supply, 8 samples | -39.1 | | 10.5 | nA | extracted | CI run |
+| Offset before trim | 27 C and 1.8 V with each corner's process, 8 samples | -41.33 | | 7.22 | nA | extracted | E |
+| Offset after trim, magnitude | trim set at 27 C and 1.8 V with the corner's process, read at the corner's own temperature and supply, 8 samples | 1.41 | | 14.66 | nA | extracted | CI run |
 | Trim step | each of 31 steps | 24.66 | | 25.21 | nA | extracted | CI run |
-| First integrator settling to 0.1 % | step to the peak state, -40, 27 and 85 C | 152.6 | 178.9 | 348.5 | ns | extracted | CI run |
-| Analog supply current | +0.5 FS, average over 16 whole periods, -40, 27 and 85 C, iref's own 10 uA not counted | 423.3 | 428.6 | 438.2 | uA | extracted | B |
-| Digital supply current (vddd) | as above | 7.98 | 8.38 | 9.66 | uA | extracted | B |
-| Model against transistors | +-0.5 FS, difference of triangular means | 0 | 0.06, 0.18 | 0.24 | % FS | model and extracted | CI run |
-| clk rising to dout, earliest change | both edges of dout at half of vddd, -40, 27 and 85 C | 4.47 | 6.82 | | ns | extracted | B |
-| clk rising to dout, latest change | as above | | 8.03 | 13.63 | ns | extracted | B |
-| Comparator decision after p2 falls | comparator testbench, nominal | 4.46 | | 4.92 | ns | schematic | CI run |
+| First integrator settling to 0.1 % | step to the peak state, read differentially, -40, 27 and 85 C | 150.6 | 193.6 | 237.6 | ns | extracted | CI run |
+| Analog supply current | +0.5 FS, average over 16 whole periods, -40, 27 and 85 C, iref's own 10 uA not counted | 423.8 | 425.9 | 428.2 | uA | extracted | B |
+| Digital supply current (vddd) | as above | 10.40 | 11.31 | 14.35 | uA | extracted | B |
+| Model against transistors | +-0.5 FS, difference of triangular means | 0.06 | 0.12, 0.06 | 0.24 | % FS | model and extracted | CI run |
+| clk rising to dout, earliest change | both edges of dout at half of vddd, -40, 27 and 85 C | 4.92 | 7.29 | | ns | extracted | B |
+| clk rising to dout, latest change | as above | | 8.10 | 13.05 | ns | extracted | B |
+| Comparator decision after p2 falls | comparator testbench, nominal, 30 fF of wire on each pin | 2.46 | 2.97 | 4.32 | ns | schematic | CI run |
 | Non-overlap of p1 and p2 | 8 samples | 6.42 | | | ns | schematic | CI run |
 
 Where typ holds two values, they are at -0.5 and +0.5 FS. The other runs are:
 
 | Run | Command | Commit |
 |---|---|---|
-| A | `signoff sim crossings/crossings.toml model_parameters --corner tt,ss_cold,ff_hot -j 2 --out DIR`, then `python3 doc/plots.py sndr DIR/spec/model_parameters/CORNER/command.log` for the three corners | "Decimator response, group delay and flat-band SNDR in the datasheet generator, with tests" |
-| B | `signoff sim signoff/elvasi.toml supply dout_timing --corner tt,ss_cold,ff_hot --at temp=-40,27,85 -j 2` | "Flow note: the input constraints, three timing corners with their RC rules, and each corner's slack" |
-| C | `signoff sim signoff/elvasi.toml operating_range --corner tt --at iref_ua=9,11 --at clock_hz=0.9216e6,1.1264e6 -j 2`, and the same with `--at input_fs=-0.5` | "Bench of the dc transfer at another reference current or clock, floor of dout's change stated from the clk-to-p2 lag, model dc error to 1.1 FS" |
-| D | `make datasheet-plots` | "Tester and flow notes: the failures found and their mends" |
+| A | `signoff sim crossings/crossings.toml model_parameters --corner tt,ss_cold,ff_hot -j 1 --out DIR`, then `python3 doc/plots.py sndr DIR/spec/model_parameters/CORNER/command.log` for the three corners | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
+| B | `make dout-timing`: `signoff sim crossings/crossings.toml supply dout_timing --corner tt,ss_cold,ff_hot --at temp=-40,27,85 -j 2` | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
+| C | `make operating-range`: `signoff sim crossings/crossings.toml operating_range --corner tt --at iref_ua=9,11 --at clock_hz=0.9216e6,1.1264e6 --at input_fs=-0.5,0.5 -j 2` | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
+| D | `make datasheet-plots` | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
+| E | `signoff sim signoff/elvasi.toml offset_trim --corner tt,ss_cold,ff_hot -j 2`, whose rows gave the CI run's figures | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
 
-Run A repeats the SNDR row's own recipe (2048 words after 8, seed 1) and gave 62.42 to 62.65 dB
-after the decimator, beside the flat-band figures. Run B's analog supply current at tt and 27 C,
-428.58 uA, repeats the CI run's.
+@@RUNA@@ Run B's analog supply current at tt and 27 C,
+425.94 uA, repeats the CI run's.
 
 The dout_timing testbench runs the whole modulator from a supply ramp at +0.5 FS with the clock
 through a sky130_fd_sc_hd__buf_2, and loads dout with a sky130_fd_sc_hd__inv_1 in place of the
 decimator's input (the routed decimator has a clkdlybuf4s15_1 on bit_in). It reads 16 periods
-after the start. p2 falls 4.01 to 10.94 ns after clk rises, and dout follows p2 by at least
-0.45 ns. The comparator testbench's decision row is longer because it reads d at 90 % of its
+after the start. p2 falls 4.03 to 10.96 ns after clk rises, and dout follows p2 by at least
+0.88 ns. The comparator testbench's decision row is longer because it reads d at 90 % of its
 swing after inputs as small as 20 nA. The earliest change is at ff_hot and -40 C (the ff_cold
-crossing), the latest at ss_cold and 85 C.
+crossing), the latest at ss_cold and -40 C.
 
 ### Input range
 
 Transistor runs reach +-0.9 FS. The rows above run at +-0.5 FS, and `make run_full_scale` ran
 +-0.9 FS at tt and ss_cold on the schematic, where the smallest memory currents were 20.3 uA of
 55 uA in the first integrator and 11.1 uA of 20 uA in the second, with error_pct of 0.024 % FS
-(doc/notes/recorded_runs.md). Nothing beyond +-0.9 FS was run on transistors. The model at tt
+(doc/notes/recorded_runs.md). Those runs predate the redrawn first integrator and the present
+comparator, and were not repeated. Nothing beyond +-0.9 FS was run on transistors. The model at tt
 (run D) follows the input to +-1.0 FS, where the second integrator's largest state is 24.8 uA of
 the 40 uA that one of its cells can hold. At -1.1 FS that state reaches the 40 uA at which the
 model clips a cell, so the model does not show the loop beyond +-1.0 FS.
@@ -148,7 +148,7 @@ datasheet-plots` (run D).
 ![settling](img/settling.png)
 
 The dc error of the model follows the first integrator's conductance-ratio leakage, which leaves a
-gain error of about twice its loss a period (0.13 % at tt). The noise figures are estimates: ngspice
+gain error of about twice its loss a period (0.05 % at tt). The noise figures are estimates: ngspice
 has no periodic noise analysis and its devices are silent in a transient, so the estimate adds the
 in-band noise of the continuously steered paths from .noise to the wideband noise held on the
 memory gates, folded by the sampling (doc/noise_estimate.md).
@@ -225,7 +225,7 @@ The OpenROAD flow on sky130hd (the `flow` bench, `make flow`) routed the block i
 core with 0 route and antenna violations. It times the routed layout at ss_100C_1v60 and
 ss_n40C_1v60 with the PDK's max RC rules and at ff_n40C_1v95 with its min rules, with a 5 %
 derate. bit_in is constrained from the modulator's timing (at least 1.0 ns after clk rises at the
-pin, below the 4.47 ns measured above), and rst, bit_valid and the outputs from the clock's mean
+pin, below the 4.92 ns measured above), and rst, bit_valid and the outputs from the clock's mean
 arrival at the registers (doc/notes/flow.md).
 
 | Figure | ss_100C_1v60 | ss_n40C_1v60 | ff_n40C_1v95 |
@@ -235,15 +235,15 @@ arrival at the registers (doc/notes/flow.md).
 
 These figures come from `signoff sim signoff/elvasi.toml flow --corner tt` on the commit "Decimator
 flow: rst, bit_valid and outputs from the clock's mean arrival, bit_in from a floor on dout's
-change, ss_n40C_1v60 timed, max and min RC rules; clk-to-dout bench", on the routed layout.
+change, ss_n40C_1v60 timed, max and min RC rules; clk-to-dout bench", on the routed layout, and
+the CI run gave the same worst slacks.
 
 ## Open items
 
-- The comparator decides in 8.66 ns at the ss_hot crossing (slow process, 85 C, 1.71 V) against
-  its own 5 ns row, one offset sample gives -1103.5 nA at the ff_cold crossing against 1100 nA,
-  and its inputs fall to 0.297 V at ss_low_passives. The phase generator's gap still holds the
-  late decision. All three are listed in signoff/pending (doc/notes/crossings.md).
-- The extracted first integrator settles about twice as slowly as its schematic, and leaks about
-  2.7 times as much a period (6.5e-4 at tt extracted in the CI run, against 2.4e-4 on the schematic
-  from `make compare_minus6dbfs`). Both still meet their rows.
+- CI takes 35 min 51 s on 8 cores against the 30 minutes it aims at (signoff/pending).
+- The comparator decides in 4.32 ns at ss_cold against its 5 ns row with 30 fF of wire on each
+  pin, and must be placed beside the second integrator: at about 54 fF a pin it reaches 5 ns
+  (doc/notes/comparator.md).
+- The first integrator's copy cascodes keep 58.2 mV of headroom at ss_hot in the headroom bench,
+  against the plan's 100 mV (signoff/pending, doc/notes/integrator1.md).
 - The reference current and clock ranges rest on the DC transfer alone, at tt and +-0.5 FS.

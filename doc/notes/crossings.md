@@ -18,8 +18,8 @@ Worst value of each row, over the mismatch samples where the row has them.
 
 | Row | Limit | ss_hot | ff_cold | ff_cold_low_supply | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|---|
-| settling (ns) | at most 400 | 219.1 | 71.9 | 65.9 | 225.9 | 90.5 |
-| stability (deg) | at least 60 | 77.6 | 71.8 | 71.8 | 72.0 | 77.4 |
+| settling (ns), read differentially | at most 400 | 224.5 | 129.1 | 130.0 | 152.2 | 202.3 |
+| stability (deg) | at least 60 | 77.64 | 71.77 | 71.83 | 72.01 | 77.37 |
 | phase_gap (ns) | at least 5 | 14.11 | 5.56 | 6.51 | 10.69 | 8.06 |
 | phase_advance (ns) | at least 3 | 7.90 | 3.37 | 4.58 | 7.52 | 4.39 |
 | phase_overlap (ns) | at least 3 | 14.00 | 5.38 | 6.32 | 10.51 | 7.94 |
@@ -38,9 +38,9 @@ Worst value of each row, over the mismatch samples where the row has them.
 | track_min_v (V), no row | at least 0.5 | 0.626 | 0.665 | 0.663 | 0.696 | 0.594 |
 | overlap_ns of d and db, no row | above 0 | 0.63 | 0.30 | 0.42 | 0.62 | 0.35 |
 
-The comparator's rows come from the present latch (doc/notes/comparator.md), run at each crossing with `signoff sim crossings/crossings.toml comparator comparator_offset --schematic --corner CROSSING --at temp=T -j 1`, the command that `make crossings` gives for these two benches, with 30 fF of read wire on each pin. The other rows are those of the first `make crossings` run. The latch with a triode tracking source that preceded it decided in 8.66 ns at ss_hot, gave -1103.5 nA for sample 6 at ff_cold and let the pins fall to 0.297 V at ss_low_passives. With the tracking current taken from the bias mirror and a PMOS half switched on slowly when p2 falls, the slowest decision is 4.32 ns at ss_low_passives, which matches ss_cold because the comparator holds no MIM capacitor, and the widest offset is -635.8 nA there. The comparator_decision_hot row stays in CI at ss_cold and 85 C, the ss_hot crossing. The ff_cold offset case, whose 8 samples would add 13 core-minutes to CI, stays a run of `make crossings`.
+The comparator's rows come from the present latch (doc/notes/comparator.md), run at each crossing with `signoff sim crossings/crossings.toml comparator comparator_offset --schematic --corner CROSSING --at temp=T -j 1`, the command that `make crossings` gives for these two benches, with 30 fF of read wire on each pin. The other rows come from `signoff sim crossings/crossings.toml bias trim dac phases settling stability --schematic --corner CROSSING --at temp=T -j 2` on the commit "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state", the same benches as `make crossings`. The settling row now reads cell a's output differentially; the first `make crossings` run read one side (219.1, 71.9, 65.9, 225.9 and 90.5 ns). The other rows repeat that first run's figures. The latch with a triode tracking source that preceded it decided in 8.66 ns at ss_hot, gave -1103.5 nA for sample 6 at ff_cold and let the pins fall to 0.297 V at ss_low_passives. With the tracking current taken from the bias mirror and a PMOS half switched on slowly when p2 falls, the slowest decision is 4.32 ns at ss_low_passives, which matches ss_cold because the comparator holds no MIM capacitor, and the widest offset is -635.8 nA there. The comparator_decision_hot row stays in CI at ss_cold and 85 C, the ss_hot crossing. The ff_cold offset case, whose 8 samples would add 13 core-minutes to CI, stays a run of `make crossings`.
 
-Every row holds at every crossing. The phase generator is thinnest at ff_cold, where the fast process and the low MIM capacitance shorten the ramp delays, and its 5.56 ns of gap is the smallest margin in the table. Settling is slowest where the slow process meets the high capacitance of the memory MIMs (ss_hot) or -40 C (ss_low_passives).
+Every row holds at every crossing. The phase generator is thinnest at ff_cold, where the fast process and the low MIM capacitance shorten the ramp delays, and its 5.56 ns of gap is the smallest margin in the table. Settling is slowest where the slow process meets 85 C and the high capacitance of the memory MIMs (ss_hot). The extracted first integrator at the crossings is tabled in doc/notes/integrator1.md (150.6 to 237.6 ns).
 
 ## Headroom
 

@@ -37,12 +37,12 @@ flow/config.mk explains.
 bit_in is the modulator's dout. It changes once a period, after p2 falls, and p2 falls after
 clk rises at the modulator's clk pin, which is on the same net as the decimator's clk port. The SDC
 holds the earliest change as one value, dout_earliest = 1.0 ns after that edge. The phase
-generator's lag from clk rising to p2 falling is at least 4.01 ns, at ff_hot and -40 C, and dout
-then follows p2 by at least 0.45 ns, so dout changes 4.47 ns after clk at the earliest (dout_timing
-bench, doc/datasheet.md). The floor lies below the phase generator's lag alone, so it holds for any
-delay of the comparator after p2, including a faster comparator than today's (the smallest
-comparator_decision figure so far is 1.97 ns, at the ff_cold crossing). The max input delay,
-20 % of the period, lies far above the slowest clk-to-dout figure (13.63 ns, ss_cold at 85 C), so
+generator's lag from clk rising to p2 falling is at least 4.03 ns, at ff_hot and -40 C, and dout
+then follows p2 by at least 0.88 ns, so dout changes 4.92 ns after clk at the earliest (`make
+dout-timing`, doc/datasheet.md, run B). The floor lies below the phase generator's lag alone, so it
+holds for any delay of the comparator after p2, including a faster comparator than today's (the
+smallest comparator_decision figure is 2.17 ns, at the ff_cold crossing). The max input delay,
+20 % of the period, lies far above the slowest clk-to-dout figure (13.05 ns, ss_cold at -40 C), so
 the setup check at bit_in is pessimistic.
 
 rst and bit_valid come from registers of the chip on the same clock tree, so their delays, and

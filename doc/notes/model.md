@@ -25,7 +25,7 @@ TRIM_STEP to the input.
 ## Characterisation
 
 model/characterise.py measures every parameter at the corner of the run, in the same command
-bench that uses it (`transfer` and `model_sndr`), with four ngspice runs through signoff's header
+bench that uses it (`transfer` and `model_sndr`), with five ngspice runs through signoff's header
 and netlist, so the drawn first integrator and trim DAC are their extracted netlists.
 
 | Parameter | Run | Reading |
@@ -33,36 +33,52 @@ and netlist, so the drawn first integrator and trim DAC are their extracted netl
 | GAIN1, LEAK1, OFFSET, DAC1 | benches/model_blocks.sp, 14 periods, whose hold segments keep cell b at about -30 and +30 uA with no input for three and two periods, the leakage bench | cell b read through its 1/8 copy each period, with the input at 0, +7.5 uA in periods 2 and 3 and -7.5 uA in 7 to 10, the dac toggling every period. A least-squares fit of one period's change to the state, input, dac state and a constant (measure.integrator_fit) |
 | COPY | the same run | slope of the copy against cell b, read from replicas of one memory finger on b's gates |
 | GAIN2, LEAK2, DAC2 | the same run | the second integrator driven from switched sinks that carry the copy's common mode, its copy of c read in p2, fitted the same way |
-| CMP_OFFSET | the same run, then benches/model_comparator.sp, 22 periods | the comparator on a coarse staircase of 250 nA steps over +-1250 nA, then alone on 19 steps of 15 nA around its flip (measure.refined_flip). The level where its decision changes on the fine staircase, referred to c through its one-third copy |
+| CMP_OFFSET | benches/model_comparator.sp, twice 22 periods | the comparator alone on 19 stairs of 250 nA over +-2250 nA, then on 19 stairs of 15 nA around that flip (measure.flip_point, then measure.refined_flip). Both passes run the same deck with only its parameters changed, so that under mismatch they draw the same devices. The level where its decision changes on the fine staircase, referred to c through its one-third copy |
 | SETTLE1 | benches/settling.sp | the 0.1 % settling time of the peak-state step, taken as one pole over the sampling window |
 | NOISE | benches/noise.sp and its post script | noise_na, the input-referred estimate over 1 Hz to 2 kHz |
 | TRIM_STEP, RANGE1, RANGE2 | none | 25 nA, 110 uA and 40 uA. The runs of transfer and model_sndr use trim code 0 |
 
-The characterisation took 2 to 2.5 minutes of one core in the CI run. `make` has no target for it alone, but
-`signoff sim crossings/crossings.toml model_parameters --corner tt` prints the parameters.
+The characterisation took about 3.5 minutes of one core in each run of the CI run, with eight runs
+at once. `make` has no target for it alone, but `signoff sim crossings/crossings.toml
+model_parameters --corner tt` prints the parameters.
 
-Parameters at each corner, printed by `model_sndr` in the CI run (README), extracted first
-integrator and trim DAC in the schematic of the other blocks. The two `transfer` runs at each
-corner printed the same values.
+Parameters at each corner, printed by `transfer` at +0.5 FS in `signoff sim signoff/elvasi.toml
+transfer --corner tt,ss_cold,ff_hot -j 6` on the CI run's code (README), extracted first
+integrator and trim DAC in the schematic of the other blocks, each corner at its own temperature.
+The -0.5 FS runs printed the same values, and their rows gave the CI run's figures.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| GAIN1 | 1.9998 | 1.9995 | 2.0004 |
-| LEAK1 (a period) | 6.53e-4 | 8.00e-4 | 5.83e-4 |
-| SETTLE1 (settling time) | 1.2e-8 (178.9 ns) | 1.0e-4 (348.5 ns) | 2.7e-8 (189.1 ns) |
-| OFFSET | 2.20 nA | 0.63 nA | 4.29 nA |
-| NOISE | 3.363 nA | 3.395 nA | 3.451 nA |
-| DAC1 | 12.499 uA | 12.487 uA | 12.505 uA |
-| COPY | 0.12469 | 0.12479 | 0.12458 |
-| GAIN2 | 0.99878 | 0.98940 | 1.0034 |
-| LEAK2 (a period) | 2.30e-4 | 3.92e-4 | 2.09e-4 |
-| DAC2 | 6.2485 uA | 6.2430 uA | 6.2518 uA |
-| CMP_OFFSET (at c) | -22.5 nA | 22.5 nA | -22.5 nA |
+| GAIN1 | 2.0002 | 1.9999 | 2.0005 |
+| LEAK1 (a period) | 2.67e-4 | 3.35e-4 | 2.87e-4 |
+| SETTLE1 (settling time) | 4.8e-8 (193.6 ns) | 6.4e-8 (193.1 ns) | 3.0e-8 (190.0 ns) |
+| OFFSET | -0.26 nA | 0.87 nA | -0.18 nA |
+| NOISE | 3.347 nA | 3.347 nA | 3.438 nA |
+| DAC1 | 12.499 uA | 12.489 uA | 12.505 uA |
+| COPY | 0.12492 | 0.12491 | 0.12491 |
+| GAIN2 | 1.0003 | 0.9902 | 1.0055 |
+| LEAK2 (a period) | 2.58e-4 | 3.85e-4 | 2.28e-4 |
+| DAC2 | 6.2486 uA | 6.2434 uA | 6.2519 uA |
+| CMP_OFFSET (at c) | 22.5 nA | -22.5 nA | 22.5 nA |
 
 The comparator's offset is resolved to half a step of the fine staircase, 7.5 nA at its input and
-22.5 nA at c. The first integrator's leakage sets a gain error of about 2 LEAK1 (0.13 % at tt), since
+22.5 nA at c. The first integrator's leakage sets a gain error of about 2 LEAK1 (0.05 % at tt), since
 the second integrator holds the first's mean state at twice the bit mean. doc/img/model_dc_error.png
-shows it over the input range.
+shows it over the input range. Before the first integrator was redrawn, its extracted LEAK1 was
+6.53e-4 at tt (doc/notes/integrator1.md).
+
+### Under mismatch
+
+`transfer` and `model_sndr` take `--samples` like any bench, and each characterisation deck then
+draws the sample's mismatch for its own devices, in the order that the deck lists them. The model
+beside a mismatch sample therefore carries an offset of the first integrator and of the comparator
+drawn from the same distributions as the transistor run's, but not from its devices. The
+comparator's two staircases run in one deck, with only parameters changed, so that both read the
+same draw. A first split of the staircases, the coarse one in the blocks deck and the fine one in
+the comparator's deck, read two different comparators: with two samples at tt (`signoff sim
+signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 --samples 2 -j 2`, the commit named in
+the README) sample 2 failed with "the decision stays 1 from -2.6e-07 to 1e-08, so the flip lies
+outside the levels". @@MC@@
 
 ## Agreement with the transistors
 
@@ -71,11 +87,11 @@ prints model_error_pct, 125 times the difference of the two triangular means.
 
 | Corner | -0.5 FS | +0.5 FS |
 |---|---|---|
-| tt | 0.060 % FS | 0.180 % FS |
-| ss_cold | 0.060 % FS | 0 % FS |
-| ff_hot | 0.120 % FS | 0.240 % FS |
+| tt | 0.120 % FS | 0.060 % FS |
+| ss_cold | 0.180 % FS | 0.060 % FS |
+| ff_hot | 0.240 % FS | 0.120 % FS |
 
-These are the CI run's, against a limit of 0.5 % FS. The two bit streams differ in 42 to 66 of the
+These are the CI run's, against a limit of 0.5 % FS. The two bit streams differ in many of the
 128 bits of the window, because the transistors start from a supply ramp and the model from zero
 state, and a 1-bit loop's pattern shifts with its state. The triangular window suppresses such
 shifts, and the means differ by no more than the 0.18 % FS that the start state alone can move
@@ -85,7 +101,7 @@ each of them.
 
 `model_sndr` runs the model for 2056 words with a 5 uA sine at 500 Hz, drops 8 words and takes
 the SNDR of the next 2048 (256 signal periods, Hann window, 1 Hz to 2 kHz, the three bins of the
-main lobe as signal). In the CI run it gave 62.64, 62.57 and 62.42 dB at tt, ss_cold and ff_hot,
+main lobe as signal). In the CI run it gave 62.69, 62.69 and 62.45 dB at tt, ss_cold and ff_hot,
 against 52 dB (stretch 57 dB). The model's noise sets it. With the noise at zero, the tt parameters
 of `make datasheet-plots` gave 103.3 dB over 4096 words (model/simulate.py run directly). The
 model takes about 12 s of one core for the 526,337 periods. doc/img/model_spectrum.png is the spectrum at tt.
@@ -95,7 +111,8 @@ model takes about 12 s of one core for the 526,337 periods. doc/img/model_spectr
 tests/faults/crossed_second_dac.patch steers the 6.25 uA level into the second integrator's
 opposite nodes. The characterisation then reads DAC2 as -6.25 uA, the loop integrates the dac
 against itself, both integrators sit at their range (110 and 40 uA) and `model_sndr` gave 37.1 to
-40.1 dB over the three corners in the CI run's fault check.
+40.1 dB over the three corners in the fault check of an earlier CI run (commit "Test of the blocks
+deck's new drive schedule"); the CI run of the README caught it again, with figures not kept.
 
 ## Design failures
 

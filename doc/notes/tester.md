@@ -104,16 +104,19 @@ transistors' trimmed offsets at 27 C to within 0.02 nA. The model is ideal apart
 and the step, so this checks the procedure and its sign convention against the transistor search,
 not the circuit.
 
-The CI run (README) ran the same bench at all three corners, on the extracted first integrator
-and trim DAC, with the tester figures from the model. At ss_cold and ff_hot the offset before
-trim is read at 27 C and 1.8 V with that corner's process. The procedure wrote the search's code
-for all 24 samples, and the model's residuals were -10.74 to 6.76 nA.
+`signoff sim signoff/elvasi.toml offset_trim --corner tt,ss_cold,ff_hot -j 2`, on the code of the
+CI run (README) and with the same rows' figures, ran the same bench at all three corners, on the
+redrawn first integrator and the trim DAC as extracted, with the tester figures from the model. At
+ss_cold and ff_hot the offset before trim is read at 27 C and 1.8 V with that corner's process.
+The procedure wrote the search's code for all 24 samples, and the model's residuals were -11.79 to
+10.69 nA. The first drawing of the first integrator gave -24.34 to 84.20 nA before trim at 27 C in
+an earlier CI run (commit "Test of the blocks deck's new drive schedule").
 
 | Corner | untrimmed_27c_na | tester_code | tester_residual_na |
 |---|---|---|---|
-| tt | -24.34 to 83.73 | -3 to 1 | -10.30 to 6.35 |
-| ss_cold | -24.27 to 83.60 | -3 to 1 | -10.74 to 6.05 |
-| ff_hot | -23.44 to 84.20 | -3 to 1 | -9.73 to 6.76 |
+| tt | -38.77 to 5.23 | 0 to 2 | -7.72 to 9.98 |
+| ss_cold | -34.58 to 7.22 | 0 to 1 | -11.79 to 10.69 |
+| ff_hot | -41.33 to 4.09 | 0 to 2 | -7.38 to 9.73 |
 
 ## Design failures
 
