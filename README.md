@@ -23,10 +23,9 @@ records. doc/datasheet.md is the part's reference manual.
 
 ## Results
 
-"CI run" is `.ci/run` on a clean clone of the commit "Whole-modulator benches at the default trtol,
-since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a
-decision against cell c's held state", with an empty HOME, on this machine with nothing else
-running. It ran `make test`, and so `signoff run` on signoff/elvasi.toml (the whole modulator's
+"CI run" is `.ci/run` on a clean clone of the commit "Model: both comparator staircases in one
+deck, so that a mismatch sample draws the same comparator; CI figures, CI time and its split,
+crossings, tester and datasheet runs in the documents", with an empty HOME, on this machine. It ran `make test`, and so `signoff run` on signoff/elvasi.toml (the whole modulator's
 rows, the model's, the decimator's and the flow's), signoff/integrator1.toml and
 signoff/trim_dac.toml (the drawn cells), and gave SIGNOFF OPEN, SIGNOFF PASS and SIGNOFF PASS. The
 one open item is the planted fault listed in signoff/pending. In the first configuration the first
@@ -66,14 +65,17 @@ run only documents, the datasheet's plots and signoff/pending changed.
 | Comparator decision after p2 falls (own row) | at most 5 ns | 2.46 to 4.32 ns | CI run | schematic |
 | The same at ss_cold and 85 C, the ss_hot crossing (own row) | at most 5 ns | 3.93 ns | CI run | schematic |
 
-The CI run took 35 min 51 s of wall time on 8 cores (`make test` 2150 s), against the 30 minutes
-that CI aims at; the miss is listed in signoff/pending. `signoff run signoff/elvasi.toml` took
-1653 s for its rows and 361 s for its four faults, signoff/integrator1.toml 115 s for its rows and
-signoff/trim_dac.toml 9 s. The rows' runs took 218 core-minutes over 27.5 minutes of wall time:
-the comparator's offset 60 (24 samples of 84 two-period trials), the offset and trim 51 (24
-samples), `transfer` 52 (six runs of 160 periods, each with the model's characterisation of about
-3.5 minutes), the phase generator's samples 15, the comparator bench 11, `model_sndr` 10, the gain
-bench 8, and the rest under 3 each (from the run folders' file times).
+The CI run took 34 min 31 s of wall time on 8 cores (`make test` 2071 s), with a two-thread run of
+`transfer` sharing the cores for its first 8 minutes. The commit before it, which differs in the
+model's comparator staircase and the documents, took 35 min 51 s on a clean clone with nothing else
+running. Both miss the 30 minutes that CI aims at, and the miss is listed in signoff/pending. In the
+CI run `signoff run signoff/elvasi.toml` took 1662 s for its rows and 303 s for its four faults,
+signoff/integrator1.toml 87 s for its rows and signoff/trim_dac.toml 7 s. The rows' runs took 220
+core-minutes over 27.6 minutes of wall time: the comparator's offset 61 (24 samples of 84
+two-period trials), the offset and trim 53 (24 samples), `transfer` 52 (six runs of 160 periods,
+each with the model's characterisation of about 3.5 minutes), the phase generator's samples 14, the
+comparator bench 11, `model_sndr` 9, the gain bench 8, and the rest under 3 each (from the run
+folders' file times).
 
 Two planted faults failed their rows in the CI run: the pin amplifier without its compensation
 capacitor failed the stability row, and the crossed second dac level the SNDR row. The integrators
@@ -89,13 +91,11 @@ The settling bench reads cell a's output differentially, with a replica on each 
 gates, and prints each side's figure apart (doc/notes/integrator1.md). The drawn first integrator
 settles 5 to 15 % more slowly than its schematic and leaks 1.03 times as much a period.
 
-Figures printed by `transfer` (160 periods, +-0.5 FS, trim code 0), from `signoff sim
-signoff/elvasi.toml transfer --corner tt,ss_cold,ff_hot -j 6` on the CI run's code; its rows gave
-the CI run's figures:
+Figures printed by `transfer` in the CI run (160 periods, +-0.5 FS, trim code 0):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| seconds per period (one thread, six runs at once) | 2.79, 2.80 | 2.90, 2.90 | 2.39, 2.42 |
+| seconds per period (one thread, eight runs at once) | 2.49, 2.48 | 2.62, 2.61 | 2.17, 2.21 |
 | decisions against cell c's held state | 0, 0 | 0, 0 | 0, 0 |
 | mean differential pin voltage | +-0.35 mV | +-0.25 mV | +-0.53 mV |
 | first integrator memory current, peak and minimum | 87.2 and 25.2 uA | 85.9 and 26.5 uA | 86.1 and 26.6 uA |
@@ -133,8 +133,9 @@ doc/notes/trim_dac.md.
 
 signoff/pending lists three items, each still run and printed:
 
-- CI took 35 min 51 s on 8 cores against its 30-minute aim. The rows' runs are packed onto the 8
-  cores (218 core-minutes in 27.5 minutes), so only fewer core-minutes shorten them; the largest
+- CI took 35 min 51 s on 8 cores with nothing else running, against its 30-minute aim. The rows'
+  runs are packed onto the 8 cores (220 core-minutes in 27.6 minutes), so only fewer core-minutes
+  shorten them; the largest
   are the comparator's offset search, the offset and trim search and the six `transfer` runs, which
   each characterise the model again.
 - The planted fault uncompensated_regulator no longer fails the stability row (above).

@@ -65,13 +65,13 @@ full scale equal to iref.
 
 | iref (uA) | Clock (MHz) | Bit mean at +0.5 and -0.5 FS | Error against 10 uA full scale (% FS) | Error against a full scale of iref (% FS) |
 |---|---|---|---|---|
-| 9 | 0.9216 | 0.44423, -0.44375 | 5.53, 5.47 | 0.027, 0.087 |
-| 9 | 1.1264 | 0.44375, -0.44375 | 5.47, 5.47 | 0.087, 0.087 |
-| 11 | 0.9216 | 0.36394, -0.36346 | 4.51, 4.57 | 0.038, 0.022 |
-| 11 | 1.1264 | 0.36346, -0.36346 | 4.57, 4.57 | 0.022, 0.022 |
+| 9 | 0.9216 | 0.44471, -0.44423 | 5.59, 5.53 | 0.033, 0.027 |
+| 9 | 1.1264 | 0.44471, -0.44423 | 5.59, 5.53 | 0.033, 0.027 |
+| 11 | 0.9216 | 0.36346, -0.36346 | 4.57, 4.57 | 0.022, 0.022 |
+| 11 | 1.1264 | 0.36346, -0.36394 | 4.57, 4.51 | 0.022, 0.038 |
 
-The error against a full scale of iref stays within 0.09 % FS at the four corners of the range,
-against 0.12 % FS at 10 uA and 1.024 MHz, so the loop works there and its gain follows iref as
+The error against a full scale of iref stays within 0.04 % FS at the four corners of the range,
+against 0.06 % FS at 10 uA and 1.024 MHz, so the loop works there and its gain follows iref as
 designed. The figures come from run C below.
 
 The range is stated only as far as it was run. Beyond it, and for every other figure at these
@@ -83,14 +83,14 @@ Min and max are over the corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high 
 capacitance) and ff_hot (1.89 V, 85 C, low), and over 8 fixed-seed mismatch samples at each corner
 where the row has them. Typ is tt without mismatch. "Extracted" means the first integrator and trim
 DAC as Magic extracted them from their layouts, inside the schematic of the other blocks. "CI run"
-is `.ci/run` on a clean clone of the commit "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state", as in the README. The other runs are listed below the table.
+is `.ci/run` on a clean clone of the commit "Model: both comparator staircases in one deck, so that a mismatch sample draws the same comparator; CI figures, CI time and its split, crossings, tester and datasheet runs in the documents", as in the README. The other runs are listed below the table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
 | DC transfer error | +-0.5 FS, triangular mean of bits 32 to 159, magnitude | 0.06 | 0.06, 0.06 | 0.06 | % FS | extracted | CI run |
-| DC transfer error | -1.0 to +1.0 FS, mean of 32 words, signed | -0.103 | | 0.134 | % FS | model, tt | D |
+| DC transfer error | -1.0 to +1.0 FS, mean of 32 words, signed | -0.053 | | 0.036 | % FS | model, tt | D |
 | SNDR after the decimator | -6 dBFS at 500 Hz, 1 Hz to 2 kHz of the words, so weighted by the sinc3 response | 62.45 | 62.69 | | dB | model | CI run |
-| SNDR in a flat band | the same input, 1 Hz to 2 kHz of the bit stream, every frequency weighted alike | 60.34 | 60.56 | | dB | model | A |
+| SNDR in a flat band | the same input, 1 Hz to 2 kHz of the bit stream, every frequency weighted alike | 60.37 | 60.61 | | dB | model | A |
 | Input-referred noise | 1 Hz to 2 kHz, estimate from .noise, -40, 27 and 85 C | 3.13 | 3.35 | 3.65 | nA rms | extracted | CI run |
 | Offset before trim | at each corner's own temperature and supply, 8 samples | -39.1 | | 10.5 | nA | extracted | CI run |
 | Offset before trim | 27 C and 1.8 V with each corner's process, 8 samples | -41.33 | | 7.22 | nA | extracted | E |
@@ -109,13 +109,14 @@ Where typ holds two values, they are at -0.5 and +0.5 FS. The other runs are:
 
 | Run | Command | Commit |
 |---|---|---|
-| A | `signoff sim crossings/crossings.toml model_parameters --corner tt,ss_cold,ff_hot -j 1 --out DIR`, then `python3 doc/plots.py sndr DIR/spec/model_parameters/CORNER/command.log` for the three corners | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
+| A | `signoff sim crossings/crossings.toml model_parameters --corner tt,ss_cold,ff_hot -j 3 --out DIR`, then `python3 doc/plots.py sndr DIR/spec/model_parameters/CORNER/command.log` for the three corners | "Model: both comparator staircases in one deck, so that a mismatch sample draws the same comparator; CI figures, CI time and its split, crossings, tester and datasheet runs in the documents" |
 | B | `make dout-timing`: `signoff sim crossings/crossings.toml supply dout_timing --corner tt,ss_cold,ff_hot --at temp=-40,27,85 -j 2` | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
 | C | `make operating-range`: `signoff sim crossings/crossings.toml operating_range --corner tt --at iref_ua=9,11 --at clock_hz=0.9216e6,1.1264e6 --at input_fs=-0.5,0.5 -j 2` | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
-| D | `make datasheet-plots` | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
+| D | `make datasheet-plots` | "Model: both comparator staircases in one deck, so that a mismatch sample draws the same comparator; CI figures, CI time and its split, crossings, tester and datasheet runs in the documents" |
 | E | `signoff sim signoff/elvasi.toml offset_trim --corner tt,ss_cold,ff_hot -j 2`, whose rows gave the CI run's figures | "Whole-modulator benches at the default trtol, since trtol 15 stepped across the latch's regeneration and turned decisions; transfer fails on a decision against cell c's held state" |
 
-@@RUNA@@ Run B's analog supply current at tt and 27 C,
+Run A repeats the SNDR row's own recipe (2048 words after 8, seed 1) and gave 62.45 to 62.69 dB
+after the decimator, as the CI run did, beside 60.37 to 60.61 dB in a flat band. Run B's analog supply current at tt and 27 C,
 425.94 uA, repeats the CI run's.
 
 The dout_timing testbench runs the whole modulator from a supply ramp at +0.5 FS with the clock
@@ -133,9 +134,10 @@ Transistor runs reach +-0.9 FS. The rows above run at +-0.5 FS, and `make run_fu
 55 uA in the first integrator and 11.1 uA of 20 uA in the second, with error_pct of 0.024 % FS
 (doc/notes/recorded_runs.md). Those runs predate the redrawn first integrator and the present
 comparator, and were not repeated. Nothing beyond +-0.9 FS was run on transistors. The model at tt
-(run D) follows the input to +-1.0 FS, where the second integrator's largest state is 24.8 uA of
-the 40 uA that one of its cells can hold. At -1.1 FS that state reaches the 40 uA at which the
-model clips a cell, so the model does not show the loop beyond +-1.0 FS.
+(run D) follows the input to the ends of its sweep, +-1.1 FS, where the second integrator's largest
+state is 29.2 and 31.5 uA of the 40 uA that one of its cells can hold (20.6 and 20.1 uA at +-1.0
+FS). The model does not hold the transistors' limits beyond its cell range, so it says nothing of
+the circuit past +-0.9 FS.
 
 ### Plots
 
@@ -216,7 +218,7 @@ The band edge loses 11.77 dB, so the decimated words weigh the modulator's noise
 as well as the signal. The SNDR row is read on the words and is therefore sinc3-weighted. The flat
 band figure beside it reads the same record's bit stream over 1 Hz to 2 kHz with every frequency
 weighted alike, as a filter flat to 2 kHz would, and is about 2.1 dB lower. The input-referred
-noise row alone (3.15 to 3.67 nA rms) gives a flat-band SNR of 59.7 to 61.0 dB against the
+noise row alone (3.13 to 3.65 nA rms) gives a flat-band SNR of 59.7 to 61.0 dB against the
 3.54 uA rms of a -6 dBFS sine.
 
 ### Timing

@@ -24,7 +24,7 @@ The tracking current comes from the bias mirror, so it is the same at every corn
 
 The PMOS pair (W=8 L=0.15 a side) has its sources on latch_top, which a switch of W=16 connects to vdda while p2 is low. The pair uses the shortest length because the threshold of pfet_01v8 rises steeply with length. At ss_cold a pfet of W=2 L=0.5 needs 1.14 V of gate-source voltage for 1.25 uA, more than the 1.0 V that the released pair sees with the pins near 0.7 V, and at L=0.15 it needs 0.89 V (scratch operating points). Its mismatch acts only after the pins have integrated the input difference for at least 3 ns, so it adds little to the offset. The switch's gate top_gate is pulled down by a long nfet (W=0.42 L=2), so the PMOS half comes on over about a nanosecond. The latch then settles from a few millivolts to the rails in about 2 ns at ss_cold.
 
-The slow switch is there for the simulator. The transfer bench runs with trtol=15 and steps of up to 20 ns, and takes steps of about 0.7 ns across the p2 edge, which comes from standard cells and sets no breakpoint. With the PMOS half switched on at once, the regeneration time constant, near 0.17 ns, was under half such a step, and the trapezoidal rule turned the pins' difference over within the step. Scratch copies of the transfer deck, 60 periods at +0.5 FS, then flipped 3 of the first 24 decisions at tt and 14 of 58 at ff_hot, each against a difference of 30 to 700 mV on the pins at p2's fall, while a run with steps of at most 0.25 ns decided all 24 at tt as the pins had parted. With the slow switch the same decks flipped none of 58 decisions at tt, ff_hot, ss_cold and ff_cold. That was not enough at ff_hot and -0.5 FS: the CI run that followed turned up to 28 bits against cell c's state in `transfer`, whose trtol of 15 let the solver step 0.7 ns across p2's fall. The whole-modulator benches now keep the default trtol, which steps at most 0.32 ns there, and `transfer` fails on any decision against a held state past 4.95 uA (doc/notes/simulation_time.md).
+The slow switch is there for the simulator. The transfer bench then ran with trtol=15 and steps of up to 20 ns, and took steps of about 0.7 ns across the p2 edge, which comes from standard cells and sets no breakpoint. With the PMOS half switched on at once, the regeneration time constant, near 0.17 ns, was under half such a step, and the trapezoidal rule turned the pins' difference over within the step. Scratch copies of the transfer deck, 60 periods at +0.5 FS, then flipped 3 of the first 24 decisions at tt and 14 of 58 at ff_hot, each against a difference of 30 to 700 mV on the pins at p2's fall, while a run with steps of at most 0.25 ns decided all 24 at tt as the pins had parted. With the slow switch the same decks flipped none of 58 decisions at tt, ff_hot, ss_cold and ff_cold. That was not enough at ff_hot and -0.5 FS: the CI run that followed turned up to 28 bits against cell c's state in `transfer`, whose trtol of 15 let the solver step 0.7 ns across p2's fall. The whole-modulator benches now keep the default trtol, which steps at most 0.32 ns there, and `transfer` fails on any decision against a held state past 4.95 uA (doc/notes/simulation_time.md).
 
 The decision gates set_n and reset_n are held high through p2 by release, which is p2 inverted. Each pull-down runs from one input to the other through two nfets: one with its gate on the other input, and one switched by release next to its own input (for set_n, gate on inn, then release, then inp). A gate therefore trips only when its pin leads the other by about one threshold. The common mode that the released latch passes through, up to 0.98 V at ff_hot in a scratch run, cannot trip them. The release switch keeps the precharged gates from feeding current into the low pin while the pins part before p2 falls, which the phase generator's advance of up to 10 ns allows. A minimum nfet on p2a clears the middle node while the pins are equalized, so the gates hold no charge from the last decision. A minimum pfet on each gate keeps the losing side high.
 
@@ -102,6 +102,14 @@ The whole modulator at +-0.9 FS (`signoff sim signoff/elvasi.toml transfer --cor
 The plan sizes integrator2 for its +1.0 FS state, 14.1 uA either side of 20 uA, so the smaller side may fall to 5.9 uA and the larger may reach 34.1 uA. The smaller side is the tighter bound. With a scratch DC sweep of one memory finger (L=1) and one cascode finger (L=0.35), 5.9 uA still gives 0.572 V of gate-source voltage at ff_hot, which leaves the cascode 0.125 V above its saturation voltage with vx at 0.34 V and 34.1 uA in the larger side. At 34.1 uA the memory device's saturation voltage is at most 0.173 V (ff_hot), 0.127 V below vx at 0.30 V.
 
 The smallest held current is 9.31 uA (ss_cold, -0.9 FS), 3.41 uA above the 5.9 uA floor. That room corresponds to 3.41 x 2 / 3 = 2.27 uA at the comparator. The row keeps half of it, because ff_hot was not run at full scale and the copy ratio drifts by about 3 % at the corners, and sets the limit at +-1100 nA. The worst sample at the sign-off corners and crossings, -635.8 nA (ss_cold and ss_low_passives, sample 4), uses 58 % of that limit and moves integrator2's smaller side by 0.95 uA.
+
+### The model's staircases
+
+model/characterise.py finds the comparator's flip for the model on a coarse staircase of 250 nA
+steps over +-2250 nA, past the row's +-1100 nA, then on 15 nA steps around that flip, both in
+benches/model_comparator.sp. `transfer` with two mismatch samples at tt ran through (CMP_OFFSET
+-237.5 and +542.5 nA at the comparator), and doc/notes/model.md gives its figures and why the two
+passes share one deck.
 
 ### Replay in the modulator
 

@@ -347,7 +347,8 @@ merged netlist gave 2.673e-4 without the memory drains' couplings onto the four 
 2.829e-4 without every coupling from a signal net onto those gates, and 2.701e-4 without every
 coupling between two signal nets, keeping only the wiring to vdda and vss (4,748 of the 5,389 fF).
 The last 3 % therefore lies in the devices as drawn and in the wiring to the supplies, which were
-not separated further.
+not separated further. These runs predate the move of the comparator's staircase out of the blocks deck
+(doc/notes/model.md), after which the CI run reads LEAK1 = 2.654e-4 at tt on the extracted cell.
 
 With attempt 3 the gain row reads 1.9936 at tt, 1.9914 at ss_cold and 1.9934 at ff_hot, with a drift
 of at most 0.0015 uA a period (`signoff sim signoff/elvasi.toml gain --corner tt`, then `--corner

@@ -42,27 +42,26 @@ The characterisation took about 3.5 minutes of one core in each run of the CI ru
 at once. `make` has no target for it alone, but `signoff sim crossings/crossings.toml
 model_parameters --corner tt` prints the parameters.
 
-Parameters at each corner, printed by `transfer` at +0.5 FS in `signoff sim signoff/elvasi.toml
-transfer --corner tt,ss_cold,ff_hot -j 6` on the CI run's code (README), extracted first
+Parameters at each corner, printed by `model_sndr` in the CI run (README), extracted first
 integrator and trim DAC in the schematic of the other blocks, each corner at its own temperature.
-The -0.5 FS runs printed the same values, and their rows gave the CI run's figures.
+The two `transfer` runs at each corner printed the same values.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | GAIN1 | 2.0002 | 1.9999 | 2.0005 |
-| LEAK1 (a period) | 2.67e-4 | 3.35e-4 | 2.87e-4 |
+| LEAK1 (a period) | 2.65e-4 | 3.35e-4 | 2.85e-4 |
 | SETTLE1 (settling time) | 4.8e-8 (193.6 ns) | 6.4e-8 (193.1 ns) | 3.0e-8 (190.0 ns) |
-| OFFSET | -0.26 nA | 0.87 nA | -0.18 nA |
+| OFFSET | -0.24 nA | 0.87 nA | -0.19 nA |
 | NOISE | 3.347 nA | 3.347 nA | 3.438 nA |
 | DAC1 | 12.499 uA | 12.489 uA | 12.505 uA |
 | COPY | 0.12492 | 0.12491 | 0.12491 |
 | GAIN2 | 1.0003 | 0.9902 | 1.0055 |
 | LEAK2 (a period) | 2.58e-4 | 3.85e-4 | 2.28e-4 |
 | DAC2 | 6.2486 uA | 6.2434 uA | 6.2519 uA |
-| CMP_OFFSET (at c) | 22.5 nA | -22.5 nA | 22.5 nA |
+| CMP_OFFSET (at c) | 7.5 nA | 7.5 nA | 7.5 nA |
 
-The comparator's offset is resolved to half a step of the fine staircase, 7.5 nA at its input and
-22.5 nA at c. The first integrator's leakage sets a gain error of about 2 LEAK1 (0.05 % at tt), since
+The comparator's offset is resolved to within half a step of the fine staircase, 7.5 nA at its
+input and 22.5 nA at c; without mismatch it reads 2.5 nA at its input. The first integrator's leakage sets a gain error of about 2 LEAK1 (0.05 % at tt), since
 the second integrator holds the first's mean state at twice the bit mean. doc/img/model_dc_error.png
 shows it over the input range. Before the first integrator was redrawn, its extracted LEAK1 was
 6.53e-4 at tt (doc/notes/integrator1.md).
@@ -78,7 +77,20 @@ same draw. A first split of the staircases, the coarse one in the blocks deck an
 the comparator's deck, read two different comparators: with two samples at tt (`signoff sim
 signoff/elvasi.toml transfer --corner tt --at input_fs=0.5 --samples 2 -j 2`, the commit named in
 the README) sample 2 failed with "the decision stays 1 from -2.6e-07 to 1e-08, so the flip lies
-outside the levels". @@MC@@
+outside the levels".
+With both staircases in the comparator's deck, the same command on the commit "Model: both
+comparator staircases in one deck, so that a mismatch sample draws the same comparator; CI figures,
+CI time and its split, crossings, tester and datasheet runs in the documents" ran both samples:
+
+| Sample | error_pct, transistors | decisions_against_state | CMP_OFFSET (at c) | OFFSET | model_error_pct |
+|---|---|---|---|---|---|
+| 1 | 0.48 % FS | 0 | -712.5 nA | 2.91 nA | 0.90 % FS |
+| 2 | 0.48 % FS | 0 | 1627.5 nA | -57.56 nA | 0.72 % FS |
+
+The model's error against the transistors under mismatch exceeds the 0.5 % FS of the
+model_agreement row, which is judged without mismatch (0.06 % FS in the same run), since the
+model's offsets come from other draws than the transistor run's devices. No row judges the model
+under mismatch.
 
 ## Agreement with the transistors
 
