@@ -1,6 +1,7 @@
 """Whole-modulator DC transfer at one input level, from a supply ramp."""
 import os
 import sys
+from pathlib import Path
 
 import measure
 import runner
@@ -40,6 +41,23 @@ def replicas():
     return "\n".join(lines) + "\n", names
 
 
+def holds_schematic_device(netlist, subckt, device):
+    """True when the netlist's subcircuit holds the device under its schematic instance name, which an
+    extracted netlist of a drawn cell does not keep."""
+    inside = False
+    for line in netlist.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0] == device:
+            return True
+    return False
+
+
 def build_deck(folder, input_fs, sine_fs, sine_hz, trim_code, periods, source_ohm, comparator_shift):
     probes, currents = replicas()
     vectors = ["v(dout)", "v(inp)", "v(inn)"] + currents
@@ -49,6 +67,9 @@ def build_deck(folder, input_fs, sine_fs, sine_hz, trim_code, periods, source_oh
         # a threshold shift on one latch device stands for a mismatch sample's comparator offset;
         # the probe needs the comparator's schematic names, so the comparator must stay undrawn
         # or the run must use --schematic, as make run_full_scale does
+        if not holds_schematic_device(Path(runner.setting("NETLIST")).read_text(errors="replace"), "comparator", SHIFTED):
+            raise BenchError(f"the comparator shift needs the comparator's device {SHIFTED} by its schematic name, and "
+                             "the netlist holds a drawn comparator: run with --schematic")
         shift = f"alter @m.xmod.xcmp.{SHIFTED}.msky130_fd_pr__nfet_01v8[delvto] = {comparator_shift}\n"
     # reltol 2e-4 with the default trtol of 7. trtol 15 ran 1.33 times faster, but took steps of 0.7 ns
     # across p2's fall, where the latch regenerates with a time constant near 0.17 ns, and turned 10 of
