@@ -91,7 +91,8 @@ The settling bench reads cell a's output differentially, with a replica on each 
 gates, and prints each side's figure apart (doc/notes/integrator1.md). The drawn first integrator
 settles 5 to 15 % more slowly than its schematic and leaks 1.03 times as much a period.
 
-Figures printed by `transfer` in the CI run (160 periods, +-0.5 FS, trim code 0):
+Figures printed by `transfer` in the CI run (160 periods, +-0.5 FS, trim code 0; extracted first
+integrator and trim DAC in the schematic of the other blocks, and the model):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
